@@ -86,6 +86,7 @@ RULES = {
     "capm.3":     Rule(0.14,   "met3 enclosure of capm"),
     "capm.4":     Rule(0.14,   "capm enclosure of via3"),
     "capm.2b":    Rule(1.20,   "spacing of MiM bottom plates"),
+    "capm.2b_a":  Rule(1.20,   "MiM bottom plate spacing to other met3"),
     "capm.11":    Rule(0.50,   "capm spacing to other met3"),
 }
 

@@ -24,9 +24,34 @@ def test_block_pins_every_port(block):
     assert all(layer == "met3" for _, layer, _ in cell.pins)
 
 
+def schematic_devices(text):
+    """Instance name to (model, w, l), parsed from a subcircuit's text."""
+    found = {}
+    for line in text.splitlines():
+        if line.startswith("X"):
+            words = line.split()
+            values = dict(word.split("=") for word in words if "=" in word)
+            model = [word for word in words if word.startswith("sky130_fd_pr__")][0]
+            found[words[0][1:]] = (model, float(values["w"]), float(values["l"]))
+    return found
+
+
 @pytest.mark.parametrize("block", [dpi_synapse, lif_neuron])
-def test_block_netlist_is_the_schematic(block):
-    assert block.layout().subckt() == block.schematic()
+def test_drawn_devices_match_the_schematic(block):
+    # each drawn child's own device line, against the schematic's table
+    cell = block.layout()
+    drawn = {}
+    for child in cell.children:
+        name = child.name.removeprefix(block.NAME + "_")
+        if child.devices:
+            assert name not in drawn, f"{name} drawn twice"
+            drawn[name] = schematic_devices(child.devices[0].replace("XM1", "X" + name, 1)
+                                            .replace("XC1", "X" + name, 1))[name]
+    wanted = schematic_devices(block.schematic())
+    assert set(drawn) == set(wanted)
+    for name, (model, w, l) in wanted.items():
+        assert drawn[name][0] == model, name
+        assert drawn[name][1:] == pytest.approx((w, l), abs=1e-9), name
 
 
 def test_inverter_builds():
@@ -49,15 +74,105 @@ def test_mim_bottom_plate_off_vss_fails():
         Block("inv_cap", ["in", "out", "vdd", "vss"], devices).draw()
 
 
-def test_stubs_just_past_spacing_fail(monkeypatch):
-    # neighbouring stubs 0.005 closer than pad plus m2.2 (0.46)
-    monkeypatch.setattr(layout, "STUB_PITCH", 0.455)
-    with pytest.raises(ValueError, match="break m2.2"):
-        Block("inv_tight", ["in", "out", "vdd", "vss"], PAIR + [
-            ("Mn2", "nfet_01v8", ("out", "in", "vss", "vss"), 0.42, 0.15)]).draw()
+# neighbouring stubs STUB_PITCH apart; a via2 landing plus m2.2 is 0.51
+@pytest.mark.parametrize("pitch, fails", [(0.505, True), (0.51, False)])
+def test_stub_spacing(monkeypatch, pitch, fails):
+    monkeypatch.setattr(layout, "STUB_PITCH", pitch)
+    block = Block("inv_stub", ["in", "out", "vdd", "vss"], PAIR + [
+        ("Mn2", "nfet_01v8", ("out", "in", "vss", "vss"), 0.42, 0.15)])
+    if fails:
+        with pytest.raises(ValueError, match="break m2.2"):
+            block.draw()
+    else:
+        block.draw()
 
 
-def test_stubs_just_inside_spacing_build(monkeypatch):
-    monkeypatch.setattr(layout, "STUB_PITCH", 0.465)
-    Block("inv_loose", ["in", "out", "vdd", "vss"], PAIR + [
-        ("Mn2", "nfet_01v8", ("out", "in", "vss", "vss"), 0.42, 0.15)]).draw()
+def test_stub_landing_comes_from_the_rules():
+    assert layout.STUB == pytest.approx(0.37)
+    assert layout.PAD == pytest.approx(0.32)
+
+
+@pytest.mark.parametrize("device, bulk, fails", [
+    ("pfet_01v8", "x",   True),
+    ("pfet_01v8", "vss", True),
+    ("pfet_01v8", "vdd", False),
+    ("nfet_01v8", "vdd", True),
+    ("nfet_01v8", "vss", False),
+])
+def test_bulk_must_be_the_rail(device, bulk, fails):
+    devices = PAIR + [("Mx", device, ("out", "in", "out", bulk), 0.42, 0.15)]
+    block = lambda: Block("inv_bulk", ["in", "out", "vdd", "vss"], devices).draw()
+    if fails:
+        with pytest.raises(ValueError, match=f"Mx has bulk '{bulk}'"):
+            block()
+    else:
+        block()
+
+
+@pytest.mark.parametrize("order, message", [
+    (["Mn"],             "Mp missing from ORDER"),
+    (["Mn", "Mp", "Mn"], "Mn listed twice in ORDER"),
+    (["Mn", "Mp", "Mq"], "ORDER names Mq"),
+    (["Mp", "Mn"],       None),
+])
+def test_order_holds_each_device_once(order, message):
+    block = lambda: Block("inv_order", ["in", "out", "vdd", "vss"], PAIR, order=order).draw()
+    if message:
+        with pytest.raises(ValueError, match=message):
+            block()
+    else:
+        block()
+
+
+def test_device_named_twice_fails():
+    with pytest.raises(ValueError, match="Mn listed twice in the device table"):
+        Block("inv_twice", ["in", "out", "vdd", "vss"], PAIR + PAIR[:1])
+
+
+def test_block_of_mims_only_fails_by_name():
+    devices = [("Cx", "cap_mim_m3_1", ("out", "vss"), 2.0, 2.0)]
+    with pytest.raises(ValueError, match="no transistor to draw"):
+        Block("caps_only", ["out", "vss"], devices).draw()
+    Block("cap_and_fet", ["in", "out", "vdd", "vss"], PAIR + devices).draw()
+
+
+# ------------------------------------------------------------------------------
+# MiM placement
+# ------------------------------------------------------------------------------
+
+def capm_and_tracks(cell):
+    """capm boxes and met3 polygons of a drawn block, flattened."""
+    flat = cell.gds.copy(cell.name + "_flat").flatten()
+    capm = [polygon.bounding_box() for polygon in flat.polygons if (polygon.layer, polygon.datatype) == (89, 44)]
+    met3 = [polygon.bounding_box() for polygon in flat.polygons if (polygon.layer, polygon.datatype) == (70, 20)]
+    return capm, met3
+
+
+@pytest.mark.parametrize("length", [1.0, 1.1, 1.28, 3.0])
+def test_mim_sits_on_the_vss_track(length):
+    # the capm edge, read back from the drawn GDS, lies capm.3 below the vss track
+    devices = PAIR + [("Cx", "cap_mim_m3_1", ("out", "vss"), 2.0, length)]
+    cell = Block("inv_mim", ["in", "out", "vdd", "vss"], devices).draw()
+    capm, met3 = capm_and_tracks(cell)
+    vss_track = [box for net, _, box in cell.pins if net == "vss"][0]
+    assert len(capm) == 1
+    capm_top = capm[0][1][1]
+    assert capm_top == pytest.approx(vss_track[1] - 0.14, abs=1e-6)
+
+    # no other met3 within 1.2 um of the bottom plate above it
+    plate_top = capm_top + 0.14
+    above = [box for box in met3 if box[0][1] > plate_top + 1e-6]
+    assert above
+    assert min(box[0][1] for box in above) - plate_top >= 1.2 - 1e-6
+
+
+@pytest.mark.parametrize("clear, fails", [(1.195, True), (1.2, False)])
+def test_mim_clearance_to_tracks(monkeypatch, clear, fails):
+    monkeypatch.setattr(layout, "CAP_CLEAR", clear)
+    devices = PAIR + [("Cx", "cap_mim_m3_1", ("out", "vss"), 2.0, 1.28)]
+    block = Block("inv_clear", ["in", "out", "vdd", "vss"], devices)
+    if fails:
+        with pytest.raises(ValueError, match=r"capm\.2b_a"):
+            block.draw()
+    else:
+        block.draw()

@@ -2,16 +2,20 @@
 # inilay/blocks/layout.py   one device row under a met3 track channel
 # ==============================================================================
 
-from inilay import rules
+from inilay import rules, tech
 from inilay.cell import Cell
 from inilay.netlist import device_line
 from inilay.primitives import capmim, mos, tap_strip
 
 GRID = 0.005
 
+VIA1  = rules.rule("via.1a")
+VIA2  = rules.rule("via2.1a")
+VIA3  = rules.rule("via3.1")
+
 # ------------------------------------------------------------------ geometry
-PAD        = 0.32     # met1 and met2 landing pad around a via
-STUB       = 0.37     # met2 pad under a via2, 0.085 on both sides
+PAD        = round(VIA1 + 2 * rules.rule("via.5a"), 3)    # met1 and met2 pad around a via
+STUB       = round(VIA2 + 2 * rules.rule("via2.5"), 3)    # met2 landing under a via2
 BODY       = 0.20     # met2 stub between its pads
 TRACK      = 0.38     # met3 track height, holds via3 with 0.09
 TRACK_SP   = 0.50     # met3 track spacing, wider than m3.2 to cut coupling
@@ -20,12 +24,11 @@ DRAIN_OUT  = 0.30     # drain pad beyond the m1.2 clearance
 STUB_PITCH = 0.90     # drain stub of one device to source stub of the next
 TAP_GAP    = 0.50     # tap strip to the nearest device metal
 WELL_GAP   = 1.40     # nfet group to pfet nwell
-CAP_CLEAR  = 1.50     # vss track bottom to the next track, over a MiM (capm.11)
+CAP_CLEAR  = 1.50     # MiM bottom plate to the next met3 track, at least capm.2b_a
 TRACK_MIN  = 1.00     # shortest track, long enough for a pin
 
-VIA1  = rules.rule("via.1a")
-VIA2  = rules.rule("via2.1a")
-VIA3  = rules.rule("via3.1")
+RAIL = {"nfet_01v8": "vss", "pfet_01v8": "vdd"}
+MIM  = "cap_mim_m3_1"
 
 
 def snap(value):
@@ -41,18 +44,22 @@ class Block:
 
     def __init__(self, name, ports, devices, fingers=None, order=None, rows=()):
         self.cell = Cell(name, ports=ports)
+        names = [entry[0] for entry in devices]
         self.table = {entry[0]: entry for entry in devices}
         self.fingers = fingers or {}
-        self.order = order or [entry[0] for entry in devices]
+        self.order = list(order) if order is not None else names
         self.rows = list(rows)
         self.stubs = []          # (x, y_via, net)
+        self.plates = []         # MiM bottom plates, (net, box)
+        _check_table(name, names, self.table, self.order)
 
     # ------------------------------------------------------------ placement
     def draw(self):
-        transistors = [n for n in self.order if self.table[n][1] != "cap_mim_m3_1"]
-        capacitors  = [n for n in self.order if self.table[n][1] == "cap_mim_m3_1"]
-        nfets = [n for n in transistors if self.table[n][1] == "nfet_01v8"]
-        pfets = [n for n in transistors if self.table[n][1] == "pfet_01v8"]
+        capacitors = [n for n in self.order if self.table[n][1] == MIM]
+        nfets = [n for n in self.order if self.table[n][1] == "nfet_01v8"]
+        pfets = [n for n in self.order if self.table[n][1] == "pfet_01v8"]
+        if not nfets and not pfets:
+            raise ValueError(f"{self.cell.name}: no transistor to draw; MiMs are placed over a device row")
 
         x = 0.0
         n_box = self._group(nfets, x)
@@ -133,7 +140,7 @@ class Block:
             self._tap("ntap", "vdd", p_box, left=False)
 
     def _tap(self, kind, net, box, left):
-        strip_height = 0.29 if kind == "ptap" else 0.48
+        strip_height = rules.ring_width_min(kind)[0]
         top = snap(box[1] - TAP_GAP)
         x0 = snap(box[0] - (STUB_PITCH + STUB if left else 0.0))
         x1 = snap(box[2] + (0.0 if left else STUB_PITCH + STUB))
@@ -144,14 +151,16 @@ class Block:
         self.cell.rect("met1", x - PAD / 2, y - PAD / 2, x + PAD / 2, y + PAD / 2)
         self.stubs.append((*self._via1(x, y), net))
         if kind == "ntap":
-            well = (x0 - 0.18, top - strip_height - 0.18, x1 + 0.18, box[3] + 0.01)
+            enclosure = rules.rule("difftap.10")
+            well = (x0 - enclosure, top - strip_height - enclosure, x1 + enclosure, box[3] + 0.01)
             self.cell.rect("nwell", *map(snap, well))
 
     # ------------------------------------------------------------ channel
     def _channel(self, row_top, capacitors):
+        # two via2 landings side by side are the closest met2 of two stubs
         lanes = sorted(x for x, _, _ in self.stubs)
         for left, right in zip(lanes, lanes[1:]):
-            if right - left < PAD + rules.rule("m2.2"):
+            if right - left < STUB + rules.rule("m2.2") - GRID / 2:
                 raise ValueError(f"{self.cell.name}: met2 stubs at x = {left} and {right} break m2.2")
 
         # MiMs over the row, under the vss track that meets their bottom plates
@@ -208,6 +217,14 @@ class Block:
             self.cell.rect("via3", via_x - half, via_y - half, via_x + half, via_y + half)
             self.cell.rect("met4", snap(via_x - half - 0.09), top[1], snap(via_x + half + 0.09), snap(via_y + half + 0.09))
 
+        # capm.2b_a: the bottom plate is the capm grown by capm.3
+        clear = rules.rule("capm.2b_a")
+        for name, plate in self.plates:
+            for net, box in tracks.items():
+                if net != "vss" and _gap(plate, box) < clear - GRID / 2:
+                    raise ValueError(f"{self.cell.name}: the {net} track is {_gap(plate, box):.3f} um from "
+                                     f"the bottom plate of {name}, below capm.2b_a ({clear} um)")
+
         for port in self.cell.ports:
             if port not in tracks:
                 raise ValueError(f"{self.cell.name}: port {port} has no terminal")
@@ -223,23 +240,64 @@ class Block:
         part = capmim(f"{self.cell.name}_{name}", w, l)
         plate = part.terminals["top"][0][1]
         bottom = part.terminals["bot"][0][1]
-        # capmim insets its met4 plate 0.085 inside the capm edge
-        capm_high = plate[3] + 0.085
+        capm_box = layer_box(part, "capm")
+        capm_high = capm_box[3]
 
         # centred on its top net, clear of the previous MiM
         centre = sum(spans.get(top_net, [0.0])) / len(spans.get(top_net, [0.0]))
         dx = snap(centre - (plate[0] + plate[2]) / 2)
         if after is not None:
             dx = max(dx, snap(after - bottom[0]))
+        # the vss track meets the bottom plate's capm.3 edge
         dy = snap(vss_low - rules.rule("capm.3") - capm_high)
         placed = self.cell.place(part, dx, dy)
         top = placed["top"][0][1]
+        self.plates.append((name, _moved(capm_box, dx, dy, rules.rule("capm.3"))))
         metal = (snap(bottom[0] + dx), snap(capm_high + dy), snap(bottom[2] + dx), vss_low)
         self.cell.rect("met3", *metal)
         spans.setdefault("vss", []).extend([metal[0] + STUB / 2 + 0.1, metal[2] - STUB / 2 - 0.1])
         via_x = snap((top[0] + top[2]) / 2)
         spans.setdefault(top_net, []).append(via_x)
         return snap(metal[2] + rules.rule("capm.2b")), (top_net, via_x, top)
+
+
+def _check_table(block, names, table, order):
+    repeated = sorted({name for name in names if names.count(name) > 1})
+    if repeated:
+        raise ValueError(f"{block}: device {', '.join(repeated)} listed twice in the device table")
+    listed = sorted({name for name in order if order.count(name) > 1})
+    if listed:
+        raise ValueError(f"{block}: device {', '.join(listed)} listed twice in ORDER")
+    missing = [name for name in names if name not in order]
+    if missing:
+        raise ValueError(f"{block}: device {', '.join(missing)} missing from ORDER")
+    unknown = [name for name in order if name not in table]
+    if unknown:
+        raise ValueError(f"{block}: ORDER names {', '.join(unknown)}, which the device table lacks")
+
+    for name, device, nets, _, _ in table.values():
+        if device == MIM:
+            if len(nets) != 2:
+                raise ValueError(f"{block}: {name} needs two nets (top, bottom), got {len(nets)}")
+            continue
+        if device not in RAIL:
+            raise ValueError(f"{block}: {name} is a {device!r}, which the block builder does not draw")
+        if len(nets) != 4:
+            raise ValueError(f"{block}: {name} needs four nets (d, g, s, b), got {len(nets)}")
+        if nets[3] != RAIL[device]:
+            raise ValueError(f"{block}: {name} has bulk {nets[3]!r}; a {device} here sits on {RAIL[device]!r}")
+
+
+def layer_box(part, layer):
+    """Bounding box of one drawing layer in a cell, read from its geometry."""
+    number, datatype = tech.layer(layer)
+    points = [point for polygon in part.gds.get_polygons(layer=number, datatype=datatype)
+              for point in polygon.points]
+    if not points:
+        raise ValueError(f"{part.name} has no {layer} shape")
+    xs = [x for x, _ in points]
+    ys = [y for _, y in points]
+    return (min(xs), min(ys), max(xs), max(ys))
 
 
 def _metal_box(part):
@@ -251,8 +309,15 @@ def _metal_box(part):
     return (min(xs), min(ys), max(xs), max(ys))
 
 
-def _moved(box, dx, dy=0.0):
-    return (box[0] + dx, box[1] + dy, box[2] + dx, box[3] + dy)
+def _moved(box, dx, dy=0.0, grow=0.0):
+    return (box[0] + dx - grow, box[1] + dy - grow, box[2] + dx + grow, box[3] + dy + grow)
+
+
+def _gap(box, other):
+    """Euclidean distance between two boxes, 0 where they touch or overlap."""
+    dx = max(other[0] - box[2], box[0] - other[2], 0.0)
+    dy = max(other[1] - box[3], box[1] - other[3], 0.0)
+    return (dx * dx + dy * dy) ** 0.5
 
 
 def _union(box, other):
