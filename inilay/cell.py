@@ -2,6 +2,7 @@
 # inilay/cell.py   layout, subcircuit and pins of one cell
 # ==============================================================================
 
+import math
 import os
 
 import gdstk
@@ -43,13 +44,14 @@ class Cell:
         self.rect(layer, *box)
         number, datatype = tech.pin_layer(layer)
         self.gds.add(gdstk.rectangle(box[:2], box[2:], layer=number, datatype=datatype))
-        lnum, ltype = tech.label_layer(layer)
-        cx, cy = (box[0] + box[2]) / 2, (box[1] + box[3]) / 2
-        self.gds.add(gdstk.Label(net, (cx, cy), layer=lnum, texttype=ltype))
+        label_number, label_type = tech.label_layer(layer)
+        centre = ((box[0] + box[2]) / 2, (box[1] + box[3]) / 2)
+        self.gds.add(gdstk.Label(net, centre, layer=label_number, texttype=label_type))
         self.pins.append((net, layer, tuple(box)))
 
     def place(self, child, x=0.0, y=0.0, rotation=0.0, x_reflection=False, prefix=None):
         """Place a child cell; its terminals come back under `prefix.` and shifted."""
+        quarter_turns(rotation)
         ref = gdstk.Reference(child.gds, (x, y), rotation=rotation, x_reflection=x_reflection)
         self.gds.add(ref)
         self.children.append(child)
@@ -100,16 +102,24 @@ class Cell:
         return stem
 
 
-def _transform(box, x, y, rotation, x_reflection):
-    import math
+def quarter_turns(rotation):
+    """Rotation in radians as a whole number of quarter turns."""
+    if isinstance(rotation, bool) or not isinstance(rotation, (int, float)) or not math.isfinite(rotation):
+        raise ValueError(f"rotation {rotation!r} is not a number of radians")
+    turns = rotation / (math.pi / 2)
+    if abs(turns - round(turns)) > 1e-9:
+        raise ValueError(f"rotation {math.degrees(rotation):g} degrees is not a multiple of 90; "
+                         "terminal boxes would not stay rectangles")
+    return round(turns) % 4
 
-    corners = [(box[0], box[1]), (box[2], box[3])]
-    out = []
-    for px, py in corners:
+
+def _transform(box, x, y, rotation, x_reflection):
+    """A child's box in the parent: reflected about x, rotated, then moved, as gdstk does."""
+    cosine, sine = ((1, 0), (0, 1), (-1, 0), (0, -1))[quarter_turns(rotation)]
+    corners = []
+    for corner_x, corner_y in ((box[0], box[1]), (box[2], box[3])):
         if x_reflection:
-            py = -py
-        c, s = round(math.cos(rotation)), round(math.sin(rotation))
-        px, py = c * px - s * py, s * px + c * py
-        out.append((px + x, py + y))
-    (ax, ay), (bx, by) = out
+            corner_y = -corner_y
+        corners.append((cosine * corner_x - sine * corner_y + x, sine * corner_x + cosine * corner_y + y))
+    (ax, ay), (bx, by) = corners
     return (min(ax, bx), min(ay, by), max(ax, bx), max(ay, by))

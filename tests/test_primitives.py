@@ -2,8 +2,10 @@
 # tests/test_primitives.py   primitive views, terminals and grid
 # ==============================================================================
 
+import math
 import re
 
+import gdstk
 import pytest
 
 from inilay.cell import Cell
@@ -54,12 +56,33 @@ LINES = {
     "n2x4": ["XM1 d g s b sky130_fd_pr__nfet_01v8 w=8 l=0.5",
              "XD1 b b s b sky130_fd_pr__nfet_01v8 w=2 l=0.5",
              "XD2 s b b b sky130_fd_pr__nfet_01v8 w=2 l=0.5"],
-    "p1x2": ["XM1 d g s b sky130_fd_pr__pfet_01v8 w=2 l=0.15"],
+    "p1x2": ["XM1 d g s b sky130_fd_pr__pfet_01v8 w=2 l=0.15",
+             "XD1 b b s b sky130_fd_pr__pfet_01v8 w=1 l=0.15",
+             "XD2 s b b b sky130_fd_pr__pfet_01v8 w=1 l=0.15"],
+    "n3top": ["XM1 d g s b sky130_fd_pr__nfet_01v8 w=9.9 l=0.18",
+              "XD1 b b b b sky130_fd_pr__nfet_01v8 w=3.3 l=0.18",
+              "XD2 b b s b sky130_fd_pr__nfet_01v8 w=3.3 l=0.18",
+              "XD3 d b b b sky130_fd_pr__nfet_01v8 w=3.3 l=0.18",
+              "XD4 b b b b sky130_fd_pr__nfet_01v8 w=3.3 l=0.18"],
     "cap5": ["XC1 top bot sky130_fd_pr__cap_mim_m3_1 w=5 l=5"],
     "cap1": ["XC1 top bot sky130_fd_pr__cap_mim_m3_1 w=1 l=1"],
 }
 
 PORTS = {"n": "d g s b", "p": "d g s b", "r": "b", "c": "top bot"}
+
+# gates over diffusion (fingers plus dummies) with their w and l, or the capm plate
+GATES = {"n1x1": (1, 1.0, 0.15), "n2x4": (6, 2.0, 0.5), "p1x2": (4, 1.0, 0.15), "n3top": (7, 3.3, 0.18)}
+PLATES = {"cap5": (5.0, 5.0), "cap1": (1.0, 1.0)}
+LAYERS = {"diff": (65, 20), "poly": (66, 20), "capm": (89, 44), "tap": (65, 44)}
+
+
+def boxes(cell, layer):
+    return [polygon.bounding_box() for polygon in cell.get_polygons(layer=LAYERS[layer][0],
+                                                                     datatype=LAYERS[layer][1])]
+
+
+def overlap(a, b):
+    return (min(a[1][0], b[1][0]) - max(a[0][0], b[0][0]), min(a[1][1], b[1][1]) - max(a[0][1], b[0][1]))
 
 
 @pytest.mark.parametrize("name", CASES)
@@ -70,7 +93,26 @@ def test_views(tmp_path, name):
     assert f".subckt {name} {PORTS[name[0]]}\n" in spice
     for line in LINES.get(name, []):
         assert line in spice.splitlines()
-    assert (tmp_path / f"{name}.gds").stat().st_size > 0
+
+    # the written GDS, read back
+    library = gdstk.read_gds(str(tmp_path / f"{name}.gds"))
+    top = {c.name: c for c in library.top_level()}
+    assert list(top) == [name]
+    assert [v for corner in top[name].bounding_box() for v in corner] == pytest.approx(cell.bbox(), abs=1e-6)
+    labels = {label.text for label in top[name].get_labels()}
+    assert labels >= set(PORTS[name[0]].split())
+    if name in GATES:
+        count, w, l = GATES[name]
+        (diff,) = boxes(top[name], "diff")
+        gates = [overlap(box, diff) for box in boxes(top[name], "poly")]
+        gates = [size for size in gates if size[0] > 0 and size[1] > 0]
+        assert len(gates) == count
+        assert all(size == pytest.approx((l, w), abs=1e-6) for size in gates)
+    if name in PLATES:
+        (plate,) = boxes(top[name], "capm")
+        assert (plate[1][0] - plate[0][0], plate[1][1] - plate[0][1]) == pytest.approx(PLATES[name], abs=1e-6)
+    if name.startswith("ring"):
+        assert len(boxes(top[name], "tap")) == 4
     pins = open(stem + ".pins").read()
     for port in PORTS[name[0]].split():
         assert re.search(rf"^{port}\s+met[134]", pins, re.M)
@@ -128,3 +170,29 @@ def test_on_grid():
         for x, y in polygon.points:
             assert abs(x * 200 - round(x * 200)) < 1e-6
             assert abs(y * 200 - round(y * 200)) < 1e-6
+
+
+# ------------------------------------------------------------------------------
+# Placement transform
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("degrees", [0, 90, 180, 270, -90, 450])
+@pytest.mark.parametrize("reflect", [False, True])
+def test_placed_terminal_follows_gdstk(degrees, reflect):
+    # a child's terminal box against the same shape flattened by gdstk
+    child = Cell(f"t_child_{degrees}_{reflect}", ports=["p"])
+    box = (0.2, -0.1, 1.5, 0.7)
+    child.rect("met1", *box)
+    child.terminal("p", "met1", box)
+    parent = Cell(f"t_parent_{degrees}_{reflect}")
+    placed = parent.place(child, 3.0, -2.0, rotation=math.radians(degrees), x_reflection=reflect)
+    flat = parent.gds.copy(parent.name + "_flat").flatten()
+    (x0, y0), (x1, y1) = flat.polygons[0].bounding_box()
+    assert placed["p"][0][1] == pytest.approx((x0, y0, x1, y1), abs=1e-9)
+
+
+@pytest.mark.parametrize("rotation", [math.radians(45), math.radians(90.5), math.nan, "90", True])
+def test_placement_off_quarter_turn_fails(rotation):
+    child = Cell("t_child_bad")
+    with pytest.raises(ValueError, match="rotation"):
+        Cell("t_parent_bad").place(child, 0.0, 0.0, rotation=rotation)
