@@ -18,14 +18,23 @@ EDGES = [
     ("pfet w",     lambda v: rules.check_mos("pfet_01v8", v, 0.15),    0.415, 0.42,  "difftap.2"),
     ("mos l",      lambda v: rules.check_mos("nfet_01v8", 1.0, v),     0.145, 0.15,  "poly.1a"),
     ("mos w max",  lambda v: rules.check_mos("nfet_01v8", v, 0.15),    100.005, 100.0, "model limit"),
+    ("mos l max",  lambda v: rules.check_mos("pfet_01v8", 1.0, v),     100.005, 100.0, "model limit"),
     ("mos grid",   lambda v: rules.check_mos("nfet_01v8", v, 0.15),    0.4213, 0.425, "x.1b"),
     ("mim w",      lambda v: rules.check_capmim(v, 2.0),               0.995, 1.0,   "capm.1"),
     ("mim l",      lambda v: rules.check_capmim(2.0, v),               0.995, 1.0,   "capm.1"),
+    ("mim w max",  lambda v: rules.check_capmim(v, 2.0),               100.005, 100.0, "drawing limit"),
+    ("mim l max",  lambda v: rules.check_capmim(2.0, v),               100.005, 100.0, "drawing limit"),
     ("ptap width", lambda v: rules.check_ring("ptap", (0, 0, 5, 5), v), 0.285, 0.29, "licon.5c"),
     ("ntap width", lambda v: rules.check_ring("ntap", (0, 0, 5, 5), v), 0.475, 0.48, "nwell.1"),
+    ("ring width max", lambda v: rules.check_ring("ptap", (0, 0, 5, 5), v), 100.005, 100.0, "drawing limit"),
     ("ptap box",   lambda v: rules.check_ring("ptap", (0, 0, v, 5)),   0.375, 0.38,  "nsd.1"),
     ("ntap box",   lambda v: rules.check_ring("ntap", (0, 0, 5, v)),   1.265, 1.27,  "nwell.2a"),
     ("tap length", lambda v: rules.check_tap("ptap", v, 0.29),         0.405, 0.41,  "licon.7"),
+    ("tap length max", lambda v: rules.check_tap("ptap", v, 0.29),     100.005, 100.0, "drawing limit"),
+    ("ptap strip width", lambda v: rules.check_tap("ptap", 2.0, v),    0.285, 0.29,  "licon.5c"),
+    ("ntap strip width", lambda v: rules.check_tap("ntap", 2.0, v),    0.475, 0.48,  "nwell.1"),
+    ("fingers",    lambda v: rules.check_mos("nfet_01v8", 1.0, 0.15, v, 0), 65, 64, "outside 1..64"),
+    ("dummies",    lambda v: rules.check_mos("nfet_01v8", 1.0, 0.15, 1, v), 5, 4,   "outside 0..4"),
 ]
 
 
