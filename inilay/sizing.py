@@ -94,6 +94,11 @@ class SizingError(ValueError):
     pass
 
 
+def is_number(value):
+    """A finite int or float; True and False are not numbers here."""
+    return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
+
+
 def device(cell, name):
     for row in CELLS[cell].DEVICES:
         if row[0] == name:
@@ -108,8 +113,8 @@ def geometry(cell, name):
 
 def mim_cap(w, l):
     """Kit MiM: area term plus the edge growth of both sides."""
-    if w <= 0 or l <= 0:
-        raise SizingError(f"MiM {w} x {l} um is not a plate")
+    if not (is_number(w) and is_number(l) and w > 0 and l > 0):
+        raise SizingError(f"MiM {w!r} x {l!r} um is not a plate")
     return MIM_CA * (w * l + MIM_DW * (w + l) + MIM_DW ** 2)
 
 
@@ -124,7 +129,7 @@ def node_cap(node, caps=None):
     else:
         total = 0.0
     for label, value in caps[node].items():
-        if not (isinstance(value, (int, float)) and math.isfinite(value) and value >= 0):
+        if not (is_number(value) and value >= 0):
             raise SizingError(f"capacitance {node}.{label} = {value!r} is not a positive number")
         total += value
     return total
@@ -177,7 +182,7 @@ class Detector:
             if key not in point:
                 raise SizingError(f"working point lacks {key}")
             value = point[key]
-            if not (isinstance(value, (int, float)) and math.isfinite(value) and value > 0):
+            if not (is_number(value) and value > 0):
                 raise SizingError(f"working point {key} = {value!r} is not a positive number")
         self.point  = point
         self.params = EKV if params is None else params
@@ -239,15 +244,16 @@ class Detector:
         edges = sorted({0.0, t_end, *active, *[t + t_p for t in active]})
         edges = [t for t in edges if t <= t_end]
 
-        def rhs(t, y, on):
-            aa, ab, sa, sb, m = y
-            wa, wb = self.i_weight(aa, sa), self.i_weight(ab, sb)
-            da = (self.i_switch(aa, on[0]) - wa) / self.c_a
-            db = (self.i_switch(ab, on[1]) - wb) / self.c_a
-            ia = wa + i_thr - self.i_node(sa)
-            ib = wb + i_thr - self.i_node(sb)
-            im = self.i_leak(m) - self.i_post(sa, m) - self.i_post(sb, m)
-            return [da, db, ia / self.c_syn, ib / self.c_syn, im / self.c_mem]
+        def slopes(t, y, on):
+            tail_a, tail_b, syn_a, syn_b, mem = y
+            weight_a, weight_b = self.i_weight(tail_a, syn_a), self.i_weight(tail_b, syn_b)
+            into_tail_a = self.i_switch(tail_a, on[0]) - weight_a
+            into_tail_b = self.i_switch(tail_b, on[1]) - weight_b
+            into_syn_a = weight_a + i_thr - self.i_node(syn_a)
+            into_syn_b = weight_b + i_thr - self.i_node(syn_b)
+            into_mem = self.i_leak(mem) - self.i_post(syn_a, mem) - self.i_post(syn_b, mem)
+            return [into_tail_a / self.c_a, into_tail_b / self.c_a, into_syn_a / self.c_syn,
+                    into_syn_b / self.c_syn, into_mem / self.c_mem]
 
         def trip(t, y, on):
             return y[4] - self.v_trip
@@ -261,7 +267,7 @@ class Detector:
             mid = 0.5 * (t0 + t1)
             on = [s is not None and s <= mid < s + t_p for s in starts]
             step = min(STEP_PULSE if any(on) else STEP_IDLE, t1 - t0)
-            sol = solve_ivp(rhs, (t0, t1), y, method="LSODA", args=(on,), rtol=1e-7,
+            sol = solve_ivp(slopes, (t0, t1), y, method="LSODA", args=(on,), rtol=1e-7,
                             atol=1e-9, max_step=step, events=trip if stop_at_trip else None)
             if not sol.success:
                 raise SizingError(f"integration failed: {sol.message}")
@@ -276,13 +282,13 @@ class Detector:
         tripped = tripped or bool(y[4].min() <= self.v_trip)
         return t, y[2], y[3], y[4], tripped
 
-    def fires(self, sep=0.0, single=False):
-        starts = [T_FIRST, None if single else T_FIRST + sep]
+    def fires(self, separation=0.0, single=False):
+        starts = [T_FIRST, None if single else T_FIRST + separation]
         return self.run(starts, stop_at_trip=True)[4]
 
-    def peak(self, sep=0.0, single=False):
+    def peak(self, separation=0.0, single=False):
         """Membrane excursion in units of Q_th, with the regenerative loop open."""
-        m = self.run([T_FIRST, None if single else T_FIRST + sep])[3]
+        m = self.run([T_FIRST, None if single else T_FIRST + separation])[3]
         return (self.mem_rest - m.min()) / (self.mem_rest - self.v_trip)
 
     def edge(self, tol=EDGE_TOL):
@@ -296,9 +302,9 @@ class Detector:
 
     def single_spike(self):
         """Charge one spike delivers, and the decay time of its current."""
-        t, sa, _, m, _ = self.run([T_FIRST, None], t_end=T_FIRST + T_TAIL)
+        t, syn_a, _, m, _ = self.run([T_FIRST, None], t_end=T_FIRST + T_TAIL)
         excess = np.array([self.i_post(s, v) - self.i_post(self.syn_rest, v)
-                           for s, v in zip(sa, m)])
+                           for s, v in zip(syn_a, m)])
         q1 = np.trapezoid(excess, t)
         k_end = np.searchsorted(t, T_FIRST + self.point["t_p"])
         k_peak = k_end + int(np.argmax(excess[k_end:]))
@@ -350,7 +356,7 @@ def scale_search(ok, lo, hi, tol=SCALE_TOL):
 def window(lower, upper):
     """Tightest ends: the highest lower bound and the lowest upper bound."""
     for label, value in {**lower, **upper}.items():
-        if not (isinstance(value, (int, float)) and math.isfinite(value)):
+        if not is_number(value):
             raise SizingError(f"window bound {label} = {value!r} is not a number")
     low = max(lower.items(), key=lambda item: item[1])
     high = min(upper.items(), key=lambda item: item[1])
@@ -372,33 +378,33 @@ def scaled(point, **factors):
 
 def report(point=None):
     point = dict(WORKING if point is None else point)
-    det = Detector(point)
-    q1, decay = det.single_spike()
-    r = q1 / det.q_th
-    edge = det.edge()
+    detector = Detector(point)
+    q1, decay = detector.single_spike()
+    r = q1 / detector.q_th
+    edge = detector.edge()
     lines = {
-        "c_syn_fF":          det.c_syn * 1e15,
-        "c_mem_fF":          det.c_mem * 1e15,
-        "v_rest_syn":        det.syn_rest,
-        "v_rest_mem":        det.mem_rest,
-        "v_trip":            det.v_trip,
-        "q_th_fC":           det.q_th * 1e15,
+        "c_syn_fF":          detector.c_syn * 1e15,
+        "c_mem_fF":          detector.c_mem * 1e15,
+        "v_rest_syn":        detector.syn_rest,
+        "v_rest_mem":        detector.mem_rest,
+        "v_trip":            detector.v_trip,
+        "q_th_fC":           detector.q_th * 1e15,
         "q1_fC":             q1 * 1e15,
         "r":                 r,
         "t_p_ns":            point["t_p"] * 1e9,
         "decay_ns":          decay * 1e9,
-        "leak_qth_per_ns":   det.leak_rate(),
-        "pair_peak_qth":     det.peak(0.0),
-        "single_peak_qth":   det.peak(single=True),
+        "leak_qth_per_ns":   detector.leak_rate(),
+        "pair_peak_qth":     detector.peak(0.0),
+        "single_peak_qth":   detector.peak(single=True),
         "edge_ns":           edge * 1e9,
     }
 
     # window of r, by scaling I_w
-    def fires_at(sep, single=False):
-        return lambda k: Detector(scaled(point, i_w=k)).fires(sep, single)
+    def fires_at(separation, single=False):
+        return lambda k: Detector(scaled(point, i_w=k)).fires(separation, single)
 
     def r_at(k):
-        return Detector(scaled(point, i_w=k)).single_spike()[0] / det.q_th
+        return Detector(scaled(point, i_w=k)).single_spike()[0] / detector.q_th
 
     lower = {
         "edge_0p5ns":   scale_search(fires_at(EDGE_LIMITS[0]), *SCALE_RANGE),
@@ -479,8 +485,11 @@ def measures(stdout, names):
     for line in stdout.splitlines():
         parts = line.split()
         if len(parts) >= 3 and parts[1] == "=" and parts[0].lower() in names:
+            name = parts[0].lower()
+            if name in found:
+                raise SizingError(f"measure {name} printed twice: {found[name]:g}, then {line!r}")
             try:
-                found[parts[0].lower()] = float(parts[2])
+                found[name] = float(parts[2])
             except ValueError:
                 raise SizingError(f"unparsed measure line: {line!r}") from None
     missing = [n for n in names if n not in found]

@@ -19,7 +19,7 @@ T_START     = 30e-9
 T_SLEW      = 30e-12
 T_TAIL      = 15e-9
 TOLERANCE   = 0.25
-EDGE_STEP   = 50e-12
+EDGE_STEP   = 5e-12
 SPIKE_LEVEL = 0.9
 SPIKE_WIDTH = 100e-12
 WORKERS     = 4
@@ -48,10 +48,10 @@ def pulse(start):
             f"{start + t_p:.6e} 0 {start + t_p + T_SLEW:.6e} 1.8")
 
 
-def deck(sep, single=False, closed=True):
+def deck(separation, single=False, closed=True):
     point = sizing.WORKING
     cells = dpi_synapse.schematic() + lif_neuron.schematic() + open_loop_neuron()
-    t_end = T_START + sep + T_TAIL
+    t_end = T_START + separation + T_TAIL
     # bias diodes mirror the cell devices one to one
     _, w_w, l_w = sizing.geometry("dpi_synapse", "Mw")
     _, w_dif, l_dif = sizing.geometry("dpi_synapse", "Mdif")
@@ -62,14 +62,14 @@ def deck(sep, single=False, closed=True):
         w_w=w_w, l_w=l_w, w_dif=w_dif, l_dif=l_dif, w_leak=w_leak, l_leak=l_leak,
         i_w=point["i_w"], i_thr=point["i_thr"], i_rest=point["i_rest"],
         i_tau=point["i_tau"], i_leak=point["i_leak"],
-        pulse_a=pulse(T_START), pulse_b=pulse(None if single else T_START + sep),
+        pulse_a=pulse(T_START), pulse_b=pulse(None if single else T_START + separation),
         neuron="lif_neuron" if closed else "lif_neuron_open",
         t_rest=f"{T_START - 0.5e-9:.6e}", t_end=f"{t_end:.6e}",
     )
 
 
-def simulate(sep, single=False, closed=True):
-    stdout, data = sizing.ngspice(deck(sep, single, closed), ["wave.txt"])
+def simulate(separation, single=False, closed=True):
+    stdout, data = sizing.ngspice(deck(separation, single, closed), ["wave.txt"])
     found = sizing.measures(stdout, ["v_rest", "v_min", "i_rest", "q_a", "v_trip", "i_net"])
     wave = data["wave.txt"]
     found.update(t=wave[:, 0], mem=wave[:, 1], out=wave[:, 2], i_a=wave[:, 3])
@@ -90,8 +90,8 @@ def spikes(t, out, t_from=T_START - 1e-9):
     return count
 
 
-def fires(sep):
-    run = simulate(sep)
+def fires(separation):
+    run = simulate(separation)
     return spikes(run["t"], run["out"]) > 0
 
 
@@ -122,15 +122,15 @@ def spice_figures(single, c_mem):
 
 
 def test_model_matches_ngspice_at_tt():
-    det = sizing.Detector()
-    q1, decay = det.single_spike()
+    detector = sizing.Detector()
+    q1, decay = detector.single_spike()
     model = {
-        "pair_peak":       det.peak(0.0),
-        "single_peak":     det.peak(single=True),
-        "edge_ns":         det.edge() * 1e9,
-        "r":               q1 / det.q_th,
+        "pair_peak":       detector.peak(0.0),
+        "single_peak":     detector.peak(single=True),
+        "edge_ns":         detector.edge() * 1e9,
+        "r":               q1 / detector.q_th,
         "decay_ns":        decay * 1e9,
-        "leak_qth_per_ns": det.leak_rate(),
+        "leak_qth_per_ns": detector.leak_rate(),
     }
     assert 0 < model["edge_ns"] < math.inf, f"model edge {model['edge_ns']} ns is not a kernel edge"
     lo = (1 - TOLERANCE) * model["edge_ns"] * 1e-9
@@ -149,25 +149,26 @@ def test_model_matches_ngspice_at_tt():
         while hi - lo > EDGE_STEP:
             points = np.linspace(lo, hi, WORKERS + 2)[1:-1]
             fired = list(pool.map(fires, points))
-            for sep, fire in zip(points, fired):
+            for separation, fire in zip(points, fired):
                 if fire:
-                    lo = sep
+                    lo = separation
                 else:
-                    hi = sep
+                    hi = separation
                     break
 
     spice = {
         "pair_peak":   peak(pair),
         "single_peak": peak(single),
         "edge_ns":     hi * 1e9,
-        **spice_figures(single, det.c_mem),
+        **spice_figures(single, detector.c_mem),
     }
     for name in model:
         print(f"{name:<16} model {model[name]:8.4f}   ngspice {spice[name]:8.4f}")
+    print(f"ngspice fires at {lo * 1e9:.4f} ns and is silent at {hi * 1e9:.4f} ns")
 
     assert spice["pair_peak"] > spice["single_peak"]
     assert model["pair_peak"] > model["single_peak"]
-    for name in ("pair_peak", "single_peak", "edge_ns"):
+    for name in model:
         assert model[name] == pytest.approx(spice[name], rel=TOLERANCE), name
 
 
@@ -185,9 +186,16 @@ def test_edge_search_lands_just_past_threshold():
         sizing.edge_search(lambda s: False, 0.0, 10e-9, 1e-12)
 
 
-def test_scale_search_finds_change():
-    scale = sizing.scale_search(lambda k: k > 2.5, 0.1, 10.0, 1e-4)
+@pytest.mark.parametrize("rising", [True, False])
+def test_scale_search_finds_change(rising):
+    scale = sizing.scale_search(lambda k: (k > 2.5) == rising, 0.1, 10.0, 1e-4)
     assert scale == pytest.approx(2.5, rel=1e-3)
+
+
+@pytest.mark.parametrize("answer", [True, False])
+def test_scale_search_without_change_fails(answer):
+    with pytest.raises(sizing.SizingError, match="no change between scales"):
+        sizing.scale_search(lambda k: answer, 0.1, 10.0)
 
 
 @pytest.mark.parametrize("flip", [False, True])
@@ -206,12 +214,15 @@ def test_window_rejects_empty_or_bad_bounds():
         sizing.window({"a": 2.0}, {"b": 1.0})
     with pytest.raises(sizing.SizingError, match="not a number"):
         sizing.window({"a": float("nan")}, {"b": 1.0})
+    with pytest.raises(sizing.SizingError, match="not a number"):
+        sizing.window({"a": True}, {"b": 2.0})
 
 
 @pytest.mark.parametrize("change, message", [
     ({"i_tau": float("nan")}, "i_tau"),
     ({"i_w": -20e-6},         "i_w"),
     ({"t_p": "0.25n"},        "t_p"),
+    ({"i_leak": True},        "i_leak"),
 ])
 def test_bad_working_point_raises(change, message):
     point = {**sizing.WORKING, **change}
@@ -232,8 +243,13 @@ def test_missing_inputs_raise():
     params = {k: v for k, v in sizing.EKV.items() if k != "Mtau"}
     with pytest.raises(sizing.SizingError, match="Mtau"):
         sizing.Detector(params=params)
-    with pytest.raises(sizing.SizingError, match="not a plate"):
-        sizing.mim_cap(-1.0, 1.0)
+    for w, l in ((-1.0, 1.0), (float("nan"), 1.0), (1.0, float("inf")), (True, 1.0), (1.0, None)):
+        with pytest.raises(sizing.SizingError, match="not a plate"):
+            sizing.mim_cap(w, l)
+    caps = {"syn": dict(sizing.NODE_CAPS["syn"], Mtau=True), "mem": sizing.NODE_CAPS["mem"],
+            "a": sizing.NODE_CAPS["a"]}
+    with pytest.raises(sizing.SizingError, match="Mtau"):
+        sizing.Detector(caps=caps)
 
 
 def test_garbled_ngspice_output_raises():
@@ -241,3 +257,6 @@ def test_garbled_ngspice_output_raises():
         sizing.measures("v_min = 1.2\n", ["v_min", "v_trip"])
     with pytest.raises(sizing.SizingError, match="unparsed"):
         sizing.measures("v_min = failed\n", ["v_min"])
+    with pytest.raises(sizing.SizingError, match="printed twice"):
+        sizing.measures("v_min = 1.2\nv_min = 1.3\n", ["v_min"])
+    assert sizing.measures("v_min = 1.2\nv_max = 1.3\n", ["v_min"]) == {"v_min": 1.2}
