@@ -1,0 +1,133 @@
+# ==============================================================================
+# benches/cellbench.py   spike counts and widths of the cell bench
+# ==============================================================================
+
+import os
+import re
+import sys
+from pathlib import Path
+
+from inilay import waves
+
+# separation of each probe in ns, A leading; None for A alone
+PROBES = {
+    "p0":     0.0,
+    "p0p5":   0.5,
+    "p1":     1.0,
+    "p1p5":   1.5,
+    "p2":     2.0,
+    "p3":     3.0,
+    "p4":     4.0,
+    "m4":    -4.0,
+    "single": None,
+}
+FAR         = ["p4", "m4"]
+SPIKE_LEVEL = 0.9
+SPIKE_WIDTH = 100e-12
+WIDTH_LEVEL = 0.9
+PULSE_WIDTH = 0.25e-9
+EDGE_TOL    = 1e-12
+COLUMNS     = ["v(out)", "v(mem)", "v(pa)", "v(pb)"]
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise waves.WaveError(f"{name} is not set; run this after the deck, from signoff")
+    return value
+
+
+def falls(t, v, vdd):
+    """Falling edges at half supply of an active-low input."""
+    return [start for start, _ in waves.spans(t, vdd - v, vdd / 2)]
+
+
+def check_inputs(probe, wave, vdd):
+    """Both inputs pulsed once at the probe's separation, so a stale alterparam cannot pass."""
+    t = wave["time"]
+    edge_a, edge_b = falls(t, wave["v(pa)"], vdd), falls(t, wave["v(pb)"], vdd)
+    separation = PROBES[probe]
+    expected_b = 0 if separation is None else 1
+    if len(edge_a) != 1 or len(edge_b) != expected_b:
+        raise waves.WaveError(f"{probe}: {len(edge_a)} pulses on A and {len(edge_b)} on B, "
+                              f"1 and {expected_b} expected")
+    if separation is not None and abs(edge_b[0] - edge_a[0] - separation * 1e-9) > EDGE_TOL:
+        raise waves.WaveError(f"{probe}: B fell {(edge_b[0] - edge_a[0]) * 1e9:.4f} ns after A, "
+                              f"not {separation} ns")
+    width = waves.widest(t, vdd - wave["v(pa)"], vdd / 2)
+    if abs(width - PULSE_WIDTH) > EDGE_TOL:
+        raise waves.WaveError(f"{probe}: A pulse {width * 1e12:.1f} ps wide, not {PULSE_WIDTH * 1e12:g} ps")
+
+
+def main():
+    folder = Path(environment("SIGNOFF_DIR"))
+    vdd = float(environment("SIGNOFF_VDD"))
+
+    # inputs as applied, spikes per probe
+    outputs = {}
+    for probe in PROBES:
+        wave = waves.read(folder / f"wave_{probe}.txt", COLUMNS)
+        check_inputs(probe, wave, vdd)
+        outputs[probe] = (wave["time"], wave["v(out)"])
+    for probe, (t, out) in outputs.items():
+        print(f"spikes_{probe} = {waves.spikes(t, out, SPIKE_LEVEL, SPIKE_WIDTH)}")
+
+    # zero-separation width, far peaks
+    t, out = outputs["p0"]
+    print(f"width_p0_ps = {waves.widest(t, out, WIDTH_LEVEL * vdd) * 1e12:.1f}")
+    for probe in FAR:
+        print(f"peak_{probe}_v = {outputs[probe][1].max():.4f}")
+
+    # simulation time
+    start, end = waves.stamps(folder / "clock.txt", 2)
+    print(f"sim_s = {end - start:.2f}")
+    print(f"sim_s_per_probe = {(end - start) / len(PROBES):.3f}")
+
+
+# ------------------------------------------------------------------------------
+# Table of the runs
+# ------------------------------------------------------------------------------
+
+def run_figures(path):
+    """Figures of one signoff sim run and its wall time, from what make kept of it."""
+    path = Path(path)
+    if not path.is_file():
+        raise waves.WaveError(f"{path}: no such run record")
+    text = path.read_text(errors="replace")
+    summary = re.search(r"^cellbench \S+: (.+)$", text, re.MULTILINE)
+    wall = re.search(r"^wall_s = (\S+)$", text, re.MULTILINE)
+    if not summary or not wall:
+        raise waves.WaveError(f"{path}: no figures or no wall time")
+    figures = {}
+    for item in summary.group(1).split(", "):
+        name, _, value = item.partition("=")
+        try:
+            figures[name] = float(value)
+        except ValueError:
+            raise waves.WaveError(f"{path}: unparsed figure {item!r}") from None
+    figures["wall_s"] = float(wall.group(1))
+    figures["wall_s_per_probe"] = figures["wall_s"] / figures["probes"]
+    return figures
+
+
+def table(paths):
+    if not paths:
+        raise waves.WaveError("no run records to tabulate")
+    runs = {Path(path).stem: run_figures(path) for path in paths}
+    names = list(next(iter(runs.values())))
+    width = max(len(run) for run in runs) + 2
+    print(f"{'figure':<18}" + "".join(f"{run:>{width}}" for run in runs))
+    for name in names:
+        values = [runs[run].get(name) for run in runs]
+        cells = ["-" if value is None else f"{value:.4g}" for value in values]
+        print(f"{name:<18}" + "".join(f"{cell:>{width}}" for cell in cells))
+
+
+if __name__ == "__main__":
+    try:
+        if sys.argv[1:2] == ["--table"]:
+            table(sys.argv[2:])
+        else:
+            main()
+    except waves.WaveError as error:
+        sys.exit(f"cellbench: {error}")
