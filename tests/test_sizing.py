@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from inilay import sizing
+from inilay import sizing, waves
 from inilay.blocks import dpi_synapse, lif_neuron
 
 BENCH       = Path(__file__).parent / "cases" / "sizing_pair.sp"
@@ -76,23 +76,10 @@ def simulate(separation, single=False, closed=True):
     return found
 
 
-def spikes(t, out, t_from=T_START - 1e-9):
-    """Output pulses above SPIKE_LEVEL for at least SPIKE_WIDTH."""
-    count, start = 0, None
-    for time, high in zip(t[t >= t_from], out[t >= t_from] > SPIKE_LEVEL):
-        if high and start is None:
-            start = time
-        elif not high and start is not None:
-            count += time - start >= SPIKE_WIDTH
-            start = None
-    if start is not None and t[-1] - start >= SPIKE_WIDTH:
-        count += 1
-    return count
-
-
 def fires(separation):
     run = simulate(separation)
-    return spikes(run["t"], run["out"]) > 0
+    after = run["t"] >= T_START - 1e-9
+    return waves.spikes(run["t"][after], run["out"][after], SPIKE_LEVEL, SPIKE_WIDTH) > 0
 
 
 def peak(run):
