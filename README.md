@@ -1,9 +1,21 @@
 # inilay
 
-inilay draws SKY130 layout primitives and spiking cells in Python with gdstk,
-writes their SPICE subcircuits, pins and abstracts, and builds the blocks of a
-coincidence detector for a Jeffress-model spike-to-digital converter: DPI
-synapse, LIF neuron, pulse generator, bias slice and delay tap.
+inilay draws SKY130 layout primitives and spiking cells in Python with gdstk
+and writes their SPICE subcircuits and pin lists. It is building the blocks of
+a coincidence detector for a Jeffress-model spike-to-digital converter.
+
+The parts that exist now are listed below.
+
+| Part                          | Views                                          |
+|-------------------------------|------------------------------------------------|
+| primitives `mos`, `ring` (with tap strips), `capmim` | GDS, SPICE subcircuit, pins |
+| blocks `dpi_synapse`, `lif_neuron` | GDS, SPICE subcircuit in `cells/`, pins; clean in DRC, LVS and extraction |
+| hand sizing (`inilay/sizing.py`)   | working point, window of r, edge sensitivities |
+| cell bench (`benches/cellbench.sp`) | pair probes of both blocks with ideal bias |
+
+The pulse generator, bias slice, delay tap and the detector itself, the
+primitives `mirror`, `pair`, `rpoly` and `pnp`, LEF abstracts and the command
+line are not written yet. `signoff/pending` lists every open item.
 
 ## 1 Setting up and running
 
@@ -11,11 +23,12 @@ The machine needs Python 3.10 or newer, the SKY130 PDK under `PDK_ROOT`
 (sky130A), ngspice, Magic, netgen and KLayout on the path, and the sign-off
 command `signoff`.
 
-| Command      | Does                                                                  |
-|--------------|-----------------------------------------------------------------------|
-| `make`       | installs the package and builds every layout and netlist into `build/` |
-| `make check` | runs the tests and `signoff run signoff/coincidence.toml`             |
-| `make cells` | rebuilds and refreshes the committed subcircuits in `cells/`          |
+| Command          | Does                                                                  |
+|------------------|-----------------------------------------------------------------------|
+| `make`           | installs the package and builds every layout and netlist into `build/` |
+| `make check`     | runs the tests and `signoff run signoff/coincidence.toml`             |
+| `make cells`     | rebuilds and refreshes the committed subcircuits in `cells/`          |
+| `make cellbench` | runs the cell bench at the three corners, extracted and from the schematics, outside CI |
 
 ## 2 Sign-off
 
@@ -29,8 +42,9 @@ reason.
 
 | Path        | Contents                                                   |
 |-------------|------------------------------------------------------------|
-| `inilay/`   | package: tech, rules, cell, primitives, blocks, sizing     |
+| `inilay/`   | package: tech, rules, cell, primitives, blocks, sizing, waves |
 | `cells/`    | block subcircuits, refreshed by `make cells` and held equal to the build |
+| `benches/`  | ngspice decks and their post scripts                       |
 | `signoff/`  | sign-off configuration, locked limits, pending list        |
 | `tests/`    | pytest; `tests/cases/` own inputs                          |
 | `doc/`      | design review log                                          |
