@@ -50,7 +50,7 @@ class Block:
         self.order = list(order) if order is not None else names
         self.rows = list(rows)
         self.stubs = []          # (x, y_via, net)
-        self.plates = []         # MiM bottom plates, (net, box)
+        self.plates = []         # MiM bottom plates, (device, box)
         _check_table(name, names, self.table, self.order)
 
     # ------------------------------------------------------------ placement
