@@ -7,7 +7,7 @@ import os
 
 import gdstk
 
-from inilay import tech
+from inilay import rules, tech
 
 
 class Cell:
@@ -104,7 +104,7 @@ class Cell:
 
 def quarter_turns(rotation):
     """Rotation in radians as a whole number of quarter turns."""
-    if isinstance(rotation, bool) or not isinstance(rotation, (int, float)) or not math.isfinite(rotation):
+    if not rules.is_number(rotation):
         raise ValueError(f"rotation {rotation!r} is not a number of radians")
     turns = rotation / (math.pi / 2)
     if abs(turns - round(turns)) > 1e-9:

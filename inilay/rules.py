@@ -120,6 +120,11 @@ def rule(name):
 # Input screening
 # ------------------------------------------------------------------------------
 
+def is_number(value):
+    """A finite int or float; True and False are not numbers here."""
+    return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
+
+
 def number(label, value):
     if value is None:
         raise RuleError(f"{label} is missing")

@@ -14,6 +14,7 @@ from scipy.integrate import solve_ivp
 from scipy.optimize import brentq, least_squares
 
 from inilay.blocks import dpi_synapse, lif_neuron
+from inilay.rules import is_number
 
 # ------------------------------------------------------------------------------
 # Conditions and working point
@@ -92,11 +93,6 @@ OWNER = {
 
 class SizingError(ValueError):
     pass
-
-
-def is_number(value):
-    """A finite int or float; True and False are not numbers here."""
-    return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
 
 
 def device(cell, name):
