@@ -14,6 +14,7 @@ from scipy.integrate import solve_ivp
 from scipy.optimize import brentq, least_squares
 
 from inilay.blocks import dpi_synapse, lif_neuron
+from inilay import waves
 from inilay.rules import is_number
 
 # ------------------------------------------------------------------------------
@@ -26,12 +27,10 @@ TEMP   = 27.0
 U_T    = 8.617333e-5 * (TEMP + 273.15)
 
 WORKING = {
-    "i_w":    110e-6,
+    "i_w":    10.5e-6,
+    "i_tau":  12e-6,
     "i_leak": 8e-6,
-    "i_thr":  0.05e-6,
-    "i_rest": 0.05e-6,
-    "i_tau":  2e-6,
-    "t_p":    0.25e-9,
+    "t_p":    0.15e-9,
 }
 
 EDGE_LIMITS = (0.5e-9, 4e-9)
@@ -39,11 +38,13 @@ EDGE_TOL    = 1e-12
 SCALE_TOL   = 1e-3
 SCALE_RANGE = (0.2, 2.5)
 SEP_MAX     = 10e-9
-T_FIRST     = 1e-9
-T_TAIL      = 15e-9
+T_FIRST     = 2e-9
+T_TAIL      = 8e-9
 STEP_PULSE  = 5e-12
+T_SLEW      = 30e-12
 STEP_IDLE   = 20e-12
 SENSE_STEP  = 1.1
+VT_STEP     = 2e-3
 
 # MiM per area and edge growth, from the kit's cap_mim_m3_1 card
 # (sw_cap_mim_ca, sw_cap_mim_dw in parameters_cap_nom.spice).
@@ -55,23 +56,45 @@ MIM_DW = 0.15
 # ------------------------------------------------------------------------------
 
 # EKV constants at tt, 27 C, each device at its size and bias range in the
-# cell tables; node capacitances in F at syn 0.6 V, mem 1.3 V. Re-fit both
+# cell tables; node capacitances in F at the CAP_BIAS levels. Re-fit both
 # with `python3 -m inilay.sizing --fit` (ngspice DC and AC) and paste here.
 EKV = {
-    "Mpre":  dict(i_sq=1.1032e-07, vt0=0.7593, n=1.7328, sigma=+0.2297, lam=+0.2976),  # rms ln error 0.035
-    "Mw":    dict(i_sq=1.0651e-07, vt0=0.7497, n=1.5061, sigma=+0.1335, lam=+0.1024),  # rms ln error 0.113
-    "Mdif":  dict(i_sq=1.5123e-06, vt0=0.6674, n=1.3722, sigma=-0.0454, lam=-0.5000),  # rms ln error 0.016
-    "Msyn":  dict(i_sq=5.6729e-07, vt0=0.6785, n=1.4192, sigma=+0.0127, lam=+0.0347),  # rms ln error 0.051
-    "Mtau":  dict(i_sq=3.5744e-07, vt0=0.5985, n=1.4505, sigma=+0.0494, lam=+0.6092),  # rms ln error 0.038
-    "Mleak": dict(i_sq=1.2683e-07, vt0=0.9128, n=1.6174, sigma=-0.0341, lam=+1.0270),  # rms ln error 0.042
-    "Mi1n":  dict(i_sq=5.8958e-07, vt0=0.6905, n=1.2439, sigma=+0.0077, lam=-0.3589),  # rms ln error 0.017
-    "Mi1p":  dict(i_sq=2.2702e-07, vt0=0.5699, n=1.3890, sigma=-0.1251, lam=-0.2105),  # rms ln error 0.002
+    "Mpre":  dict(i_sq=1.6808e-07, vt0=0.7776, n=2.3067, sigma=+0.0904, lam=+0.8367),  # rms ln error 0.172
+    "Mtau":  dict(i_sq=3.0409e-07, vt0=0.5403, n=1.0351, sigma=+0.0054, lam=-0.0216),  # rms ln error 0.028
+    "Mcn":   dict(i_sq=3.4610e-07, vt0=0.6941, n=1.4507, sigma=+0.0361, lam=+0.2021),  # rms ln error 0.112
+    "Mcp":   dict(i_sq=1.7126e-07, vt0=0.7516, n=2.3270, sigma=+0.0966, lam=+0.6798),  # rms ln error 0.166
+    "Mhys":  dict(i_sq=1.3790e-07, vt0=0.6806, n=2.3248, sigma=+0.0125, lam=+1.0576),  # rms ln error 0.160
+    "Mdn":   dict(i_sq=3.4081e-07, vt0=0.6908, n=1.4217, sigma=+0.0428, lam=+0.0394),  # rms ln error 0.144
+    "Mdp":   dict(i_sq=1.6678e-07, vt0=0.7368, n=2.2986, sigma=+0.0992, lam=+0.5651),  # rms ln error 0.168
+    "Msyn":  dict(i_sq=2.2970e-07, vt0=0.6345, n=1.1929, sigma=+0.0546, lam=+0.0098),  # rms ln error 0.313
+    "Mw":    dict(i_sq=3.3750e-07, vt0=0.5439, n=1.0917, sigma=+0.0046, lam=+0.0098),  # rms ln error 0.033
+    "Mleak": dict(i_sq=1.2026e-07, vt0=0.9736, n=1.3402, sigma=-0.0084, lam=+0.2026),  # rms ln error 0.037
+    "Mi1n":  dict(i_sq=1.4190e-06, vt0=0.6776, n=1.4079, sigma=-0.0266, lam=-0.5000),  # rms ln error 0.007
+    "Mi1p":  dict(i_sq=4.0221e-07, vt0=0.6786, n=1.6001, sigma=-0.0554, lam=-0.3302),  # rms ln error 0.009
 }
 
 NODE_CAPS = {
-    "a": {"Mpre": 2.380e-15, "Mw": 6.427e-15},
-    "syn": {"Mw": 1.379e-15, "Mthr": 8.623e-17, "Mdif": 2.361e-15, "Msyn": 3.112e-15, "Mtau": 1.718e-16},
-    "mem": {"Mleak": 5.108e-16, "Mi1n": 6.274e-16, "Mi1p": 9.574e-16, "Mfb": 1.538e-16, "Mrst": 5.013e-16, "2xMsyn": 1.455e-15},
+    "syn": {"Mpre": 1.323e-15, "Mtau": 8.563e-16, "Mcn": 1.245e-15, "Mcp": 2.157e-15},
+    "son": {"Mcn": 3.860e-16, "Mcp": 3.757e-16, "Mhys": 9.130e-17, "Mdn": 1.245e-15, "Mdp": 1.625e-15},
+    "sw": {"Mhys": 4.336e-16, "Mdn": 3.860e-16, "Mdp": 2.816e-16, "Msyn": 1.541e-15},
+    "x": {"Msyn": 7.757e-16, "Mw": 1.203e-15},
+    "mem": {"Mleak": 1.128e-15, "Mi1n": 2.990e-15, "Mi1p": 3.545e-15, "Mfb": 3.661e-16, "Mrst": 5.013e-16, "2xMsyn": 1.465e-15},
+}
+
+# Two nodes swing through a region where a large device changes its
+# capacitance: the limiter's drain x, where Mw leaves triode, and mem near
+# the supply, where Mleak is in triode and its gate couples half its
+# channel. Each takes a table of its device capacitance over its levels.
+LEVELS = {
+    "x":   [0.02, 0.1, 0.2, 0.3, 0.45, 0.6, 0.9, 1.3],
+    "mem": [0.6, 0.8, 1.0, 1.2, 1.4, 1.5, 1.6, 1.7, 1.8],
+}
+# Mpre's gate to drain capacitance, through which the pulse edges kick syn
+KICK = 3.273e-15
+
+TABLES = {
+    "x": [3.567e-14, 3.055e-14, 1.995e-14, 8.694e-15, 3.198e-15, 2.322e-15, 1.979e-15, 1.842e-15],
+    "mem": [9.871e-15, 1.020e-14, 1.029e-14, 1.008e-14, 1.042e-14, 1.297e-14, 1.913e-14, 2.469e-14, 2.796e-14],
 }
 
 # ------------------------------------------------------------------------------
@@ -81,14 +104,25 @@ NODE_CAPS = {
 CELLS = {"dpi_synapse": dpi_synapse, "lif_neuron": lif_neuron}
 OWNER = {
     "Mpre":  "dpi_synapse",
-    "Mw":    "dpi_synapse",
-    "Mdif":  "dpi_synapse",
-    "Msyn":  "dpi_synapse",
     "Mtau":  "dpi_synapse",
+    "Mcn":   "dpi_synapse",
+    "Mcp":   "dpi_synapse",
+    "Mhys":  "dpi_synapse",
+    "Mdn":   "dpi_synapse",
+    "Mdp":   "dpi_synapse",
+    "Msyn":  "dpi_synapse",
+    "Mw":    "dpi_synapse",
     "Mleak": "lif_neuron",
     "Mi1n":  "lif_neuron",
     "Mi1p":  "lif_neuron",
 }
+
+# where each modelled device sits: one per synapse, once in the neuron, and
+# the bias replicas that set vw, vtau and vleak
+SYNAPSE_DEVICES = ["Mpre", "Mtau", "Mcn", "Mcp", "Mhys", "Mdn", "Mdp", "Msyn", "Mw"]
+NEURON_DEVICES  = ["Mleak", "Mi1n", "Mi1p"]
+REPLICAS        = ["Mw", "Mtau", "Mleak"]
+NODES           = ["syn", "son", "sw", "x", "mem"]
 
 
 class SizingError(ValueError):
@@ -140,22 +174,26 @@ def _softplus_sq(x):
     return s * s
 
 
-def _ekv(name, p, vg, vs, vd, vb, softplus_sq, absolute):
+def _ekv(name, p, vg, vs, vd, vb, softplus_sq, absolute, shift=0.0):
     kind, w, l = geometry(OWNER[name], name)
     if kind.startswith("pfet"):
         vg, vs, vd = vb - vg, vb - vs, vb - vd
     else:
         vg, vs, vd = vg - vb, vs - vb, vd - vb
     vds = vd - vs
-    vp = (vg - p["vt0"] + p["sigma"] * absolute(vds)) / p["n"]
+    vp = (vg - p["vt0"] - shift + p["sigma"] * absolute(vds)) / p["n"]
     forward = softplus_sq((vp - vs) / (2 * U_T))
     reverse = softplus_sq((vp - vd) / (2 * U_T))
     return p["i_sq"] * (w / l) * (forward - reverse) * (1 + p["lam"] * absolute(vds))
 
 
-def current(name, vg, vs, vd, vb, params=None):
-    """Channel current, drain to source for nfet and source to drain for pfet."""
-    return _ekv(name, (params or EKV)[name], vg, vs, vd, vb, _softplus_sq, abs)
+def current(name, vg, vs, vd, vb, params=None, shift=0.0):
+    """Channel current, drain to source for nfet and source to drain for pfet.
+
+    shift raises the magnitude of the threshold, so a positive shift weakens
+    either kind of device.
+    """
+    return _ekv(name, (params or EKV)[name], vg, vs, vd, vb, _softplus_sq, abs, shift)
 
 
 def current_array(name, params, vg, vs, vd, vb):
@@ -163,16 +201,61 @@ def current_array(name, params, vg, vs, vd, vb):
 
 
 # ------------------------------------------------------------------------------
+# Pelgrom
+# ------------------------------------------------------------------------------
+
+def kit_matching(path=None):
+    """Threshold matching constants of nfet_01v8 and pfet_01v8 in V um."""
+    path = path or os.path.join(kit_root(), "libs.tech", "combined", "continuous",
+                                "models_global.spice")
+    if not os.path.isfile(path):
+        raise SizingError(f"{path}: no kit matching file")
+    found = {}
+    for line in open(path):
+        for kind in ("nfet_01v8", "pfet_01v8"):
+            key = f"sw_mm_vth0_sky130_fd_pr__{kind}"
+            fields = line.replace("+", " ").replace("=", " ").split()
+            if fields[:1] == [key]:
+                try:
+                    found[kind] = float(fields[1]) if kind not in found else found[kind]
+                except (IndexError, ValueError):
+                    raise SizingError(f"{path}: unparsed matching line {line.strip()!r}") from None
+    for kind in ("nfet_01v8", "pfet_01v8"):
+        if not (kind in found and found[kind] > 0):
+            raise SizingError(f"{path}: no threshold matching constant for {kind}")
+    return found
+
+
+def sigma_vt(kind, w, l, matching):
+    """One device's threshold sigma, with the kit's small-geometry factors.
+
+    The nfet_01v8 card scales its mismatch term by three geometry factors
+    (its delvto line); the pfet_01v8 card adds the term unscaled.
+    """
+    if not (is_number(w) and is_number(l) and w > 0 and l > 0):
+        raise SizingError(f"{kind} {w!r} / {l!r} um has no area")
+    base = matching[kind] / math.sqrt(w * l)
+    if kind == "nfet_01v8":
+        return base * (0.008 * 8 / l + 0.992) * (0.035 * 7 / w + 0.965) * (0.001 * 56 / (w * l) + 0.999)
+    return base
+
+
+# ------------------------------------------------------------------------------
 # Detector model
 # ------------------------------------------------------------------------------
 
-REQUIRED = ("i_w", "i_leak", "i_thr", "i_rest", "i_tau", "t_p")
+REQUIRED = ("i_w", "i_tau", "i_leak", "t_p")
 
 
 class Detector:
-    """Two synapse nodes and the membrane, integrated in time."""
+    """Two synapses and the membrane, integrated in time.
 
-    def __init__(self, point=None, params=None, caps=None):
+    shifts maps (site, device) to a threshold shift in V, where site is
+    "a", "b", "neuron" or "bias"; widths maps a synapse device to a width
+    factor in both synapses, and pulses a synapse to a pulse width factor.
+    """
+
+    def __init__(self, point=None, params=None, caps=None, shifts=None, widths=None, pulses=None):
         point = dict(WORKING if point is None else point)
         for key in REQUIRED:
             if key not in point:
@@ -182,89 +265,127 @@ class Detector:
                 raise SizingError(f"working point {key} = {value!r} is not a positive number")
         self.point  = point
         self.params = EKV if params is None else params
-        self.c_syn  = node_cap("syn", caps)
-        self.c_mem  = node_cap("mem", caps)
-        self.c_a    = node_cap("a", caps)
+        self.shifts = dict(shifts or {})
+        self.widths = dict(widths or {})
+        self.pulses = dict(pulses or {})
+        self.caps   = {node: node_cap(node, caps) for node in NODES}
+        for node, levels in LEVELS.items():
+            table = TABLES.get(node, [])
+            if len(table) != len(levels) or not all(is_number(c) and c > 0 for c in table):
+                raise SizingError(f"no capacitance table for node {node}; run --fit")
+        self.c_mim_mem = mim_cap(*device("lif_neuron", "Cmem")[3:])
+        self.c_syn  = self.caps["syn"]
+        self.c_mem  = self.caps["mem"]
 
         for name in OWNER:
             if name not in self.params:
                 raise SizingError(f"no EKV constants for {name}; run --fit")
 
         # replica biases
-        i = self.i
-        self.v_rest = brentq(lambda v: i("Mdif", v, 0, v, 0) - point["i_rest"], 0, VDD)
-        self.v_tau  = brentq(lambda v: i("Mtau", v, self.v_rest, v, 0) - point["i_tau"],
-                             self.v_rest, VDD)
-        self.v_leak = brentq(lambda v: i("Mleak", v, VDD, v, VDD) - point["i_leak"], 0, VDD)
-        self.v_w    = brentq(lambda v: i("Mw", v, VDD, v, VDD) - point["i_w"], 0, VDD)
+        def replica(name, vb, target, low, high):
+            return brentq(lambda v: self.i(name, "bias", v, vb, v, vb) - target, low, high)
+        self.v_w    = replica("Mw", 0.0, point["i_w"], 0.0, VDD)
+        self.v_tau  = replica("Mtau", 0.0, point["i_tau"], 0.0, VDD)
+        self.v_leak = brentq(lambda v: self.i("Mleak", "bias", v, VDD, v, VDD) - point["i_leak"],
+                             0.0, VDD)
 
-        # rest state and threshold
-        self.syn_rest = brentq(lambda v: point["i_thr"] - self.i_node(v), 0, VDD)
-        self.a_rest = brentq(lambda a: self.i_switch(a, False) - self.i_weight(a, self.syn_rest),
-                             self.syn_rest, VDD)
-        self.mem_rest = brentq(lambda m: self.i_leak(m) - 2 * self.i_post(self.syn_rest, m),
-                               0.5, VDD)
-        self.v_trip = brentq(lambda v: i("Mi1n", v, 0, v, 0)
-                             - i("Mi1p", v, VDD, v, VDD), 0.2, VDD - 0.2)
-        self.q_th = self.c_mem * (self.mem_rest - self.v_trip)
+        # trip points
+        self.v_trip = brentq(lambda v: self.i("Mi1n", "neuron", v, 0, v, 0)
+                             - self.i("Mi1p", "neuron", v, VDD, v, VDD), 0.2, VDD - 0.2)
+        self.v_switch = brentq(lambda v: self.i("Mcn", "a", v, 0, v, 0)
+                               - self.i("Mcp", "a", v, VDD, v, VDD), 0.2, VDD - 0.2)
 
-    def i(self, name, vg, vs, vd, vb):
-        return current(name, vg, vs, vd, vb, self.params)
+        # rest: syn discharged, the stretcher off, mem held up by the leak
+        self.mem_rest = brentq(lambda m: self.i_leak(m) - 2 * self.i("Msyn", "a", 0.0, 0.0, m, 0.0),
+                               self.v_trip, VDD)
+        self.q_th = self.charge(self.v_trip, self.mem_rest)
 
-    def i_node(self, s):
-        """Current the diode and the decay device sink from syn."""
-        return self.i("Mdif", s, 0, s, 0) + self.i("Mtau", self.v_tau, self.v_rest, s, 0)
+    def i(self, name, site, vg, vs, vd, vb):
+        shift = self.shifts.get((site, name), 0.0)
+        scale = self.widths.get(name, 1.0) if site in ("a", "b") else 1.0
+        return scale * current(name, vg, vs, vd, vb, self.params, shift)
 
-    def i_switch(self, a, on):
-        """Mpre from vdd into node a, its gate low while the pulse is on."""
-        return self.i("Mpre", 0.0 if on else VDD, VDD, a, VDD)
+    def node_slopes(self, into, x):
+        caps = [self.caps["syn"], self.caps["son"], self.caps["sw"], self.cap_at("x", x)]
+        return [current / cap for current, cap in zip(into, caps)]
 
-    def i_weight(self, a, s):
-        """Mw from node a into syn."""
-        return self.i("Mw", self.v_w, a, s, VDD)
+    def cap_at(self, node, v):
+        table = float(np.interp(v, LEVELS[node], TABLES[node]))
+        return table + (self.c_mim_mem if node == "mem" else 0.0)
 
-    def i_post(self, s, m):
-        return self.i("Msyn", s, 0, m, 0)
+    def charge(self, low, high):
+        """Charge that moves mem from low to high."""
+        grid = np.linspace(low, high, 201)
+        return float(np.trapezoid([self.cap_at("mem", v) for v in grid], grid))
 
     def i_leak(self, m):
-        return self.i("Mleak", self.v_leak, VDD, m, VDD)
+        return self.i("Mleak", "neuron", self.v_leak, VDD, m, VDD)
+
+    def synapse(self, site, y, gate, mem):
+        """Node currents of one synapse, and the current it sinks from mem.
+
+        gate is pre_n and its slope; the slope couples into syn through Mpre.
+        """
+        syn, son, sw, x = y
+        i = self.i
+        into_syn = (i("Mpre", site, gate[0], VDD, syn, VDD) - i("Mtau", site, self.v_tau, 0.0, syn, 0.0)
+                    + KICK * gate[1])
+        into_son = (i("Mcp", site, syn, VDD, son, VDD) + i("Mhys", site, sw, VDD, son, VDD)
+                    - i("Mcn", site, syn, 0.0, son, 0.0))
+        into_sw = i("Mdp", site, son, VDD, sw, VDD) - i("Mdn", site, son, 0.0, sw, 0.0)
+        post = i("Msyn", site, sw, x, mem, 0.0)
+        into_x = post - i("Mw", site, self.v_w, 0.0, x, 0.0)
+        return [into_syn, into_son, into_sw, into_x], post
 
     # --------------------------------------------------------------- waveforms
 
     def run(self, starts, t_end=None, stop_at_trip=False):
-        """Pulse synapse k at starts[k] (None for idle); returns t, syn_a, syn_b, mem, tripped."""
-        p = self.point
-        t_p, i_thr = p["t_p"], p["i_thr"]
+        """Pulse synapse k at starts[k] (None for idle).
+
+        Returns t, the node voltages (syn, son, sw, x of A, then of B, then
+        mem), the current A sinks from mem, and whether mem tripped.
+        """
+        widths = [self.point["t_p"] * self.pulses.get(site, 1.0) for site in ("a", "b")]
         active = [t for t in starts if t is not None]
         t_end = (max(active) if active else 0) + T_TAIL if t_end is None else t_end
-        edges = sorted({0.0, t_end, *active, *[t + t_p for t in active]})
+        corners = [t for s, w in zip(starts, widths) if s is not None
+                   for t in (s, s + T_SLEW, s + w, s + w + T_SLEW)]
+        edges = sorted({0.0, t_end, *corners})
         edges = [t for t in edges if t <= t_end]
 
+        def gate(k, t):
+            """pre_n of synapse k and its slope, the bench's 30 ps ramps."""
+            s, w = starts[k], widths[k]
+            if s is None or t < s or t >= s + w + T_SLEW:
+                return VDD, 0.0
+            if t < s + T_SLEW:
+                return VDD * (1 - (t - s) / T_SLEW), -VDD / T_SLEW
+            if t < s + w:
+                return 0.0, 0.0
+            return VDD * (t - s - w) / T_SLEW, VDD / T_SLEW
+
         def slopes(t, y, on):
-            tail_a, tail_b, syn_a, syn_b, mem = y
-            weight_a, weight_b = self.i_weight(tail_a, syn_a), self.i_weight(tail_b, syn_b)
-            into_tail_a = self.i_switch(tail_a, on[0]) - weight_a
-            into_tail_b = self.i_switch(tail_b, on[1]) - weight_b
-            into_syn_a = weight_a + i_thr - self.i_node(syn_a)
-            into_syn_b = weight_b + i_thr - self.i_node(syn_b)
-            into_mem = self.i_leak(mem) - self.i_post(syn_a, mem) - self.i_post(syn_b, mem)
-            return [into_tail_a / self.c_a, into_tail_b / self.c_a, into_syn_a / self.c_syn,
-                    into_syn_b / self.c_syn, into_mem / self.c_mem]
+            mem = y[8]
+            into_a, post_a = self.synapse("a", y[0:4], gate(0, t), mem)
+            into_b, post_b = self.synapse("b", y[4:8], gate(1, t), mem)
+            into_mem = self.i_leak(mem) - post_a - post_b
+            return (self.node_slopes(into_a, y[3]) + self.node_slopes(into_b, y[7])
+                    + [into_mem / self.cap_at("mem", mem)])
 
         def trip(t, y, on):
-            return y[4] - self.v_trip
+            return y[8] - self.v_trip
         trip.terminal  = True
         trip.direction = -1
 
-        y = [self.a_rest, self.a_rest, self.syn_rest, self.syn_rest, self.mem_rest]
+        y = list(self.rest_state())
         tripped = False
         ts, ys = [np.array([0.0])], [np.array(y)[:, None]]
         for t0, t1 in zip(edges[:-1], edges[1:]):
             mid = 0.5 * (t0 + t1)
-            on = [s is not None and s <= mid < s + t_p for s in starts]
-            step = min(STEP_PULSE if any(on) else STEP_IDLE, t1 - t0)
-            sol = solve_ivp(slopes, (t0, t1), y, method="LSODA", args=(on,), rtol=1e-7,
-                            atol=1e-9, max_step=step, events=trip if stop_at_trip else None)
+            on = [s is not None and s <= mid < s + w + T_SLEW for s, w in zip(starts, widths)]
+            step = min(STEP_PULSE if any(on) or t1 - t0 < 4e-9 else STEP_IDLE, t1 - t0)
+            sol = solve_ivp(slopes, (t0, t1), y, method="LSODA", args=(on,), rtol=1e-6,
+                            atol=1e-8, max_step=step, events=trip if stop_at_trip else None)
             if not sol.success:
                 raise SizingError(f"integration failed: {sol.message}")
             ts.append(sol.t[1:])
@@ -275,45 +396,75 @@ class Detector:
                 break
         t = np.concatenate(ts)
         y = np.concatenate(ys, axis=1)
-        tripped = tripped or bool(y[4].min() <= self.v_trip)
-        return t, y[2], y[3], y[4], tripped
+        post_a = np.array([self.i("Msyn", "a", sw, x, m, 0.0) for sw, x, m in zip(y[2], y[3], y[8])])
+        tripped = tripped or bool(y[8].min() <= self.v_trip)
+        return t, y, post_a, tripped
+
+    def rest_state(self):
+        """Node voltages at rest, by settling an idle run of both synapses."""
+        if not hasattr(self, "_rest"):
+            low = [0.0, VDD, 0.0, 0.0]
+            y0 = low + low + [self.mem_rest]
+
+            def slopes(t, y):
+                into_a, post_a = self.synapse("a", y[0:4], (VDD, 0.0), y[8])
+                into_b, post_b = self.synapse("b", y[4:8], (VDD, 0.0), y[8])
+                return (self.node_slopes(into_a, y[3]) + self.node_slopes(into_b, y[7])
+                        + [(self.i_leak(y[8]) - post_a - post_b) / self.cap_at("mem", y[8])])
+            sol = solve_ivp(slopes, (0, 5e-9), y0, method="LSODA", rtol=1e-6, atol=1e-8)
+            if not sol.success:
+                raise SizingError(f"rest integration failed: {sol.message}")
+            self._rest = sol.y[:, -1]
+        return self._rest
+
+    def starts(self, separation=0.0, single=False):
+        """Pulse times, A leading for a positive separation."""
+        if single:
+            return [T_FIRST, None]
+        if separation >= 0:
+            return [T_FIRST, T_FIRST + separation]
+        return [T_FIRST - separation, T_FIRST]
 
     def fires(self, separation=0.0, single=False):
-        starts = [T_FIRST, None if single else T_FIRST + separation]
-        return self.run(starts, stop_at_trip=True)[4]
+        return self.run(self.starts(separation, single), stop_at_trip=True)[3]
 
     def peak(self, separation=0.0, single=False):
         """Membrane excursion in units of Q_th, with the regenerative loop open."""
-        m = self.run([T_FIRST, None if single else T_FIRST + separation])[3]
-        return (self.mem_rest - m.min()) / (self.mem_rest - self.v_trip)
+        mem = self.run(self.starts(separation, single))[1][8]
+        return self.charge(mem.min(), self.mem_rest) / self.q_th
 
-    def edge(self, tol=EDGE_TOL):
+    def edge(self, sign=+1, tol=EDGE_TOL):
         if not self.fires(0.0):
             return 0.0
         if self.fires(single=True):
             return math.inf
-        return edge_search(self.fires, 0.0, SEP_MAX, tol)
+        return edge_search(lambda s: self.fires(sign * s), 0.0, SEP_MAX, tol)
 
     # --------------------------------------------------------------- figures
 
     def single_spike(self):
-        """Charge one spike delivers, and the decay time of its current."""
-        t, syn_a, _, m, _ = self.run([T_FIRST, None], t_end=T_FIRST + T_TAIL)
-        excess = np.array([self.i_post(s, v) - self.i_post(self.syn_rest, v)
-                           for s, v in zip(syn_a, m)])
+        """Charge one spike delivers, and how long its current lasts."""
+        t, y, post_a, _ = self.run([T_FIRST, None], t_end=T_FIRST + T_TAIL)
+        excess = post_a - post_a[0]
         q1 = np.trapezoid(excess, t)
-        k_end = np.searchsorted(t, T_FIRST + self.point["t_p"])
-        k_peak = k_end + int(np.argmax(excess[k_end:]))
-        below = np.nonzero(excess[k_peak:] < excess[k_peak] / math.e)[0]
-        if below.size == 0:
-            raise SizingError("synaptic current does not decay within the run")
-        decay = t[k_peak + below[0]] - t[k_peak]
-        return q1, decay
+        return q1, on_time(t, excess, self.point["i_w"])
 
     def leak_rate(self):
         """Net restoring current at the trip point, in Q_th per ns."""
-        net = self.i_leak(self.v_trip) - 2 * self.i_post(self.syn_rest, self.v_trip)
+        net = self.i_leak(self.v_trip) - 2 * self.i("Msyn", "a", 0.0, 0.0, self.v_trip, 0.0)
         return net * 1e-9 / self.q_th
+
+
+def on_time(t, current, i_w):
+    """First rise to last fall of the synaptic current through half the weight current.
+
+    The start is not taken at half the peak, because the switch-on spike
+    that charges the limiter's drain is several times the weight current.
+    """
+    spans = waves.spans(t, current, i_w / 2)
+    if not spans:
+        raise SizingError(f"synaptic current never reaches {i_w / 2 * 1e6:g} uA")
+    return spans[-1][1] - spans[0][0]
 
 
 # ------------------------------------------------------------------------------
@@ -375,32 +526,35 @@ def scaled(point, **factors):
 def report(point=None):
     point = dict(WORKING if point is None else point)
     detector = Detector(point)
-    q1, decay = detector.single_spike()
+    q1, on = detector.single_spike()
     r = q1 / detector.q_th
     edge = detector.edge()
     lines = {
         "c_syn_fF":          detector.c_syn * 1e15,
         "c_mem_fF":          detector.c_mem * 1e15,
-        "v_rest_syn":        detector.syn_rest,
-        "v_rest_mem":        detector.mem_rest,
+        "v_switch":          detector.v_switch,
         "v_trip":            detector.v_trip,
+        "v_rest_mem":        detector.mem_rest,
         "q_th_fC":           detector.q_th * 1e15,
         "q1_fC":             q1 * 1e15,
         "r":                 r,
         "t_p_ns":            point["t_p"] * 1e9,
-        "decay_ns":          decay * 1e9,
+        "on_time_ns":        on * 1e9,
+        "ramp_ns":           ramp_time(detector) * 1e9,
         "leak_qth_per_ns":   detector.leak_rate(),
         "pair_peak_qth":     detector.peak(0.0),
         "single_peak_qth":   detector.peak(single=True),
         "edge_ns":           edge * 1e9,
     }
+    lines["start_share"] = 1 - lines["ramp_ns"] * point["i_w"] * 1e-9 / q1
 
-    # window of r, by scaling I_w
+    # window of r, by scaling the weight current
     def fires_at(separation, single=False):
         return lambda k: Detector(scaled(point, i_w=k)).fires(separation, single)
 
     def r_at(k):
-        return Detector(scaled(point, i_w=k)).single_spike()[0] / detector.q_th
+        other = Detector(scaled(point, i_w=k))
+        return other.single_spike()[0] / other.q_th
 
     lower = {
         "edge_0p5ns":   scale_search(fires_at(EDGE_LIMITS[0]), *SCALE_RANGE),
@@ -420,7 +574,7 @@ def report(point=None):
         "window_iw_high_uA": high_k * point["i_w"] * 1e6,
     })
 
-    # sensitivities of the edge, and of the decay to I_tau
+    # sensitivities of the edge
     step = SENSE_STEP
     for label, key in (("r", "i_w"), ("leak", "i_leak"), ("i_tau", "i_tau")):
         up = Detector(scaled(point, **{key: step}))
@@ -431,25 +585,289 @@ def report(point=None):
             d_x = math.log(up.leak_rate() / down.leak_rate())
         else:
             d_x = 2 * math.log(step)
-            lines["dln_decay_dln_i_tau"] = (math.log(up.single_spike()[1] / down.single_spike()[1])
-                                            / d_x)
         edges = (up.edge(), down.edge())
         if not all(0 < e < math.inf for e in edges):
             lines[f"dln_edge_dln_{label}"] = f"undefined (edge {edges[0]:g} s and {edges[1]:g} s at +-10 %)"
             continue
         lines[f"dln_edge_dln_{label}"] = math.log(edges[0] / edges[1]) / d_x
+
+    # M_tau twice as wide in both synapses
+    doubled = Detector(point, widths={"Mtau": 2.0})
+    lines["tau_doubled_pair_fires"] = int(doubled.fires(0.0))
+    lines["tau_doubled_edge_ns"] = doubled.edge() * 1e9
+    lines.update(matching_report(point, detector, edge, lines["dln_edge_dln_r"]))
     return lines
+
+
+# ------------------------------------------------------------------------------
+# Matching
+# ------------------------------------------------------------------------------
+
+# Each pulse generator's width is C_p * V_sw / I_p. Its ramp current,
+# capacitor and switching level are drawn with the pulse generator, so
+# their spread is a stated budget here, not a sum over devices.
+PULSE_SPREAD = 0.015
+
+TARGETS = {
+    "r_share":        0.015,
+    "width_spread":   0.10,
+    "centre_sigma_s": 75e-12,
+}
+
+
+def matched_devices():
+    """Every (site, device) on the charge path with its kind, width and length."""
+    rows = []
+    for site, names in (("a", SYNAPSE_DEVICES), ("neuron", NEURON_DEVICES), ("bias", REPLICAS)):
+        for name in names:
+            kind, w, l = geometry(OWNER[name], name)
+            rows.append((site, name, kind, w, l))
+    return rows
+
+
+def edge_peaks(detector, edge):
+    """Open-loop peaks at both nominal edges, for a linear edge estimate."""
+    return detector.peak(edge), detector.peak(-edge)
+
+
+def matching_report(point, detector, edge, sensitivity):
+    """Each device's one-sigma share of r, of the width spread and of the centre."""
+    matching = kit_matching()
+    base_pos, base_neg = edge_peaks(detector, edge)
+    step = 20e-12
+    # peak falls as the separation grows; the slope is the same for both signs
+    slope = (detector.peak(edge + step) - detector.peak(edge - step)) / (2 * step)
+    if not slope < 0:
+        raise SizingError(f"peak does not fall with separation at the edge (slope {slope:g} per s)")
+    r0 = detector.single_spike()[0] / detector.q_th
+    width = 2 * edge
+
+    def shares(shifts=None, pulses=None, scale=1.0):
+        other = Detector(point, shifts=shifts, pulses=pulses)
+        pos, neg = edge_peaks(other, edge)
+        d_pos = -(pos - base_pos) / slope * scale
+        d_neg = -(neg - base_neg) / slope * scale
+        d_r = (other.single_spike()[0] / other.q_th - r0) / r0 * scale
+        return d_r, (d_pos + d_neg) / width, (d_pos - d_neg) / 2
+
+    rows = []
+    for site, name, kind, w, l in matched_devices():
+        sigma = sigma_vt(kind, w, l, matching)
+        d_r, d_width, d_centre = shares(shifts={(site, name): VT_STEP}, scale=sigma / VT_STEP)
+        label = f"{name}_{'synapse' if site == 'a' else site}"
+        rows.append((label, 2 if site == "a" else 1, sigma, d_r, d_width, d_centre))
+    d_r, d_width, d_centre = shares(pulses={"a": 1 + PULSE_SPREAD})
+    rows.append(("pulse_gen", 2, None, d_r, d_width, d_centre))
+    return budget(rows, sensitivity)
+
+
+def budget(rows, sensitivity):
+    """Sum one-sigma shares against the targets.
+
+    Each row is (label, count, sigma_vt, d_r, d_width, d_centre), with count
+    the number of independent copies (two for a per-synapse device). The
+    leak and the trip point move the edges without moving r, so each row is
+    also held to the r that would move the edges as far.
+    """
+    if not (is_number(sensitivity) and sensitivity > 0):
+        raise SizingError(f"edge sensitivity to r {sensitivity!r} is not a positive number")
+    if not rows:
+        raise SizingError("no device to sum")
+    lines = {}
+    width_sq = centre_sq = 0.0
+    worst = None
+    for label, count, sigma, d_r, d_width, d_centre in rows:
+        for value in (d_r, d_width, d_centre):
+            if not is_number(value):
+                raise SizingError(f"{label}: share {value!r} is not a number")
+        if sigma is not None:
+            lines[f"mm_{label}_sigma_vt_mV"] = sigma * 1e3
+        lines[f"mm_{label}_r_pct"] = abs(d_r) * 100
+        lines[f"mm_{label}_width_pct"] = math.sqrt(count) * abs(d_width) * 100
+        lines[f"mm_{label}_centre_ps"] = math.sqrt(count) * abs(d_centre) * 1e12
+        width_sq += count * d_width ** 2
+        centre_sq += count * d_centre ** 2
+        as_r = max(abs(d_r), abs(d_width) / sensitivity)
+        lines[f"mm_{label}_r_equivalent_pct"] = as_r * 100
+        if sigma is not None and (worst is None or as_r > worst[1]):
+            worst = (label, as_r)
+    if worst is None:
+        raise SizingError("no device row, only stated shares")
+
+    lines["mm_worst_r_device"] = worst[0]
+    lines["mm_worst_r_pct"] = worst[1] * 100
+    lines["mm_width_spread"] = math.sqrt(width_sq)
+    lines["mm_centre_sigma_ps"] = math.sqrt(centre_sq) * 1e12
+    lines["mm_meets_r_share"] = int(worst[1] <= TARGETS["r_share"])
+    lines["mm_meets_width_spread"] = int(math.sqrt(width_sq) <= TARGETS["width_spread"])
+    lines["mm_meets_centre_sigma"] = int(math.sqrt(centre_sq) <= TARGETS["centre_sigma_s"])
+    return lines
+
+
+# ------------------------------------------------------------------------------
+# Synapse alone at the corners
+# ------------------------------------------------------------------------------
+
+# process, supply and temperature of the CI corners; the MiM and resistor
+# corners are left typical, because C_syn and C_mem move together
+CORNERS = {
+    "tt":      ("tt", 1.80,  27.0),
+    "ss_hot":  ("ss", 1.60, 125.0),
+    "ff_cold": ("ff", 1.95, -40.0),
+}
+CORNER_START = 2e-9
+CORNER_STOP  = 12e-9
+CORNER_LEVELS = 14
+
+
+def corner_deck(corner, point=None):
+    """The synapse alone, its post held at two thirds of the supply, with trip replicas.
+
+    A second membrane, the open-loop neuron with two idle synapses, is held
+    by a source whose AC current gives mem's capacitance over its swing.
+    """
+    point = dict(WORKING if point is None else point)
+    process, vdd, temp = CORNERS[corner]
+    _, w_w, l_w = geometry("dpi_synapse", "Mw")
+    _, w_tau, l_tau = geometry("dpi_synapse", "Mtau")
+    _, w_leak, l_leak = geometry("lif_neuron", "Mleak")
+    _, w_rfr, l_rfr = geometry("lif_neuron", "Mrfp")
+    open_neuron = [line for line in lif_neuron.schematic().splitlines()
+                   if line.split()[0] not in ("XMfb", "XMfe", "XMrst")]
+    open_neuron = "\n".join(open_neuron).replace(".subckt lif_neuron ", ".subckt lif_neuron_open ").replace(
+        ".ends lif_neuron", ".ends lif_neuron_open")
+    levels = corner_levels(vdd)
+    sweep = [f"alter vm dc = {level:.4f}\nac lin 1 1e6 1e6\n"
+             f"let c_mem{k} = -imag(i(vm))/(2*pi*1e6)\nprint c_mem{k}\ndestroy"
+             for k, level in enumerate(levels)]
+    replicas = []
+    for label, (n_name, n_cell), (p_name, p_cell) in (("s", ("Mcn", "dpi_synapse"), ("Mcp", "dpi_synapse")),
+                                                     ("t", ("Mi1n", "lif_neuron"), ("Mi1p", "lif_neuron"))):
+        _, w_n, l_n = geometry(n_cell, n_name)
+        _, w_p, l_p = geometry(p_cell, p_name)
+        replicas.append(f"xn{label} o{label} in 0 0 sky130_fd_pr__nfet_01v8 w={w_n:g} l={l_n:g}")
+        replicas.append(f"xp{label} o{label} in vdd vdd sky130_fd_pr__pfet_01v8 w={w_p:g} l={l_p:g}")
+    t_p, slew = point["t_p"], T_SLEW
+    pulse = (f"0 {vdd} {CORNER_START:.6e} {vdd} {CORNER_START + slew:.6e} 0 "
+             f"{CORNER_START + t_p:.6e} 0 {CORNER_START + t_p + slew:.6e} {vdd}")
+    lines = [
+        f"* synapse corner check {corner}",
+        f".lib {kit_lib()} {process}",
+        f".temp {temp:g}",
+        dpi_synapse.schematic(),
+        open_neuron,
+        f"vdd   vdd  0 {vdd}",
+        f"xbw   vw   vw   0 0 sky130_fd_pr__nfet_01v8 w={w_w:g} l={l_w:g}",
+        f"iw    vdd  vw   {point['i_w']:.6e}",
+        "cdw   vw   0    300f",
+        f"xbt   vtau vtau 0 0 sky130_fd_pr__nfet_01v8 w={w_tau:g} l={l_tau:g}",
+        f"it    vdd  vtau {point['i_tau']:.6e}",
+        "cdt   vtau 0    300f",
+        f"va    pa   0    pwl({pulse})",
+        "xa    pa   post vw vtau vdd 0 dpi_synapse",
+        f"vpost post 0    {2 * vdd / 3:.4f}",
+        "vin   in   0    0.9",
+        *replicas,
+        f"xbl   vleak vleak vdd vdd sky130_fd_pr__pfet_01v8 w={w_leak:g} l={l_leak:g}",
+        f"il    vleak 0    {point['i_leak']:.6e}",
+        f"xbf   vrfr vrfr vdd vdd sky130_fd_pr__pfet_01v8 w={w_rfr:g} l={l_rfr:g}",
+        "if    vrfr 0    8u",
+        f"vm    mem  0    {vdd} ac 1",
+        "xma   vdd  mem  vw vtau vdd 0 dpi_synapse",
+        "xmb   vdd  mem  vw vtau vdd 0 dpi_synapse",
+        "xn    mem  out  0 vleak vrfr vdd 0 lif_neuron_open",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        f"tran 2p {CORNER_STOP:.6e} 0 5p",
+        "wrdata {work}/corner.txt v(xa.syn) i(vpost)",
+        "dc vin 0.2 1.6 1m",
+        "meas dc v_switch when v(os)=v(in)",
+        "meas dc v_trip when v(ot)=v(in)",
+        *sweep,
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def corner_levels(vdd):
+    return list(np.linspace(0.5, vdd, CORNER_LEVELS))
+
+
+def corner_figures(corner, point=None):
+    """Charge, ramp, start share and r of the synapse alone at one corner."""
+    point = dict(WORKING if point is None else point)
+    vdd = CORNERS[corner][1]
+    stdout, data = ngspice(corner_deck(corner, point), ["corner.txt"])
+    levels = corner_levels(vdd)
+    found = measures(stdout, ["v_switch", "v_trip", *[f"c_mem{k}" for k in range(len(levels))]])
+    table = data["corner.txt"]
+    if table.ndim != 2 or table.shape[1] != 3:
+        raise SizingError(f"corner {corner}: wave table has shape {table.shape}")
+    t, syn, current = table[:, 0], table[:, 1], -table[:, 2]
+    excess = current - current[np.searchsorted(t, CORNER_START) - 1]
+    q1 = float(np.trapezoid(excess, t))
+    end = CORNER_START + point["t_p"] + T_SLEW
+    after = t >= end
+    below = np.nonzero(syn[after] < found["v_switch"])[0]
+    if below.size == 0:
+        raise SizingError(f"corner {corner}: syn never falls to {found['v_switch']:.3f} V")
+    ramp = float(t[after][below[0]] - end)
+    c_mem = [found[f"c_mem{k}"] for k in range(len(levels))]
+    if not all(c > 0 for c in c_mem):
+        raise SizingError(f"corner {corner}: mem capacitance {c_mem} is not positive")
+    grid = np.linspace(found["v_trip"], vdd, 201)
+    q_th = float(np.trapezoid(np.interp(grid, levels, c_mem), grid))
+    return {
+        "v_switch":    found["v_switch"],
+        "v_trip":      found["v_trip"],
+        "syn_top":     float(syn.max()),
+        "q_th_fC":     q_th * 1e15,
+        "q1_fC":       q1 * 1e15,
+        "ramp_ns":     ramp * 1e9,
+        "on_time_ns":  on_time(t, excess, point["i_w"]) * 1e9,
+        "start_share": 1 - point["i_w"] * ramp / q1,
+        "r":           q1 / q_th,
+    }
+
+
+def corner_report(point=None):
+    with ThreadPoolExecutor(len(CORNERS)) as pool:
+        runs = dict(zip(CORNERS, pool.map(lambda c: corner_figures(c, point), CORNERS)))
+    lines = {}
+    for corner, figures in runs.items():
+        for name, value in figures.items():
+            lines[f"{corner}_{name}"] = value
+    for corner in CORNERS:
+        lines[f"{corner}_r_move_pct"] = (runs[corner]["r"] / runs["tt"]["r"] - 1) * 100
+    return lines
+
+
+def ramp_time(detector):
+    """Time the timing node takes from the end of the pulse down to the switching level."""
+    t, y, _, _ = detector.run([T_FIRST, None], t_end=T_FIRST + T_TAIL)
+    end = T_FIRST + detector.point["t_p"]
+    after = t >= end
+    below = np.nonzero(y[0][after] < detector.v_switch)[0]
+    if below.size == 0:
+        raise SizingError("timing node never falls to the switching level")
+    return t[after][below[0]] - end
 
 
 # ------------------------------------------------------------------------------
 # ngspice
 # ------------------------------------------------------------------------------
 
-def kit_lib():
+def kit_root():
     root = os.environ.get("PDK_ROOT")
     if not root:
         raise SizingError("PDK_ROOT is not set")
-    return os.path.join(root, "sky130A", "libs.tech", "combined", "sky130.lib.spice")
+    return os.path.join(root, "sky130A")
+
+
+def kit_lib():
+    return os.path.join(kit_root(), "libs.tech", "combined", "sky130.lib.spice")
 
 
 def ngspice(deck, outputs=()):
@@ -500,24 +918,35 @@ def measures(stdout, names):
 
 # source, drain ("diode" ties it to the gate) and the current range kept
 FIT_CASES = {
-    "Mpre":  ([(1.8, 1.79), (1.8, 1.77), (1.8, 1.74), (1.8, 1.7)],        (1e-6, 2e-3)),
-    "Mw":    ([(1.8, "diode"), (1.8, 1.4), (1.8, 1.2), (1.8, 1.0),
-               (1.8, 0.8), (1.75, 1.0), (1.75, 0.8)],                      (1e-6, 250e-6)),
-    "Mdif":  ([(0.0, "diode")],                                           (0.02e-6, 200e-6)),
-    "Msyn":  ([(0.0, 0.9), (0.0, 1.2), (0.0, 1.5), (0.0, 1.8)],           (0.05e-6, 200e-6)),
-    "Mtau":  ([(0.45, "diode"), (0.45, 0.5), (0.45, 0.6), (0.45, 0.8),
-               (0.45, 1.0)],                                              (0.02e-6, 10e-6)),
+    "Mpre":  ([(1.8, 1.79), (1.8, 1.7), (1.8, 1.4), (1.8, 1.0), (1.8, 0.5),
+               (1.8, 0.0)],                                               (1e-9, 2e-3)),
+    "Mtau":  ([(0.0, "diode"), (0.0, 0.3), (0.0, 0.6), (0.0, 1.0),
+               (0.0, 1.8)],                                               (0.1e-6, 40e-6)),
+    "Mcn":   ([(0.0, "diode"), (0.0, 0.1), (0.0, 0.4), (0.0, 0.9),
+               (0.0, 1.4), (0.0, 1.8)],                                   (1e-9, 300e-6)),
+    "Mcp":   ([(1.8, "diode"), (1.8, 1.7), (1.8, 1.4), (1.8, 0.9),
+               (1.8, 0.4), (1.8, 0.0)],                                   (1e-9, 300e-6)),
+    "Mhys":  ([(1.8, 1.7), (1.8, 1.4), (1.8, 0.9), (1.8, 0.4),
+               (1.8, 0.0)],                                               (1e-9, 300e-6)),
+    "Mdn":   ([(0.0, "diode"), (0.0, 0.1), (0.0, 0.4), (0.0, 0.9),
+               (0.0, 1.4), (0.0, 1.8)],                                   (1e-9, 500e-6)),
+    "Mdp":   ([(1.8, "diode"), (1.8, 1.7), (1.8, 1.4), (1.8, 0.9),
+               (1.8, 0.4), (1.8, 0.0)],                                   (1e-9, 300e-6)),
+    "Msyn":  ([(0.0, 0.2), (0.0, 0.6), (0.0, 1.2), (0.3, 0.6), (0.3, 1.2),
+               (0.5, 0.9), (0.5, 1.8)],                                   (1e-9, 500e-6)),
+    "Mw":    ([(0.0, "diode"), (0.0, 0.2), (0.0, 0.4), (0.0, 0.8),
+               (0.0, 1.2)],                                               (0.1e-6, 60e-6)),
     "Mleak": ([(1.8, "diode"), (1.8, 1.79), (1.8, 1.77), (1.8, 1.7),
-               (1.8, 1.5), (1.8, 1.2), (1.8, 0.9)],                       (0.1e-6, 12e-6)),
-    "Mi1n":  ([(0.0, "diode")],                                           (1e-6, 200e-6)),
-    "Mi1p":  ([(1.8, "diode")],                                           (1e-6, 200e-6)),
+               (1.8, 1.5), (1.8, 1.2), (1.8, 0.9)],                       (0.1e-6, 20e-6)),
+    "Mi1n":  ([(0.0, "diode")],                                           (1e-6, 300e-6)),
+    "Mi1p":  ([(1.8, "diode")],                                           (1e-6, 300e-6)),
 }
 
 # representative node voltages for the capacitance fit
 CAP_BIAS = {
-    "vdd": 1.8, "vss": 0.0, "syn": 0.6, "mem": 1.3, "post": 1.3, "a": 1.7, "pre_n": 1.8,
-    "vw": 0.9, "vthr": 1.3, "vtau": 1.0, "vrest": 0.45, "n1": 0.0, "n2": 1.8,
-    "out": 0.0, "rf": 1.8, "rst": 0.0, "vleak": 0.9, "vrfr": 1.2,
+    "vdd": 1.8, "vss": 0.0, "syn": 0.9, "son": 0.9, "sw": 0.9, "x": 0.9, "mem": 1.3,
+    "post": 1.3, "pre_n": 1.8, "vw": 0.86, "vtau": 1.01, "n1": 0.0, "n2": 1.8, "fb": 0.0,
+    "out": 0.0, "rf": 1.8, "rst": 0.0, "vleak": 0.43, "vrfr": 0.6,
 }
 
 
@@ -568,24 +997,25 @@ def fit_device(name):
     return unpack(fit.x), float(np.sqrt(np.mean(fit.fun ** 2)))
 
 
-def cap_deck():
-    """Each device on syn and mem alone, its node driven for AC, the rest at bias."""
+def cap_deck(bias=None, nodes=None):
+    """Each device on a modelled node alone, its node driven for AC, the rest at bias."""
+    bias = {**CAP_BIAS, **(bias or {})}
     lines = ["* node capacitance fit", f".lib {kit_lib()} {CORNER}", f".temp {TEMP:g}"]
-    for net, value in CAP_BIAS.items():
+    for net, value in bias.items():
         if net != "vss":
             lines.append(f"vb_{net} b_{net} 0 {value}")
     probes = []
-    for node, cell, aliases, count in (("a", "dpi_synapse", ("a",), 1),
-                                       ("syn", "dpi_synapse", ("syn",), 1),
-                                       ("mem", "lif_neuron", ("mem",), 1),
-                                       ("mem", "dpi_synapse", ("post",), 2)):
+    sites = [(node, "dpi_synapse", node, 1) for node in NODES[:4]]
+    sites += [("mem", "lif_neuron", "mem", 1), ("mem", "dpi_synapse", "post", 2)]
+    if nodes is not None:
+        sites = [site for site in sites if site[0] in nodes]
+    for node, cell, alias, count in sites:
         for name, kind, nets, w, l in CELLS[cell].DEVICES:
-            if kind.startswith("cap") or not any(n in aliases for n in nets):
+            if kind.startswith("cap") or alias not in nets:
                 continue
             label = f"{node}_{name}"
-            mapped = [f"t_{label}" if n in aliases else ("0" if n == "vss" else f"b_{n}")
-                      for n in nets]
-            lines.append(f"vt_{label} t_{label} 0 {CAP_BIAS[node]} ac 1")
+            mapped = [f"t_{label}" if n == alias else ("0" if n == "vss" else f"b_{n}") for n in nets]
+            lines.append(f"vt_{label} t_{label} 0 {bias[node]} ac 1")
             lines.append(f"x_{label} {' '.join(mapped)} sky130_fd_pr__{kind} w={w:g} l={l:g}")
             probes.append((label, node, name, count))
     lines += [".control", "ac lin 1 1e6 1e6"]
@@ -596,21 +1026,38 @@ def cap_deck():
     return "\n".join(lines) + "\n", probes
 
 
-def fit_caps():
-    deck, probes = cap_deck()
+def fit_kick():
+    """Capacitance from pre_n into syn, with Mpre halfway through its turn-off."""
+    kind, w, l = geometry("dpi_synapse", "Mpre")
+    deck = "\n".join([
+        "* pulse coupling fit", f".lib {kit_lib()} {CORNER}", f".temp {TEMP:g}",
+        f"vdd vdd 0 {VDD}", "vs syn 0 1.8", f"vg g 0 {VDD / 2} ac 1",
+        f"xm syn g vdd vdd sky130_fd_pr__{kind} w={w:g} l={l:g}",
+        ".control", "ac lin 1 1e6 1e6", "let c_kick = imag(i(vs))/(2*pi*1e6)", "print c_kick",
+        ".endc", ".end"]) + "\n"
+    stdout, _ = ngspice(deck)
+    return measures(stdout, ["c_kick"])["c_kick"]
+
+
+def fit_caps(bias=None, nodes=None):
+    deck, probes = cap_deck(bias, nodes)
     stdout, _ = ngspice(deck)
     values = measures(stdout, [f"c_{p[0]}" for p in probes])
-    caps = {"a": {}, "syn": {}, "mem": {}}
+    caps = {node: {} for node in (NODES if nodes is None else nodes)}
     for label, node, name, count in probes:
         caps[node][name if count == 1 else f"{count}x{name}"] = count * values[f"c_{label}".lower()]
     return caps
 
 
 def fit():
-    with ThreadPoolExecutor(4) as pool:
+    with ThreadPoolExecutor(6) as pool:
         caps = pool.submit(fit_caps)
+        kick = pool.submit(fit_kick)
+        tables = {node: pool.map(lambda v, n=node: sum(fit_caps({n: v}, [n])[n].values()), levels)
+                  for node, levels in LEVELS.items()}
         fits = list(pool.map(fit_device, OWNER))
         caps = caps.result()
+        tables = {node: list(values) for node, values in tables.items()}
     print("EKV = {")
     for name, (p, rms) in zip(OWNER, fits):
         head = f'    "{name}":'
@@ -624,13 +1071,21 @@ def fit():
         items = ", ".join(f'"{k}": {v:.3e}' for k, v in table.items())
         print(f'    "{node}": {{{items}}},')
     print("}")
+    print()
+    print(f"KICK = {kick.result():.3e}")
+    print()
+    print("TABLES = {")
+    for node, values in tables.items():
+        print(f'    "{node}": [' + ", ".join(f"{c:.3e}" for c in values) + "],")
+    print("}")
 
 
 def main(argv):
     if "--fit" in argv:
         fit()
         return
-    for name, value in report().items():
+    lines = corner_report() if "--corners" in argv else report()
+    for name, value in lines.items():
         if isinstance(value, str):
             print(f"{name} = {value}")
         else:

@@ -1,25 +1,27 @@
 # ==============================================================================
-# inilay/blocks/dpi_synapse.py   n-type DPI synapse schematic and layout
+# inilay/blocks/dpi_synapse.py   synapse pulse stretcher, schematic and layout
 # ==============================================================================
 
 from inilay.netlist import subckt
 
 NAME  = "dpi_synapse"
-PORTS = ["pre_n", "post", "vw", "vthr", "vtau", "vrest", "vdd", "vss"]
+PORTS = ["pre_n", "post", "vw", "vtau", "vdd", "vss"]
 
 # ------------------------------------------------------------------ devices
 #  name    device          d       g       s       b      w     l
 DEVICES = [
-    ("Mpre", "pfet_01v8",    ("a",    "pre_n", "vdd",   "vdd"), 8.0,  0.15),
-    ("Mw",   "pfet_01v8",    ("syn",  "vw",    "a",     "vdd"), 8.0,  0.15),
-    ("Mthr", "pfet_01v8",    ("syn",  "vthr",  "vdd",   "vdd"), 0.42, 2.0),
-    ("Mdif", "nfet_01v8",    ("syn",  "syn",   "vss",   "vss"), 2.0,  0.25),
-    ("Msyn", "nfet_01v8",    ("post", "syn",   "vss",   "vss"), 2.0,  0.25),
-    ("Mtau", "nfet_01v8",    ("syn",  "vtau",  "vrest", "vss"), 0.42, 0.15),
-    ("Csyn", "cap_mim_m3_1", ("syn",  "vss"),                   1.0,  1.0),
-    ("Cdw",  "pfet_01v8",    ("vdd",  "vw",    "vdd",   "vdd"), 3.0,  3.0),
-    ("Cdr",  "nfet_01v8",    ("vss",  "vrest", "vss",   "vss"), 3.0,  3.0),
-    ("Cdt",  "nfet_01v8",    ("vrest", "vtau", "vrest", "vss"), 2.0,  2.0),
+    ("Mpre", "pfet_01v8",    ("syn",  "pre_n", "vdd",   "vdd"), 6.0,  0.15),
+    ("Mtau", "nfet_01v8",    ("syn",  "vtau",  "vss",   "vss"), 2.0,  4.0),
+    ("Csyn", "cap_mim_m3_1", ("syn",  "vss"),                   1.6,  1.6),
+    ("Mcn",  "nfet_01v8",    ("son",  "syn",   "vss",   "vss"), 1.0,  0.15),
+    ("Mcp",  "pfet_01v8",    ("son",  "syn",   "vdd",   "vdd"), 2.0,  0.15),
+    ("Mhys", "pfet_01v8",    ("son",  "sw",    "vdd",   "vdd"), 0.42, 0.15),
+    ("Mdn",  "nfet_01v8",    ("sw",   "son",   "vss",   "vss"), 1.0,  0.15),
+    ("Mdp",  "pfet_01v8",    ("sw",   "son",   "vdd",   "vdd"), 1.5,  0.15),
+    ("Msyn", "nfet_01v8",    ("post", "sw",    "x",     "vss"), 2.0,  0.15),
+    ("Mw",   "nfet_01v8",    ("x",    "vw",    "vss",   "vss"), 3.0,  3.0),
+    ("Cdt",  "nfet_01v8",    ("vss",  "vtau",  "vss",   "vss"), 3.0,  3.0),
+    ("Cdw",  "nfet_01v8",    ("vss",  "vw",    "vss",   "vss"), 3.0,  3.0),
 ]
 
 
@@ -28,9 +30,10 @@ def schematic():
 
 
 # ------------------------------------------------------------------ layout
-FINGERS = {"Mpre": 4, "Mw": 4}
-ORDER   = ["Cdr", "Cdt", "Mtau", "Msyn", "Mdif", "Mthr", "Mw", "Mpre", "Cdw", "Csyn"]
-ROWS    = ["syn", "vdd"]
+FINGERS = {"Mpre": 3}
+ORDER   = ["Cdt", "Cdw", "Mw", "Msyn", "Mtau", "Mdn", "Mcn",
+           "Mcp", "Mdp", "Mhys", "Mpre", "Csyn"]
+ROWS    = ["son", "sw", "syn"]
 
 
 def layout():

@@ -10,19 +10,21 @@ PORTS = ["mem", "out", "rst", "vleak", "vrfr", "vdd", "vss"]
 # ------------------------------------------------------------------ devices
 #  name     device          d      g        s      b      w     l
 DEVICES = [
-    ("Cmem",  "cap_mim_m3_1", ("mem", "vss"),                  3.0,  3.0),
-    ("Mleak", "pfet_01v8",    ("mem", "vleak", "vdd", "vdd"),  2.0,  0.5),
-    ("Mi1n",  "nfet_01v8",    ("n1",  "mem",   "vss", "vss"),  0.42, 0.15),
-    ("Mi1p",  "pfet_01v8",    ("n1",  "mem",   "vdd", "vdd"),  1.0,  0.15),
-    ("Mfb",   "nfet_01v8",    ("mem", "n1",    "vss", "vss"),  0.42, 0.15),
-    ("Mi2n",  "nfet_01v8",    ("n2",  "n1",    "vss", "vss"),  0.42, 0.15),
-    ("Mi2p",  "pfet_01v8",    ("n2",  "n1",    "vdd", "vdd"),  0.84, 0.15),
+    ("Cmem",  "cap_mim_m3_1", ("mem", "vss"),                  2.5,  2.5),
+    ("Mleak", "pfet_01v8",    ("mem", "vleak", "vdd", "vdd"),  3.0,  1.8),
+    ("Mi1n",  "nfet_01v8",    ("n1",  "mem",   "vss", "vss"),  2.0,  0.15),
+    ("Mi1p",  "pfet_01v8",    ("n1",  "mem",   "vdd", "vdd"),  4.0,  0.15),
+    ("Mfb",   "nfet_01v8",    ("mem", "n1",    "fb",  "vss"),  1.0,  0.15),
+    ("Mfe",   "nfet_01v8",    ("fb",  "rf",    "vss", "vss"),  1.0,  0.15),
+    ("Mi2n",  "nfet_01v8",    ("n2",  "n1",    "vss", "vss"),  1.0,  0.15),
+    ("Mi2p",  "pfet_01v8",    ("n2",  "n1",    "vdd", "vdd"),  2.0,  0.15),
     ("Mi3n",  "nfet_01v8",    ("out", "n2",    "vss", "vss"),  1.0,  0.15),
     ("Mi3p",  "pfet_01v8",    ("out", "n2",    "vdd", "vdd"),  2.0,  0.15),
     ("Mrfn",  "nfet_01v8",    ("rf",  "out",   "vss", "vss"),  0.42, 0.15),
     ("Mrfp",  "pfet_01v8",    ("rf",  "vrfr",  "vdd", "vdd"),  0.42, 0.5),
     ("Mrr",   "nfet_01v8",    ("rf",  "rst",   "vss", "vss"),  0.42, 0.15),
     ("Mrst",  "pfet_01v8",    ("mem", "rf",    "vdd", "vdd"),  2.0,  0.15),
+    ("Cdl",   "pfet_01v8",    ("vdd", "vleak", "vdd", "vdd"),  3.0,  3.0),
 ]
 
 
@@ -31,9 +33,9 @@ def schematic():
 
 
 # ------------------------------------------------------------------ layout
-ORDER = ["Mrr", "Mrfn", "Mi3n", "Mi2n", "Mi1n", "Mfb",
-         "Mrst", "Mleak", "Mi1p", "Mi2p", "Mi3p", "Mrfp", "Cmem"]
-ROWS  = ["mem", "vdd"]
+ORDER = ["Mi3n", "Mrr", "Mrfn", "Mi2n", "Mfe", "Mfb", "Mi1n",
+         "Mi1p", "Mi2p", "Mrst", "Mleak", "Mrfp", "Mi3p", "Cdl", "Cmem"]
+ROWS  = ["n1", "n2", "mem", "rf"]
 
 
 def layout():

@@ -5,6 +5,7 @@
 
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .temp 27
+.option rshunt=1e12
 
 $cells
 
@@ -13,29 +14,24 @@ vdd   vdd   0  1.8
 vrst  rst   0  pwl(0 1.8 2n 1.8 2.05n 0)
 
 * ------------------------------------------------------------------ bias replicas
-XBw   vw    vw    vdd   vdd  sky130_fd_pr__pfet_01v8  w=$w_w   l=$l_w
-Iw    vw    0     $i_w
-Cdw   vw    vdd   300f
-XBr   vthr  vthr  vdd   vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=2
-Ir    vthr  0     $i_thr
-XBv   vrest vrest 0     0    sky130_fd_pr__nfet_01v8  w=$w_dif l=$l_dif
-Iv    vdd   vrest $i_rest
-Cdv   vrest 0     300f
-Er    vr2   0     vrest 0    1
-XBt   vtau  vtau  vr2   0    sky130_fd_pr__nfet_01v8  w=0.42  l=0.15
+XBw   vw    vw    0     0    sky130_fd_pr__nfet_01v8  w=$w_w    l=$l_w
+Iw    vdd   vw    $i_w
+Cdw   vw    0     300f
+XBt   vtau  vtau  0     0    sky130_fd_pr__nfet_01v8  w=$w_tau  l=$l_tau
 It    vdd   vtau  $i_tau
-Cdt   vtau  0     100f
+Cdt   vtau  0     300f
 XBl   vleak vleak vdd   vdd  sky130_fd_pr__pfet_01v8  w=$w_leak l=$l_leak
 Il    vleak 0     $i_leak
-Cdl   vleak vdd   100f
-XBf   vrfr  vrfr  vdd   vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=0.5
-If    vrfr  0     1u
+Cdl   vleak vdd   300f
+XBf   vrfr  vrfr  vdd   vdd  sky130_fd_pr__pfet_01v8  w=0.42    l=0.5
+If    vrfr  0     8u
+Cdf   vrfr  vdd   300f
 
 * ------------------------------------------------------------------ detector
 va    pa    0     pwl($pulse_a)
 vb    pb    0     pwl($pulse_b)
-XA    pa    qa    vw    vthr  vtau  vrest vdd 0 dpi_synapse
-XB    pb    qb    vw    vthr  vtau  vrest vdd 0 dpi_synapse
+XA    pa    qa    vw    vtau  vdd   0     dpi_synapse
+XB    pb    qb    vw    vtau  vdd   0     dpi_synapse
 vqa   qa    mem   0
 vqb   qb    mem   0
 XN    mem   out   rst   vleak vrfr  vdd   0   $neuron
@@ -43,8 +39,8 @@ Cl    out   0     20f
 
 * ------------------------------------------------------------------ trip replica
 vm    mt    0     1.8
-XTA   vdd   mt    vw    vthr  vtau  vrest vdd 0 dpi_synapse
-XTB   vdd   mt    vw    vthr  vtau  vrest vdd 0 dpi_synapse
+XTA   vdd   mt    vw    vtau  vdd   0     dpi_synapse
+XTB   vdd   mt    vw    vtau  vdd   0     dpi_synapse
 XT    mt    outt  rst   vleak vrfr  vdd   0   lif_neuron_open
 
 .control
