@@ -5,7 +5,7 @@
 PYTHON ?= python3
 BUILD  ?= build
 
-.PHONY: all install build cells check test signoff cellbench clean
+.PHONY: all install build cells check test signoff cellbench cellbench-first clean
 
 all: install build
 
@@ -34,28 +34,78 @@ signoff: build
 # Cell bench
 # ==============================================================================
 
+CELLBENCH_JOBS    = 6
 CELLBENCH_VIEWS   = extracted schematic
 CELLBENCH_CORNERS = tt ss_hot ff_cold
-CELLBENCH_RUNS    = $(foreach view,$(CELLBENCH_VIEWS),$(foreach corner,$(CELLBENCH_CORNERS),cellbench-$(view).$(corner)))
+CELLBENCH_RUNS    = $(foreach view,$(CELLBENCH_VIEWS),$(foreach corner,$(CELLBENCH_CORNERS),cellbench-$(view).$(corner))) \
+                    cellbench-extracted.ktau_low cellbench-extracted.ktau_high
 
-.PHONY: $(CELLBENCH_RUNS)
+KTAU_LOW         ?= 0.62
+KTAU_HIGH        ?= 1.3
+CELLEDGE_SAMPLES ?= 30
+CELLEDGE_RUNS     = tt ss_hot ff_cold ktau_low ktau_high mtau_doubled
+EDGE_CORES        = 1
 
-# At most three runs go at once, because other simulations share the cores.
+FIRST_COMMIT ?= 7a6128f
+FIRST_TREE    = $(BUILD)/first
+
+.PHONY: $(CELLBENCH_RUNS) $(addprefix celledge-,$(CELLEDGE_RUNS) mismatch)
+
+# One signoff sim, kept with its wall time as RECORD.txt: $(call timed,RECORD,ARGUMENTS)
+define timed
+@mkdir -p $(dir $(1))
+@rm -f $(1).txt
+@start=$$(date +%s.%N); \
+signoff sim signoff/coincidence.toml $(2) --out $(1) > $(1).part 2>&1 || { cat $(1).part; exit 1; }; \
+end=$$(date +%s.%N); \
+awk -v start=$$start -v end=$$end 'BEGIN { printf "wall_s = %.2f\n", end - start }' >> $(1).part; \
+mv $(1).part $(1).txt
+endef
+
+# At most six ngspice processes run at once, because other simulations share
+# the cores: the single runs six at a time, then the samples six at a time.
 cellbench: build
-	$(MAKE) --no-print-directory -j3 $(CELLBENCH_RUNS)
+	$(MAKE) --no-print-directory -f $(firstword $(MAKEFILE_LIST)) -j$(CELLBENCH_JOBS) \
+	    $(CELLBENCH_RUNS) $(addprefix celledge-,$(CELLEDGE_RUNS))
+	$(MAKE) --no-print-directory -f $(firstword $(MAKEFILE_LIST)) celledge-mismatch
 	$(PYTHON) benches/cellbench.py --table $(addprefix $(BUILD)/cellbench/,$(addsuffix .txt,$(CELLBENCH_RUNS:cellbench-%=%)))
+	$(PYTHON) benches/celledge.py --table --samples $(CELLEDGE_SAMPLES) \
+	    $(addprefix $(BUILD)/cellbench/edge/,$(addsuffix .txt,$(CELLEDGE_RUNS) mismatch))
+
+# the two vtau ends run at tt, with I_tau scaled through its replica
+cellbench-extracted.ktau_low:  PROBE_ARGUMENTS = --corner tt --at k_tau=$(KTAU_LOW)
+cellbench-extracted.ktau_high: PROBE_ARGUMENTS = --corner tt --at k_tau=$(KTAU_HIGH)
 
 $(CELLBENCH_RUNS): cellbench-%:
-	@mkdir -p $(BUILD)/cellbench
-	@rm -f $(BUILD)/cellbench/$*.txt
 	@echo "cellbench $(basename $*) $(subst .,,$(suffix $*))"
-	@start=$$(date +%s.%N); \
-	signoff sim signoff/coincidence.toml cellbench -j 1 --corner $(subst .,,$(suffix $*)) \
-	    $(if $(filter schematic,$(basename $*)),--schematic) --out $(BUILD)/cellbench/$* \
-	    > $(BUILD)/cellbench/$*.part 2>&1 || { cat $(BUILD)/cellbench/$*.part; exit 1; }; \
-	end=$$(date +%s.%N); \
-	awk -v start=$$start -v end=$$end 'BEGIN { printf "wall_s = %.2f\n", end - start }' >> $(BUILD)/cellbench/$*.part; \
-	mv $(BUILD)/cellbench/$*.part $(BUILD)/cellbench/$*.txt
+	$(call timed,$(BUILD)/cellbench/$*,cellbench -j 1 $(or $(PROBE_ARGUMENTS),--corner $(subst .,,$(suffix $*))) $(if $(filter schematic,$(basename $*)),--schematic))
+
+# ------------------------------------------------------------------ kernel edges
+celledge-tt:           EDGE_ARGUMENTS = --corner tt
+celledge-ss_hot:       EDGE_ARGUMENTS = --corner ss_hot
+celledge-ff_cold:      EDGE_ARGUMENTS = --corner ff_cold
+celledge-ktau_low:     EDGE_ARGUMENTS = --corner tt --at k_tau=$(KTAU_LOW)
+celledge-ktau_high:    EDGE_ARGUMENTS = --corner tt --at k_tau=$(KTAU_HIGH)
+# M_tau doubled. With ideal bias and a 1:1 replica, a cell M_tau of twice the
+# width carries twice the current at the same vtau, so the bench doubles the
+# replica current instead.
+celledge-mtau_doubled: EDGE_ARGUMENTS = --corner tt --at k_tau=2
+celledge-mismatch:     EDGE_ARGUMENTS = --corner tt --samples $(CELLEDGE_SAMPLES)
+celledge-mismatch:     EDGE_CORES     = $(CELLBENCH_JOBS)
+
+$(addprefix celledge-,$(CELLEDGE_RUNS) mismatch): celledge-%:
+	@echo "celledge $*"
+	$(call timed,$(BUILD)/cellbench/edge/$*,celledge -j $(EDGE_CORES) $(EDGE_ARGUMENTS))
+
+# ------------------------------------------------------------------ first cells
+# The same runs on the cells of FIRST_COMMIT, in a worktree that holds this
+# tree's benches with the first cells' bias in place of benches/cellpair.spice.
+cellbench-first:
+	@test -e $(FIRST_TREE)/.git || { git worktree prune && git worktree add --detach $(FIRST_TREE) $(FIRST_COMMIT); }
+	cp benches/*.sp benches/*.py $(FIRST_TREE)/benches/
+	cp benches/first_cells/cellpair.spice $(FIRST_TREE)/benches/cellpair.spice
+	cp signoff/coincidence.toml $(FIRST_TREE)/signoff/
+	$(MAKE) --no-print-directory -C $(FIRST_TREE) -f $(abspath $(firstword $(MAKEFILE_LIST))) cellbench
 
 clean:
 	rm -rf $(BUILD)

@@ -1,7 +1,8 @@
 # ==============================================================================
-# benches/cellbench.py   spike counts and widths of the cell bench
+# benches/cellbench.py   spike counts, widths and refractory times of the cell bench
 # ==============================================================================
 
+import math
 import os
 import re
 import sys
@@ -25,9 +26,8 @@ FAR         = ["p4", "m4"]
 SPIKE_LEVEL = 0.9
 SPIKE_WIDTH = 100e-12
 WIDTH_LEVEL = 0.9
-PULSE_WIDTH = 0.25e-9
 EDGE_TOL    = 1e-12
-COLUMNS     = ["v(out)", "v(mem)", "v(pa)", "v(pb)"]
+COLUMNS     = ["v(out)", "v(mem)", "v(pa)", "v(pb)", "v(xn.rf)"]
 
 
 def environment(name):
@@ -37,12 +37,29 @@ def environment(name):
     return value
 
 
+def written(path):
+    """The one number that the deck wrote to a file."""
+    path = Path(path)
+    if not path.is_file():
+        raise waves.WaveError(f"{path}: not written by the deck")
+    fields = path.read_text(errors="replace").split()
+    if len(fields) != 1:
+        raise waves.WaveError(f"{path}: {len(fields)} values, 1 expected")
+    try:
+        value = float(fields[0])
+    except ValueError:
+        raise waves.WaveError(f"{path}: {fields[0]!r} is not a number") from None
+    if not math.isfinite(value):
+        raise waves.WaveError(f"{path}: {fields[0]!r} is not a finite number")
+    return value
+
+
 def falls(t, v, vdd):
     """Falling edges at half supply of an active-low input."""
     return [start for start, _ in waves.spans(t, vdd - v, vdd / 2)]
 
 
-def check_inputs(probe, wave, vdd):
+def check_inputs(probe, wave, vdd, pulse_width):
     """Both inputs pulsed once at the probe's separation, so a stale alterparam cannot pass."""
     t = wave["time"]
     edge_a, edge_b = falls(t, wave["v(pa)"], vdd), falls(t, wave["v(pb)"], vdd)
@@ -55,28 +72,49 @@ def check_inputs(probe, wave, vdd):
         raise waves.WaveError(f"{probe}: B fell {(edge_b[0] - edge_a[0]) * 1e9:.4f} ns after A, "
                               f"not {separation} ns")
     width = waves.widest(t, vdd - wave["v(pa)"], vdd / 2)
-    if abs(width - PULSE_WIDTH) > EDGE_TOL:
-        raise waves.WaveError(f"{probe}: A pulse {width * 1e12:.1f} ps wide, not {PULSE_WIDTH * 1e12:g} ps")
+    if abs(width - pulse_width) > EDGE_TOL:
+        raise waves.WaveError(f"{probe}: A pulse {width * 1e12:.1f} ps wide, not {pulse_width * 1e12:g} ps")
+
+
+def refractory(t, out, rf, level):
+    """Time from the first output spike's rise to rf rising past level, and rf's time below it."""
+    rising = [start for start, _ in waves.spans(t, out, SPIKE_LEVEL) if start > t[0]]
+    if not rising:
+        raise waves.WaveError(f"no output spike rises past {SPIKE_LEVEL} V")
+    spike = rising[0]
+    low = [(start, end) for start, end in waves.spans(t, -rf, -level) if end > spike]
+    if not low:
+        raise waves.WaveError(f"rf stays above {level:.4f} V after the spike")
+    start, end = low[0]
+    if start == t[0] and rf[0] < level:
+        raise waves.WaveError(f"rf has not risen past {level:.4f} V after rst when the spike comes")
+    if end == t[-1] and rf[-1] < level:
+        raise waves.WaveError(f"rf is still below {level:.4f} V at the end of the run")
+    return end - spike, end - start
 
 
 def main():
     folder = Path(environment("SIGNOFF_DIR"))
     vdd = float(environment("SIGNOFF_VDD"))
+    pulse_width = written(folder / "pulse.txt")
+    vtp = written(folder / "vtp.txt")
 
     # inputs as applied, spikes per probe
-    outputs = {}
+    probes = {}
     for probe in PROBES:
-        wave = waves.read(folder / f"wave_{probe}.txt", COLUMNS)
-        check_inputs(probe, wave, vdd)
-        outputs[probe] = (wave["time"], wave["v(out)"])
-    for probe, (t, out) in outputs.items():
-        print(f"spikes_{probe} = {waves.spikes(t, out, SPIKE_LEVEL, SPIKE_WIDTH)}")
+        probes[probe] = waves.read(folder / f"wave_{probe}.txt", COLUMNS)
+        check_inputs(probe, probes[probe], vdd, pulse_width)
+    for probe, wave in probes.items():
+        print(f"spikes_{probe} = {waves.spikes(wave['time'], wave['v(out)'], SPIKE_LEVEL, SPIKE_WIDTH)}")
 
-    # zero-separation width, far peaks
-    t, out = outputs["p0"]
+    # zero-separation width and refractory, far peaks
+    t, out = probes["p0"]["time"], probes["p0"]["v(out)"]
     print(f"width_p0_ps = {waves.widest(t, out, WIDTH_LEVEL * vdd) * 1e12:.1f}")
+    release, low = refractory(t, out, probes["p0"]["v(xn.rf)"], vdd - vtp)
+    print(f"rf_release_ns = {release * 1e9:.3f}")
+    print(f"rf_low_ns = {low * 1e9:.3f}")
     for probe in FAR:
-        print(f"peak_{probe}_v = {outputs[probe][1].max():.4f}")
+        print(f"peak_{probe}_v = {probes[probe]['v(out)'].max():.4f}")
 
     # simulation time
     start, end = waves.stamps(folder / "clock.txt", 2)
@@ -94,7 +132,7 @@ def run_figures(path):
     if not path.is_file():
         raise waves.WaveError(f"{path}: no such run record")
     text = path.read_text(errors="replace")
-    summary = re.search(r"^cellbench \S+: (.+)$", text, re.MULTILINE)
+    summary = re.search(r"^cellbench [^:]+: (.+)$", text, re.MULTILINE)
     wall = re.search(r"^wall_s = (\S+)$", text, re.MULTILINE)
     if not summary or not wall:
         raise waves.WaveError(f"{path}: no figures or no wall time")
