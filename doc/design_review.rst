@@ -5,15 +5,99 @@ Coincidence detector: design review log
 1 Design
 ========
 
-The detector is built from two n-type DPI synapses and one LIF neuron. Each
-synapse switches a weight current into a diode-connected nfet (Mdif) whose
-mirror output (Msyn, of the same size) sinks current from the membrane. The
-membrane rests near VDD, held there by a pfet leak, and the neuron fires when
-it falls through the trip point of its threshold inverter. Mthr holds the
-synapse node just above threshold with a small rest current, and Mtau pulls it
-back to the replica rest level vrest. In this strong-inversion form the DPI's
-differential pair reduces to the diode Mdif, because its log-domain gain is
-not used.
+Each synapse is a pulse stretcher whose timing node sets the charge of one
+input spike. The input pulse turns on Mpre, which charges syn (C_syn, a MiM
+of 1.6 x 1.6 um and the gates on the node) to VDD. When the pulse ends, Mtau
+discharges syn with the mirrored current I_tau. A comparator (Mcn and Mcp,
+a scaled copy of the neuron's threshold inverter, then Mdn and Mdp) keeps sw
+high while syn is above its switching level, and sw closes Msyn, which lets
+the weight mirror Mw sink I_w from the membrane. One spike therefore
+delivers
+
+Q1 = I_w * (T_p + C_syn * (V_top - V_sw) / I_tau) plus the switching terms,
+
+where V_top is VDD plus the kick of Mpre's gate edge and V_sw tracks the
+neuron's trip point. The ramp term sets about half of Q1 at tt, so I_tau
+sets the kernel. Mhys adds a little hysteresis to the comparator, and syn
+rests at vss between spikes, where the comparator draws no current. The
+switching terms are the pulse itself, the charge that Msyn takes from the
+membrane to lift the limiter's drain x from 0 V, and the comparator's delays.
+
+The membrane rests at VDD, held by the pfet leak Mleak. The neuron fires
+when it falls through the trip point of Mi1n and Mi1p. Mfb then pulls the
+membrane down, and the feedback is cut by Mfe while rf is low, so that it
+never works against the reset. The output sets rf low through Mrfn, Mrst
+resets the membrane, and rf climbs back through the 8 uA refractory
+mirror Mrfp.
+
+The devices of the two cells are given below, with the working point of
+``inilay/sizing.py`` (I_w 10.5 uA, I_tau 12 uA, I_leak 8 uA, T_p 0.15 ns).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 36 18
+
+   * - Cell
+     - Device
+     - Function
+     - W / L (um)
+   * - dpi_synapse
+     - Mpre
+     - charges syn to VDD while pre_n is low (three fingers)
+     - 6 / 0.15
+   * - dpi_synapse
+     - Mtau
+     - discharge mirror, I_tau from vtau
+     - 2 / 4
+   * - dpi_synapse
+     - Mcn, Mcp
+     - comparator, the neuron's trip inverter at half width
+     - 1 / 0.15, 2 / 0.15
+   * - dpi_synapse
+     - Mhys, Mdn, Mdp
+     - hysteresis and the driver of sw
+     - 0.42 / 0.15, 1 / 0.15, 1.5 / 0.15
+   * - dpi_synapse
+     - Msyn, Mw
+     - output switch and weight mirror, I_w from vw
+     - 2 / 0.15, 3 / 3
+   * - dpi_synapse
+     - Cdt, Cdw
+     - MOS decoupling of vtau and vw
+     - 3 / 3 each
+   * - lif_neuron
+     - Cmem
+     - membrane MiM
+     - 2.5 x 2.5
+   * - lif_neuron
+     - Mleak
+     - leak mirror, I_leak from vleak
+     - 3 / 1.8
+   * - lif_neuron
+     - Mi1n, Mi1p
+     - trip inverter
+     - 2 / 0.15, 4 / 0.15
+   * - lif_neuron
+     - Mfb, Mfe
+     - positive feedback onto mem, cut while rf is low
+     - 1 / 0.15 each
+   * - lif_neuron
+     - Mi2n, Mi2p, Mi3n, Mi3p
+     - output buffer
+     - 1 / 0.15, 2 / 0.15, 1 / 0.15, 2 / 0.15
+   * - lif_neuron
+     - Mrfn, Mrfp, Mrr, Mrst
+     - refractory node rf, its 8 uA mirror, rst and the reset
+     - 0.42 / 0.15, 0.42 / 0.5, 0.42 / 0.15, 2 / 0.15
+   * - lif_neuron
+     - Cdl
+     - MOS decoupling of vleak
+     - 3 / 3
+
+The first cells, drawn before the kernel change (7a6128f), used an n-type
+DPI whose diode Mdif discharged C_syn within 50 ps, so that M_tau barely
+moved the kernel. Sections 2 to 4 refer to those cells, and section 5
+describes the change.
 
 This log records each case raised against the plan, what was done about it
 and which test or run covers it. Where the covering part is not built yet,
@@ -396,117 +480,342 @@ R5 asked for. Each is given with its fix and the test or run that covers it.
        ``benches/cellbench.sp`` with ``t_first`` set to 3, 10, 15 and 20 ns,
        a change that is not committed.
      - high
-     - Not mended here. The refractory release is resized with the kernel
-       change (about 5 ns after a spike), and the cell bench waits 30 ns
-       after rst.
-     - Pending: ``coincidence:spec:max_rate``,
+     - Mended in the kernel change (section 5). The refractory mirror
+       carries 4 uA, and the cell bench's first pair now comes 8 ns after
+       rst falls and fires at every corner. The release time after a spike
+       is given in section 8.
+     - ``make cellbench``; pending: ``coincidence:spec:max_rate``,
        ``coincidence:spec:silent_startup``
 
-5 Sizing model against the schematic
-====================================
+5 Kernel change
+===============
 
-The sizing model and ngspice give the figures below for the schematic at
-tt, from ``pytest tests/test_sizing.py -s -k ngspice``. The ngspice edge is
-the first silent separation of a bisection that stops within 5 ps.
+The first cells fired and stopped as planned at tt, but M_tau barely moved
+the kernel and mismatch moved both edges together. The synapse was
+therefore rebuilt as the pulse stretcher of section 1, whose on time I_tau
+sets, and the charge path was sized by Pelgrom's law. The form was chosen
+with the sizing model and with runs of the synapse alone at the three CI
+corners (``python3 -m inilay.sizing --corners``) before the layout was
+redrawn. The forms that were tried and dropped are listed below. Their
+figures come from scratch decks that are not in the repository, run on
+copies of the cell tables.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 20 20
+   :widths: 30 45 25
+
+   * - Form
+     - What was seen
+     - Outcome
+   * - Switch below the weight mirror (Mw on top, its source on x)
+     - x floats up to vw less a threshold while the output is off. Closing
+       the switch drops x and couples Mw's gate charge into vw (30 mV sag)
+       and into the membrane, which jumped 0.15 V above VDD.
+     - dropped; the switch sits above Mw
+   * - Mpre of 2 um
+     - At ss_hot syn reached only 1.38 V within the pulse, so the charge
+       depended on Mpre's strength.
+     - Mpre of 6 um; syn now reaches VDD at every corner
+   * - Neuron with a 1 / 0.3 and 2 / 0.3 trip inverter and Mfb alone
+     - After extraction n1 carries about 9 fF of wiring. At ss_hot the
+       membrane fell 60 mV below the trip point and the neuron did not
+       fire, because n1 rose too slowly for Mfb to take over. A wider Mfb
+       latched against Mrst.
+     - trip inverter 2 / 0.15 and 4 / 0.15, Mfb of 1 um cut by Mfe while rf
+       is low
+
+The findings of the review of the kernel change (the design review of the
+plan, findings 15 to 19) are listed below with their status.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 36 24
+
+   * - No.
+     - Finding
+     - Status
+     - Covered by
+   * - 15
+     - The stretcher's start term is not a ratio and moved Q1 by -40 % to
+       +38 % over the corners in the review trial.
+     - The timing node starts from VDD, set by a saturating switch, and
+       stops at a copy of the neuron's trip inverter, so C_syn and C_mem,
+       V_sw and the trip point move together. The part of Q1 that the ramp
+       does not set is 47 %, 53 % and 43 % at tt, ss_hot and ff_cold, and
+       Q1 stays within 21.3 to 22.0 fC. r moves by +10.0 % and -5.5 %,
+       inside half of the window (-7.7 % and +16.7 % from the model's r).
+     - ``python3 -m inilay.sizing --corners``; cell bench edges at three
+       corners (section 8)
+   * - 16
+     - The refractory release must come within about 5 ns of a spike.
+     - The refractory mirror carries 8 uA. After extraction rf passes
+       VDD - \|V_Tp\| 3.8 to 3.9 ns after the spike at the three corners.
+     - ``make cellbench``, figure ``rf_release_ns``
+   * - 17
+     - A 2 % share a device misses the width target.
+     - Each device on the charge path is held to 1.5 % of r, and the report
+       sums every share with a 1.5 % spread of each pulse generator's
+       width. The worst device is Mi1n at 0.66 %; the sums are a width
+       spread of 0.048 and a centre sigma of 9.4 ps (section 7).
+     - ``python3 -m inilay.sizing``, compared with the 30-sample run
+   * - 18
+     - A narrow Monte Carlo bracket cannot judge the edge rows.
+     - Each sample is probed at 0, +-0.5 and +-4 ns, the bracket widens by
+       halving below 0.5 ns or doubling above 4 ns up to 16 ns, and an edge
+       outside 0.5 to 4 ns prints the limit it crossed.
+     - ``benches/celledge.sp``, ``tests/test_celledge.py``
+   * - 19
+     - The CI budget did not add up.
+     - The cell bench runs outside CI. An edge search takes 23 probes of
+       about 1 s each; the 30-sample run takes 132 s on six cores.
+     - wall times in the closing note
+
+6 Sizing model against the schematic
+====================================
+
+The sizing model integrates syn, the comparator nodes, the limiter's drain
+and the membrane with EKV currents fitted to the kit at tt. The node
+capacitances are fitted by AC runs of each device, and x and mem take
+tables over their swing, because Mw's and Mleak's channels couple to them
+in triode. The edge of Mpre's gate couples into syn through a fitted
+capacitance (3.27 fF). The figures below come from
+``pytest tests/test_sizing.py -s -k "ngspice or pair_peak"``, with both
+peaks and Q_th taken through the model's capacitance table. The ngspice
+edge is the first silent separation of a bisection that stops within 5 ps.
+The test holds every figure to 25 % of the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15
 
    * - Figure
      - Model
      - ngspice
+     - Model off by
    * - Pair peak at zero separation (Q_th)
-     - 1.480
-     - 1.667
+     - 1.340
+     - 1.206
+     - +11 %
    * - Single-spike peak (Q_th)
-     - 0.736
-     - 0.857
+     - 0.539
+     - 0.472
+     - +14 %
    * - Kernel edge (ns)
-     - 2.087
-     - 2.606
+     - 1.567
+     - 0.820
+     - +91 %, a listed miss
    * - r = Q1 / Q_th
-     - 0.920
-     - 1.090
-   * - Decay of the synaptic current (ns)
-     - 0.050
-     - 0.048
+     - 0.910
+     - 0.825
+     - +10 %
+   * - On time of the synaptic current (ns)
+     - 1.421
+     - 1.340
+     - +6 %
    * - Leak at the trip point (Q_th per ns)
-     - 0.342
-     - 0.355
+     - 0.287
+     - 0.300
+     - -4 %
 
-6 Cell bench
-============
+The edge misses the tolerance. In the model the edge moves 4.4 times
+faster than r, so the 10 % error in r alone accounts for about half of the
+gap. The model also leaves out the coupling from son back into syn through
+Mcn and Mcp, which slows the comparator's decision. The test keeps the
+edge as an expected failure with this reason. Note that extraction
+lengthens the edge again (1.655 ns at tt in section 8), because the wiring
+on son and sw delays the comparator's turn-off.
 
-The cell bench drives two dpi_synapse cells and one lif_neuron with ideal
-bias currents at the working point (I_w 110 uA, I_leak 8 uA, I_tau 2 uA),
-0.25 ns input pulses and 20 fF on ``out``, 30 ns after rst. A spike counts
-when ``out`` stays above 0.9 V for at least 100 ps. The table below gives
-the spikes of each probe from ``make cellbench``, with the separation
-positive when A leads.
+7 Sizing report
+===============
+
+``python3 -m inilay.sizing`` gives the working point below at tt. The
+window of r is found by scaling I_w until the pair at 0.5 ns stops firing
+(low end) or the pair at 4 ns fires (high end).
 
 .. list-table::
    :header-rows: 1
-   :widths: 22 13 13 13 13 13 13
+   :widths: 50 25
 
-   * - Probe
-     - Extracted tt
-     - Extracted ss_hot
-     - Extracted ff_cold
-     - Schematic tt
-     - Schematic ss_hot
-     - Schematic ff_cold
-   * - 0, 0.5 ns
-     - 1, 1
-     - 1, 1
-     - 1, 1
-     - 1, 1
-     - 1, 1
-     - 1, 1
-   * - 1, 1.5, 2 ns
-     - 1, 0, 0
-     - 0, 0, 0
-     - 1, 1, 1
-     - 1, 1, 1
-     - 1, 1, 1
-     - 1, 1, 1
-   * - 3 ns
-     - 0
-     - 0
-     - 0
-     - 0
-     - 0
-     - 1
-   * - +4, -4 ns
-     - 0, 0
-     - 0, 0
-     - 0, 0
-     - 0, 0
-     - 0, 0
-     - 1, 1
-   * - A alone
-     - 0
-     - 0
-     - 0
-     - 0
-     - 0
-     - 0
-   * - ``out`` above 0.9 VDD at 0 ns (ps)
-     - 651
-     - 978
-     - 487
-     - 218
-     - 326
-     - 166
-   * - Wall time of the nine probes (s)
-     - 17.3
-     - 18.2
-     - 17.4
-     - 11.7
-     - 11.7
-     - 12.2
+   * - Figure
+     - Model at tt
+   * - C_syn and C_mem at their fit levels (fF)
+     - 11.7, 24.0
+   * - Switching level, trip point (V)
+     - 0.866, 0.853
+   * - Q1, Q_th (fC)
+     - 24.1, 26.5
+   * - r
+     - 0.91
+   * - Window of r (I_w)
+     - 0.77 to 1.21 (7.8 to 16.3 uA)
+   * - Share of Q1 not set by the ramp
+     - 0.46
+   * - d ln edge / d ln r, leak, I_tau
+     - +4.43, -1.92, -1.51
+   * - M_tau twice as wide
+     - pair still fires, edge 0.35 ns, below the 0.5 ns row
 
-7 Runs behind the figures
+The synapse alone, with its post held at two thirds of VDD, gives the
+figures below at the three corners (``python3 -m inilay.sizing
+--corners``). Q_th is taken from an AC sweep of the membrane in the same
+deck at each corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - Top of syn, switching level (V)
+     - 2.053, 0.872
+     - 1.839, 0.829
+     - 2.202, 0.908
+   * - Q1, Q_th (fC)
+     - 21.72, 28.01
+     - 21.29, 24.96
+     - 21.95, 29.96
+   * - Ramp, on time (ns)
+     - 1.087, 1.331
+     - 0.948, 1.214
+     - 1.187, 1.424
+   * - Share of Q1 not set by the ramp
+     - 0.47
+     - 0.53
+     - 0.43
+   * - r, and its move from tt
+     - 0.775
+     - 0.853, +10.0 %
+     - 0.733, -5.5 %
+
+Each device on the charge path is held to 1.5 % of r at one sigma of its
+threshold, from the kit's matching constants (3.356 mV um for nfet_01v8
+with the card's small-geometry factors, 5.856 mV um for pfet_01v8). The
+leak and the trip inverter move the edges without moving r, so they are
+held to the r that would move the edges as far. The largest shares are
+given below. A per-synapse device counts twice in the sums, and each pulse
+generator is given a 1.5 % spread of its width.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 14 14 16 16
+
+   * - Device
+     - sigma V_T (mV)
+     - r (%)
+     - width (%)
+     - centre (ps)
+   * - Mi1n, neuron
+     - 11.2
+     - 0.66
+     - 1.77
+     - 0
+   * - Mleak, neuron and its replica
+     - 2.5 each
+     - 0.55 (as r)
+     - 2.43, 2.39
+     - 0
+   * - Mw, synapse and its replica
+     - 1.2 each
+     - 0.46, 0.46
+     - 1.41, 1.99
+     - 0.9, 0
+   * - Mcn, synapse
+     - 20.4
+     - 0.38
+     - 0.77
+     - 5.8
+   * - Mtau, synapse and its replica
+     - 1.3 each
+     - 0.30, 0.29
+     - 0.58, 0.82
+     - 5.0, 0
+   * - Mcp, synapse
+     - 10.7
+     - 0.26
+     - 0.52
+     - 4.4
+   * - Pulse generators (stated 1.5 %)
+     - 
+     - 0.10
+     - 0.19
+     - 1.7
+   * - Sum
+     - 
+     - worst 0.66
+     - 4.8
+     - 9.4
+
+The prediction was compared once with the 30-sample mismatch run of the
+cell bench (section 8). The width spread is 0.048 in the model against
+0.054 in the run, and the centre sigma 9.4 ps against 16.4 ps. Both agree
+within a factor of 2. The centre sigma of 30 samples is itself uncertain by
+about 13 % at one sigma, and the run also holds the mismatch of the devices
+that the model leaves out and of the extracted comparator, whose delay
+depends more on Mcn and Mcp.
+
+8 Cell bench
+============
+
+The cell bench drives two dpi_synapse cells and one lif_neuron with ideal
+bias from replicas of the cell devices (I_w 10.5 uA, I_tau 12 uA times
+k_tau, I_leak 8 uA, I_rfr 8 uA), 0.15 ns input pulses and 20 fF on
+``out``. A spike counts when ``out`` stays above 0.9 V for at least
+100 ps. The edge bench probes 0, +-0.5 and +-4 ns, widens its bracket when
+an edge lies outside it and bisects to 10 ps. k_tau scales I_tau through
+its replica, and the run with M_tau doubled doubles the replica current,
+which gives a 1:1 mirror twice the current at the same vtau. The first
+cells (7a6128f) run through the same decks with their own bias, 0.25 ns
+pulses and their first pair 30 ns after rst. Every figure below is of the
+extracted cells. The first cells' column comes from ``make
+cellbench-first`` and the new cells' from ``make cellbench``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 44 28 28
+
+   * - Figure
+     - First cells (7a6128f)
+     - New cells
+   * - Edge at tt, ss_hot, ff_cold (ns)
+     - 1.259, 0.712, 2.209
+     - 1.655, 1.915, 1.341
+   * - Edge at k_tau 0.62 and 1.3 (ns)
+     - 1.368, 1.177
+     - 3.863, 0.719
+   * - Width ratio over that range
+     - 1.16
+     - 5.37
+   * - Edge with M_tau doubled (ns)
+     - 0.992
+     - 0, the pair at 0 ns is silent
+   * - 30 samples at tt: least and greatest edge (ns)
+     - 0.336, 2.660
+     - 1.478, 1.860
+   * - Edges outside 0.5 to 4 ns
+     - 5 of 60
+     - 0 of 60
+   * - Width spread (sigma over mean)
+     - 0.386
+     - 0.054
+   * - Centre sigma (ps)
+     - 74.7
+     - 16.4
+   * - Mean edges, A and B leading (ns)
+     - 1.337, 1.332
+     - 1.675, 1.666
+   * - rf below VDD - \|V_Tp\| after a spike at tt, ss_hot, ff_cold (ns)
+     - 20.9, 20.1, 22.4
+     - 3.79, 3.87, 3.94
+
+The fixed probes of the new cells give one spike at 0 and 0.5 ns at every
+corner and at both ends of k_tau, no spike at +-4 ns and none for A alone.
+At k_tau 0.62 pairs up to 3 ns fire, and at 1.3 pairs up to 0.5 ns. In the
+schematics rf is released 0.90 to 0.99 ns after a spike, so most of the
+extracted release time is the wiring on rf.
+
+9 Runs behind the figures
 =========================
 
 The runs that made the figures above are listed below.
@@ -517,14 +826,20 @@ The runs that made the figures above are listed below.
 
    * - Figure
      - Run
-   * - r, window, sensitivities, leak
+   * - Working point, window, sensitivities, matching shares
      - ``python3 -m inilay.sizing`` at tt
-   * - Pair peak, single peak, edge against ngspice
-     - ``pytest tests/test_sizing.py -s``
-   * - Spike counts, widths and run times of the cell bench (below)
+   * - The synapse alone at the corners
+     - ``python3 -m inilay.sizing --corners``
+   * - Model against ngspice
+     - ``pytest tests/test_sizing.py -s -k "ngspice or pair_peak"``
+   * - New cells' spikes, edges, mismatch run and rf release
      - ``make cellbench``
-   * - Extracted wiring of syn and mem
+   * - First cells' figures
+     - ``make cellbench-first`` (a worktree of 7a6128f under
+       ``build/first`` with this tree's benches and
+       ``benches/first_cells/cellpair.spice``)
+   * - Extracted wiring
      - ``signoff extract signoff/coincidence.toml dpi_synapse lif_neuron``,
        summing the capacitors on each net of ``build/extracted/CELL.spice``
-   * - The first sizing's failure to fire (E1)
-     - A pair bench that is not in the repository
+   * - Dropped forms of section 5, the first sizing's failure to fire (E1)
+     - scratch decks that are not in the repository

@@ -10,8 +10,8 @@ The parts that exist now are listed below.
 |-------------------------------|------------------------------------------------|
 | primitives `mos`, `ring` (with tap strips), `capmim` | GDS, SPICE subcircuit, pins |
 | blocks `dpi_synapse`, `lif_neuron` | GDS, SPICE subcircuit in `cells/`, pins; clean in DRC, LVS and extraction |
-| hand sizing (`inilay/sizing.py`)   | working point, window of r, edge sensitivities |
-| cell bench (`benches/cellbench.sp`) | pair probes of both blocks with ideal bias |
+| hand sizing (`inilay/sizing.py`)   | working point, window of r, edge sensitivities, matching budget, the synapse alone at three corners (`--corners`) |
+| cell bench (`benches/cellbench.sp`, `benches/celledge.sp`) | pair probes and bisected kernel edges of both blocks with ideal bias, and a 30-sample mismatch run |
 
 The pulse generator, bias slice, delay tap and the detector itself, the
 primitives `mirror`, `pair`, `rpoly` and `pnp`, LEF abstracts and the command
@@ -28,7 +28,8 @@ command `signoff`.
 | `make`           | installs the package and builds every layout and netlist into `build/` |
 | `make check`     | runs the tests and `signoff run signoff/coincidence.toml`             |
 | `make cells`     | rebuilds and refreshes the committed subcircuits in `cells/`          |
-| `make cellbench` | runs the cell bench at the three corners, extracted and from the schematics, outside CI |
+| `make cellbench` | runs the cell bench at the three corners, at two vtau settings, with M_tau doubled and over 30 mismatch samples, outside CI |
+| `make cellbench-first` | runs the same bench on the first cells (7a6128f) in a worktree under `build/first`, outside CI |
 
 ## 2 Sign-off
 
