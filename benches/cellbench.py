@@ -2,8 +2,6 @@
 # benches/cellbench.py   spike counts, widths and refractory times of the cell bench
 # ==============================================================================
 
-import math
-import os
 import re
 import sys
 from pathlib import Path
@@ -28,30 +26,6 @@ SPIKE_WIDTH = 100e-12
 WIDTH_LEVEL = 0.9
 EDGE_TOL    = 1e-12
 COLUMNS     = ["v(out)", "v(mem)", "v(pa)", "v(pb)", "v(xn.rf)"]
-
-
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise waves.WaveError(f"{name} is not set; run this after the deck, from signoff")
-    return value
-
-
-def written(path):
-    """The one number that the deck wrote to a file."""
-    path = Path(path)
-    if not path.is_file():
-        raise waves.WaveError(f"{path}: not written by the deck")
-    fields = path.read_text(errors="replace").split()
-    if len(fields) != 1:
-        raise waves.WaveError(f"{path}: {len(fields)} values, 1 expected")
-    try:
-        value = float(fields[0])
-    except ValueError:
-        raise waves.WaveError(f"{path}: {fields[0]!r} is not a number") from None
-    if not math.isfinite(value):
-        raise waves.WaveError(f"{path}: {fields[0]!r} is not a finite number")
-    return value
 
 
 def falls(t, v, vdd):
@@ -94,10 +68,10 @@ def refractory(t, out, rf, level):
 
 
 def main():
-    folder = Path(environment("SIGNOFF_DIR"))
-    vdd = float(environment("SIGNOFF_VDD"))
-    pulse_width = written(folder / "pulse.txt")
-    vtp = written(folder / "vtp.txt")
+    folder = Path(waves.environment("SIGNOFF_DIR"))
+    vdd = float(waves.environment("SIGNOFF_VDD"))
+    pulse_width = waves.written(folder / "pulse.txt")
+    vtp = waves.written(folder / "vtp.txt")
 
     # inputs as applied, spikes per probe
     probes = {}

@@ -3,8 +3,6 @@
 # ==============================================================================
 
 import argparse
-import math
-import os
 import re
 import statistics
 import sys
@@ -23,34 +21,6 @@ EDGE_MAX    = 4.0
 COLUMNS     = ["v(out)", "v(pa)", "v(pb)"]
 
 
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise waves.WaveError(f"{name} is not set; run this after the deck, from signoff")
-    return value
-
-
-def number(text, where):
-    try:
-        value = float(text)
-    except ValueError:
-        raise waves.WaveError(f"{where}: {text!r} is not a number") from None
-    if not math.isfinite(value):
-        raise waves.WaveError(f"{where}: {text!r} is not a finite number")
-    return value
-
-
-def written(path):
-    """The one number that the deck wrote to a file."""
-    path = Path(path)
-    if not path.is_file():
-        raise waves.WaveError(f"{path}: not written by the deck")
-    fields = path.read_text(errors="replace").split()
-    if len(fields) != 1:
-        raise waves.WaveError(f"{path}: {len(fields)} values, 1 expected")
-    return number(fields[0], path)
-
-
 # ------------------------------------------------------------------------------
 # Search record
 # ------------------------------------------------------------------------------
@@ -65,7 +35,7 @@ def read_probes(path):
         fields = line.split()
         if len(fields) != 2 or fields[1] not in ("0", "1"):
             raise waves.WaveError(f"{path}:{count}: unparsed probe {line.strip()!r}")
-        probes.append((number(fields[0], f"{path}:{count}"), fields[1] == "1"))
+        probes.append((waves.number(fields[0], f"{path}:{count}"), fields[1] == "1"))
     if not probes:
         raise waves.WaveError(f"{path}: no probes")
     return probes
@@ -81,7 +51,7 @@ def read_edges(path):
         fields = line.split()
         if len(fields) != 2 or fields[0] not in SIDES or fields[0] in edges:
             raise waves.WaveError(f"{path}:{count}: unparsed edge {line.strip()!r}")
-        edges[fields[0]] = number(fields[1], f"{path}:{count}")
+        edges[fields[0]] = waves.number(fields[1], f"{path}:{count}")
     if set(edges) != set(SIDES):
         raise waves.WaveError(f"{path}: edges of {', '.join(sorted(edges)) or 'no side'}, both sides expected")
     return edges
@@ -167,9 +137,9 @@ def figures(edge_pos, edge_neg):
 
 
 def main():
-    folder = Path(environment("SIGNOFF_DIR"))
-    vdd = float(environment("SIGNOFF_VDD"))
-    pulse_width = written(folder / "pulse.txt")
+    folder = Path(waves.environment("SIGNOFF_DIR"))
+    vdd = float(waves.environment("SIGNOFF_VDD"))
+    pulse_width = waves.written(folder / "pulse.txt")
 
     # search record against the deck's edges
     probes = read_probes(folder / "probes.txt")
@@ -221,7 +191,7 @@ def logged(path, names):
     for name, texts in found.items():
         if len(texts) != 1:
             raise waves.WaveError(f"{path}: {name} printed {len(texts)} times, once expected")
-        values[name] = number(texts[0], f"{path}: {name}")
+        values[name] = waves.number(texts[0], f"{path}: {name}")
     return values
 
 
@@ -244,7 +214,7 @@ def run_record(path):
         raise waves.WaveError(f"{path}: no figures, no run folder or no wall time")
     if "edge_pos_ns=" not in head.group(2):
         raise waves.WaveError(f"{path}: {head.group(2)}")
-    return head.group(1), Path(where.group(1)) / "celledge", number(wall.group(1), f"{path}: wall_s")
+    return head.group(1), Path(where.group(1)) / "celledge", waves.number(wall.group(1), f"{path}: wall_s")
 
 
 def samples(folder, count):

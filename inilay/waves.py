@@ -2,6 +2,8 @@
 # inilay/waves.py   ngspice wave files and pulse counting
 # ==============================================================================
 
+import math
+import os
 from pathlib import Path
 
 import numpy as np
@@ -14,6 +16,35 @@ class WaveError(ValueError):
 # ------------------------------------------------------------------------------
 # Files
 # ------------------------------------------------------------------------------
+
+def environment(name):
+    """A variable that signoff sets for a post script."""
+    value = os.environ.get(name)
+    if not value:
+        raise WaveError(f"{name} is not set; run this after the deck, from signoff")
+    return value
+
+
+def number(text, where):
+    try:
+        value = float(text)
+    except ValueError:
+        raise WaveError(f"{where}: {text!r} is not a number") from None
+    if not math.isfinite(value):
+        raise WaveError(f"{where}: {text!r} is not a finite number")
+    return value
+
+
+def written(path):
+    """The one number that a deck wrote to a file."""
+    path = Path(path)
+    if not path.is_file():
+        raise WaveError(f"{path}: not written by the deck")
+    fields = path.read_text(errors="replace").split()
+    if len(fields) != 1:
+        raise WaveError(f"{path}: {len(fields)} values, 1 expected")
+    return number(fields[0], path)
+
 
 def read(path, names):
     """Time and the named columns of a wrdata file (wr_singlescale, wr_vecnames)."""

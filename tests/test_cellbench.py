@@ -2,18 +2,14 @@
 # tests/test_cellbench.py   input check and run records of the cell bench
 # ==============================================================================
 
-import importlib.util
-from pathlib import Path
 
 import numpy as np
 import pytest
 
 from inilay.waves import WaveError
+from support import bench_module
 
-ROOT = Path(__file__).parent.parent
-SPEC = importlib.util.spec_from_file_location("cellbench", ROOT / "benches" / "cellbench.py")
-cellbench = importlib.util.module_from_spec(SPEC)
-SPEC.loader.exec_module(cellbench)
+cellbench = bench_module("cellbench")
 
 VDD   = 1.8
 STEP  = 1e-12

@@ -2,36 +2,20 @@
 # tests/test_celledge.py   search checks and summary of the edge bench
 # ==============================================================================
 
-import importlib.util
 import re
 import statistics
 import subprocess
-from pathlib import Path
 
 import numpy as np
 import pytest
 
+from inilay import waves
 from inilay.waves import WaveError
+from support import CASES, ROOT, SLEW, STEP, bench_module, trace
 
-ROOT  = Path(__file__).parent.parent
-CASES = Path(__file__).parent / "cases"
-SPEC  = importlib.util.spec_from_file_location("celledge", ROOT / "benches" / "celledge.py")
-celledge = importlib.util.module_from_spec(SPEC)
-SPEC.loader.exec_module(celledge)
+celledge = bench_module("celledge")
 
-VDD  = 1.8
-STEP = 1e-12
-SLEW = 20e-12
-
-
-def trace(*pulses, end=3e-9):
-    """Trapezoids (start, plateau, peak) on a 1 ps grid, as (time, value) corners and samples."""
-    t = np.arange(0.0, end + STEP / 2, STEP)
-    v = np.zeros_like(t)
-    for start, plateau, peak in pulses:
-        corners = [start, start + SLEW, start + SLEW + plateau, start + 2 * SLEW + plateau]
-        v = np.maximum(v, np.interp(t, corners, [0.0, peak, peak, 0.0], left=0.0, right=0.0))
-    return t, v
+VDD = 1.8
 
 
 def above(stretch, peak=VDD):
@@ -50,7 +34,7 @@ def test_recount_width_limit(stretch, fired):
 
 @pytest.mark.parametrize("peak, fired", [(0.899, False), (0.901, True)])
 def test_recount_level_limit(peak, fired):
-    assert celledge.fires(*trace((1e-9, 300e-12, peak))) is fired
+    assert celledge.fires(*trace((1e-9, 300e-12, peak), end=3e-9)) is fired
 
 
 def test_recount_needs_one_stretch():
@@ -264,7 +248,7 @@ def test_bad_pulse_record_fails(tmp_path, text, message):
     if text is not None:
         (tmp_path / "pulse.txt").write_text(text)
     with pytest.raises(WaveError, match=message):
-        celledge.written(tmp_path / "pulse.txt")
+        waves.written(tmp_path / "pulse.txt")
 
 
 # ------------------------------------------------------------------------------

@@ -9,22 +9,11 @@ import pytest
 
 from inilay import waves
 from inilay.waves import WaveError
+from support import SLEW, STEP, trace
 
 CASES = Path(__file__).parent / "cases"
 LEVEL = 0.9
 WIDTH = 100e-12
-SLEW  = 20e-12
-STEP  = 1e-12
-
-
-def trace(*pulses, end=2e-9):
-    """Trapezoids (start, plateau, peak) on a 1 ps grid; the width at half peak is plateau + SLEW."""
-    t = np.arange(0.0, end + STEP / 2, STEP)
-    v = np.zeros_like(t)
-    for start, plateau, peak in pulses:
-        corners_t = [start, start + SLEW, start + SLEW + plateau, start + 2 * SLEW + plateau]
-        v = np.maximum(v, np.interp(t, corners_t, [0.0, peak, peak, 0.0], left=0.0, right=0.0))
-    return t, v
 
 
 # ------------------------------------------------------------------------------
