@@ -787,6 +787,9 @@ cellbench-first`` and the new cells' from ``make cellbench``.
    * - Width ratio over that range
      - 1.16
      - 5.37
+   * - d ln edge / d ln I_tau, from k_tau 0.62 to 1 and from 1 to 1.3
+     - -0.17, -0.26
+     - -1.77, -3.18
    * - Edge with M_tau doubled (ns)
      - 0.992
      - 0, the pair at 0 ns is silent
