@@ -24,30 +24,11 @@ FAR         = ["p4", "m4"]
 SPIKE_LEVEL = 0.9
 SPIKE_WIDTH = 100e-12
 WIDTH_LEVEL = 0.9
-EDGE_TOL    = 1e-12
 COLUMNS     = ["v(out)", "v(mem)", "v(pa)", "v(pb)", "v(xn.rf)"]
 
 
-def falls(t, v, vdd):
-    """Falling edges at half supply of an active-low input."""
-    return [start for start, _ in waves.spans(t, vdd - v, vdd / 2)]
-
-
 def check_inputs(probe, wave, vdd, pulse_width):
-    """Both inputs pulsed once at the probe's separation, so a stale alterparam cannot pass."""
-    t = wave["time"]
-    edge_a, edge_b = falls(t, wave["v(pa)"], vdd), falls(t, wave["v(pb)"], vdd)
-    separation = PROBES[probe]
-    expected_b = 0 if separation is None else 1
-    if len(edge_a) != 1 or len(edge_b) != expected_b:
-        raise waves.WaveError(f"{probe}: {len(edge_a)} pulses on A and {len(edge_b)} on B, "
-                              f"1 and {expected_b} expected")
-    if separation is not None and abs(edge_b[0] - edge_a[0] - separation * 1e-9) > EDGE_TOL:
-        raise waves.WaveError(f"{probe}: B fell {(edge_b[0] - edge_a[0]) * 1e9:.4f} ns after A, "
-                              f"not {separation} ns")
-    width = waves.widest(t, vdd - wave["v(pa)"], vdd / 2)
-    if abs(width - pulse_width) > EDGE_TOL:
-        raise waves.WaveError(f"{probe}: A pulse {width * 1e12:.1f} ps wide, not {pulse_width * 1e12:g} ps")
+    waves.check_pulses(probe, wave, PROBES[probe], vdd, pulse_width)
 
 
 def refractory(t, out, rf, level):

@@ -13,7 +13,6 @@ from inilay import waves
 SIDES       = {"pos": 1, "neg": -1}
 SPIKE_LEVEL = 0.9
 SPIKE_WIDTH = 100e-12
-EDGE_TOL    = 1e-12
 RESOLUTION  = 0.010
 BOUND       = 16.0
 EDGE_MIN    = 0.5
@@ -92,18 +91,8 @@ def fires(t, out):
 
 def check_wave(name, wave, separation, fired, vdd, pulse_width):
     """Inputs at the logged separation (ns), and a recount of the deck's spike decision."""
-    t = wave["time"]
-    edge_a = [start for start, _ in waves.spans(t, vdd - wave["v(pa)"], vdd / 2)]
-    edge_b = [start for start, _ in waves.spans(t, vdd - wave["v(pb)"], vdd / 2)]
-    if len(edge_a) != 1 or len(edge_b) != 1:
-        raise waves.WaveError(f"{name}: {len(edge_a)} pulses on A and {len(edge_b)} on B, 1 each expected")
-    if abs(edge_b[0] - edge_a[0] - separation * 1e-9) > EDGE_TOL:
-        raise waves.WaveError(f"{name}: B fell {(edge_b[0] - edge_a[0]) * 1e9:.4f} ns after A, not {separation:g} ns")
-    for port in ("v(pa)", "v(pb)"):
-        width = waves.widest(t, vdd - wave[port], vdd / 2)
-        if abs(width - pulse_width) > EDGE_TOL:
-            raise waves.WaveError(f"{name}: {port} pulse {width * 1e12:.1f} ps wide, not {pulse_width * 1e12:g} ps")
-    if fires(t, wave["v(out)"]) != fired:
+    waves.check_pulses(name, wave, separation, vdd, pulse_width)
+    if fires(wave["time"], wave["v(out)"]) != fired:
         raise waves.WaveError(f"{name}: the deck found the probe at {separation:g} ns "
                               f"{'firing' if fired else 'silent'}, the recount does not")
 

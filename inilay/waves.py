@@ -134,3 +134,37 @@ def spikes(t, v, level, min_width):
 def widest(t, v, level):
     """Longest stretch above level, 0 when v never passes it."""
     return max((end - start for start, end in spans(t, v, level)), default=0.0)
+
+
+# ------------------------------------------------------------------------------
+# Bench inputs
+# ------------------------------------------------------------------------------
+
+INPUT_TOL = 1e-12
+
+
+def falls(t, v, vdd):
+    """Falling edges at half supply of an active-low input."""
+    return [start for start, _ in spans(t, vdd - v, vdd / 2)]
+
+
+def check_pulses(name, wave, separation, vdd, pulse_width):
+    """Each input pulsed once at separation (ns, B after A), or B idle for None.
+
+    The bench checks the pulses it applied, so that a stale alterparam or a
+    wrong pair file cannot pass.
+    """
+    t = wave["time"]
+    edge_a, edge_b = falls(t, wave["v(pa)"], vdd), falls(t, wave["v(pb)"], vdd)
+    expected_b = 0 if separation is None else 1
+    if len(edge_a) != 1 or len(edge_b) != expected_b:
+        raise WaveError(f"{name}: {len(edge_a)} pulses on A and {len(edge_b)} on B, "
+                        f"1 and {expected_b} expected")
+    if separation is not None and abs(edge_b[0] - edge_a[0] - separation * 1e-9) > INPUT_TOL:
+        raise WaveError(f"{name}: B fell {(edge_b[0] - edge_a[0]) * 1e9:.4f} ns after A, "
+                        f"not {separation:g} ns")
+    for label, port in (("A", "v(pa)"), ("B", "v(pb)"))[:1 + expected_b]:
+        width = widest(t, vdd - wave[port], vdd / 2)
+        if abs(width - pulse_width) > INPUT_TOL:
+            raise WaveError(f"{name}: {label} pulse {width * 1e12:.1f} ps wide, "
+                            f"not {pulse_width * 1e12:g} ps")

@@ -25,7 +25,7 @@ def input_pulse(t, start, width=0.15e-9):
 
 def wave(a_start, b_start, width=0.15e-9, step=STEP):
     t = np.arange(0.0, 40e-9, step)
-    b = np.full_like(t, VDD) if b_start is None else input_pulse(t, b_start)
+    b = np.full_like(t, VDD) if b_start is None else input_pulse(t, b_start, width)
     return {"time": t, "v(pa)": input_pulse(t, a_start, width), "v(pb)": b}
 
 
@@ -64,6 +64,17 @@ def test_width_off_the_pair_file_fails(applied, width):
 def test_inputs_off_the_probe_fail(probe, a_start, b_start, width, message):
     with pytest.raises(WaveError, match=message):
         cellbench.check_inputs(probe, wave(a_start, b_start, width), VDD, WIDTH)
+
+
+@pytest.mark.parametrize("b_width, fails", [(0.1505e-9, False), (0.1515e-9, True)])
+def test_width_of_b_is_held_too(b_width, fails):
+    applied = wave(30e-9, 30.5e-9)
+    applied["v(pb)"] = input_pulse(applied["time"], 30.5e-9, b_width)
+    if fails:
+        with pytest.raises(WaveError, match="B pulse .* not 150 ps"):
+            cellbench.check_inputs("p0p5", applied, VDD, WIDTH)
+    else:
+        cellbench.check_inputs("p0p5", applied, VDD, WIDTH)
 
 
 # ------------------------------------------------------------------------------
