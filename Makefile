@@ -46,6 +46,10 @@ CELLEDGE_SAMPLES ?= 30
 CELLEDGE_RUNS     = tt ss_hot ff_cold ktau_low ktau_high mtau_doubled
 EDGE_CORES        = 1
 
+# The post scripts import inilay from this tree, not from whatever the
+# package install last pointed at (a CI clone, or the first cells' worktree).
+INILAY_ROOT  ?= $(CURDIR)
+
 FIRST_COMMIT ?= 7a6128f
 FIRST_TREE    = $(BUILD)/first
 
@@ -56,7 +60,7 @@ define timed
 @mkdir -p $(dir $(1))
 @rm -f $(1).txt
 @start=$$(date +%s.%N); \
-signoff sim signoff/coincidence.toml $(2) --out $(1) > $(1).part 2>&1 || { cat $(1).part; exit 1; }; \
+PYTHONPATH=$(INILAY_ROOT) signoff sim signoff/coincidence.toml $(2) --out $(1) > $(1).part 2>&1 || { cat $(1).part; exit 1; }; \
 end=$$(date +%s.%N); \
 awk -v start=$$start -v end=$$end 'BEGIN { printf "wall_s = %.2f\n", end - start }' >> $(1).part; \
 mv $(1).part $(1).txt
@@ -68,8 +72,8 @@ cellbench: build
 	$(MAKE) --no-print-directory -f $(firstword $(MAKEFILE_LIST)) -j$(CELLBENCH_JOBS) \
 	    $(CELLBENCH_RUNS) $(addprefix celledge-,$(CELLEDGE_RUNS))
 	$(MAKE) --no-print-directory -f $(firstword $(MAKEFILE_LIST)) celledge-mismatch
-	$(PYTHON) benches/cellbench.py --table $(addprefix $(BUILD)/cellbench/,$(addsuffix .txt,$(CELLBENCH_RUNS:cellbench-%=%)))
-	$(PYTHON) benches/celledge.py --table --samples $(CELLEDGE_SAMPLES) \
+	PYTHONPATH=$(INILAY_ROOT) $(PYTHON) benches/cellbench.py --table $(addprefix $(BUILD)/cellbench/,$(addsuffix .txt,$(CELLBENCH_RUNS:cellbench-%=%)))
+	PYTHONPATH=$(INILAY_ROOT) $(PYTHON) benches/celledge.py --table --samples $(CELLEDGE_SAMPLES) \
 	    $(addprefix $(BUILD)/cellbench/edge/,$(addsuffix .txt,$(CELLEDGE_RUNS) mismatch))
 
 # the two vtau ends run at tt, with I_tau scaled through its replica
@@ -105,7 +109,8 @@ cellbench-first:
 	cp benches/*.sp benches/*.py $(FIRST_TREE)/benches/
 	cp benches/first_cells/cellpair.spice $(FIRST_TREE)/benches/cellpair.spice
 	cp signoff/coincidence.toml $(FIRST_TREE)/signoff/
-	$(MAKE) --no-print-directory -C $(FIRST_TREE) -f $(abspath $(firstword $(MAKEFILE_LIST))) cellbench
+	$(MAKE) --no-print-directory -C $(FIRST_TREE) -f $(abspath $(firstword $(MAKEFILE_LIST))) \
+	    INILAY_ROOT=$(CURDIR) cellbench
 
 clean:
 	rm -rf $(BUILD)
