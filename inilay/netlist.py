@@ -15,9 +15,16 @@ def device_line(name, device, nets, w, l):
     return f"X{name} {' '.join(nets)} {model} w={w:g} l={l:g}"
 
 
-def subckt(cell, ports, devices):
+def subckt(cell, ports, devices, fingers=None):
+    """A block's subcircuit; a device drawn in fingers is written as one instance a finger."""
+    fingers = fingers or {}
     lines = [f".subckt {cell} {' '.join(ports)}"]
     for name, device, nets, w, l in devices:
-        lines.append(device_line(name, device, nets, w, l))
+        count = fingers.get(name, 1)
+        if count == 1:
+            lines.append(device_line(name, device, nets, w, l))
+            continue
+        for index in range(count):
+            lines.append(device_line(f"{name}_{index + 1}", device, nets, round(w / count, 3), l))
     lines.append(f".ends {cell}")
     return "\n".join(lines) + "\n"

@@ -1,3 +1,12 @@
 # ==============================================================================
 # inilay/blocks/__init__.py   blocks built from the primitives
 # ==============================================================================
+
+from inilay.blocks import bias_slice, dpi_synapse, lif_neuron, pulse_gen
+
+CELLS = {
+    "dpi_synapse": dpi_synapse,
+    "lif_neuron":  lif_neuron,
+    "pulse_gen":   pulse_gen,
+    "bias_slice":  bias_slice,
+}

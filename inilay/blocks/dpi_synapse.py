@@ -26,11 +26,11 @@ DEVICES = [
 
 
 def schematic():
-    return subckt(NAME, PORTS, DEVICES)
+    return subckt(NAME, PORTS, DEVICES, FINGERS)
 
 
 # ------------------------------------------------------------------ layout
-FINGERS = {"Mpre": 3}
+FINGERS = {"Mpre": 3, "Mw": 6, "Mtau": 4}
 ORDER   = ["Cdt", "Cdw", "Mw", "Msyn", "Mtau", "Mdn", "Mcn",
            "Mcp", "Mdp", "Mhys", "Mpre", "Csyn"]
 ROWS    = ["son", "sw", "syn"]

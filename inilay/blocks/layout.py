@@ -86,51 +86,22 @@ class Block:
             part = mos(f"{self.cell.name}_{name}", dev=device, w=snap(w / count), l=l,
                        fingers=count, gate_side="top")
             drain, gate, source, _ = nets
-            metal = _metal_box(part)
+            metal = metal_box(part)
 
             # stub lanes: source left of the device, drain right of it
             shift = cursor - metal[0] + STUB_PITCH + SOURCE_OUT + PAD / 2
             placed = self.cell.place(part, snap(shift), 0.0)
-            left = _moved(metal, shift)
-            s_at = self._source_pad(placed["s"], left)
-            g_at = self._gate_pad(placed["g"])
-            d_at = self._drain_pad(placed["d"], left)
+            left = moved(metal, shift)
+            s_at = source_pad(self.cell, placed["s"], left)
+            g_at = gate_pad(self.cell, placed["g"])
+            d_at = drain_pad(self.cell, placed["d"], left)
             for net, (stub_x, stub_y) in ((source, s_at), (gate, g_at), (drain, d_at)):
                 self.stubs.append((stub_x, stub_y, net))
             cursor = d_at[0]
-            box = _union(box, (s_at[0] - STUB / 2, left[1] - PAD, d_at[0] + STUB / 2, left[3]))
+            box = union(box, (s_at[0] - STUB / 2, left[1] - PAD, d_at[0] + STUB / 2, left[3]))
             if device == "pfet_01v8":
-                box = _union(box, _moved(part.bbox(), shift))
+                box = union(box, moved(part.bbox(), shift))
         return tuple(box)
-
-    def _source_pad(self, shapes, metal):
-        rail = min((b for _, b in shapes), key=lambda b: (b[1], b[3]))
-        x1 = snap(min(rail[0], metal[0]))
-        x0 = snap(x1 - PAD - SOURCE_OUT)
-        y0 = snap((rail[1] + rail[3]) / 2 - PAD / 2)
-        self.cell.rect("met1", x0, rail[1], rail[0] + 0.01, rail[3])
-        self.cell.rect("met1", x0, y0, x1, y0 + PAD)
-        return self._via1(x0 + PAD / 2, y0 + PAD / 2)
-
-    def _drain_pad(self, shapes, metal):
-        rail = max((b for _, b in shapes), key=lambda b: (b[3], b[1]))
-        x0 = snap(metal[2] + rules.rule("m1.2") + DRAIN_OUT)
-        y0 = snap(rail[3] - PAD)
-        self.cell.rect("met1", rail[2] - 0.01, rail[1], x0 + PAD, rail[3])
-        self.cell.rect("met1", x0, y0, x0 + PAD, rail[3])
-        return self._via1(x0 + PAD / 2, y0 + PAD / 2)
-
-    def _gate_pad(self, shapes):
-        strap = shapes[0][1]
-        centre = snap((strap[0] + strap[2]) / 2)
-        self.cell.rect("met1", centre - PAD / 2, strap[1], centre + PAD / 2, strap[1] + PAD)
-        return self._via1(centre, strap[1] + PAD / 2)
-
-    def _via1(self, x, y):
-        x, y = snap(x), snap(y)
-        half = VIA1 / 2
-        self.cell.rect("via", x - half, y - half, x + half, y + half)
-        return (x, y)
 
     # ------------------------------------------------------------ taps
     def _taps(self, nfets, pfets, n_box, p_box):
@@ -149,7 +120,7 @@ class Block:
         y = snap(top - strip_height / 2)
         x = snap(x0 + STUB / 2 + 0.05) if left else snap(x1 - STUB / 2 - 0.05)
         self.cell.rect("met1", x - PAD / 2, y - PAD / 2, x + PAD / 2, y + PAD / 2)
-        self.stubs.append((*self._via1(x, y), net))
+        self.stubs.append((*via1(self.cell, x, y), net))
         if kind == "ntap":
             enclosure = rules.rule("difftap.10")
             well = (x0 - enclosure, top - strip_height - enclosure, x1 + enclosure, box[3] + 0.01)
@@ -221,8 +192,8 @@ class Block:
         clear = rules.rule("capm.2b_a")
         for name, plate in self.plates:
             for net, box in tracks.items():
-                if net != "vss" and _gap(plate, box) < clear - GRID / 2:
-                    raise ValueError(f"{self.cell.name}: the {net} track is {_gap(plate, box):.3f} um from "
+                if net != "vss" and gap(plate, box) < clear - GRID / 2:
+                    raise ValueError(f"{self.cell.name}: the {net} track is {gap(plate, box):.3f} um from "
                                      f"the bottom plate of {name}, below capm.2b_a ({clear} um)")
 
         for port in self.cell.ports:
@@ -252,7 +223,7 @@ class Block:
         dy = snap(vss_low - rules.rule("capm.3") - capm_high)
         placed = self.cell.place(part, dx, dy)
         top = placed["top"][0][1]
-        self.plates.append((name, _moved(capm_box, dx, dy, rules.rule("capm.3"))))
+        self.plates.append((name, moved(capm_box, dx, dy, rules.rule("capm.3"))))
         metal = (snap(bottom[0] + dx), snap(capm_high + dy), snap(bottom[2] + dx), vss_low)
         self.cell.rect("met3", *metal)
         spans.setdefault("vss", []).extend([metal[0] + STUB / 2 + 0.1, metal[2] - STUB / 2 - 0.1])
@@ -261,20 +232,56 @@ class Block:
         return snap(metal[2] + rules.rule("capm.2b")), (top_net, via_x, top)
 
 
+# ------------------------------------------------------------------ pads
+def source_pad(cell, shapes, metal):
+    """A via1 pad left of the source rail, below the device."""
+    rail = lowest(shapes)
+    x1 = snap(min(rail[0], metal[0]))
+    x0 = snap(x1 - PAD - SOURCE_OUT)
+    y0 = snap((rail[1] + rail[3]) / 2 - PAD / 2)
+    cell.rect("met1", x0, rail[1], rail[0] + 0.01, rail[3])
+    cell.rect("met1", x0, y0, x1, y0 + PAD)
+    return via1(cell, x0 + PAD / 2, y0 + PAD / 2)
+
+
+def drain_pad(cell, shapes, metal):
+    """A via1 pad right of the device, on the drain rail."""
+    rail = max((b for _, b in shapes), key=lambda b: (b[3], b[1]))
+    x0 = snap(metal[2] + rules.rule("m1.2") + DRAIN_OUT)
+    y0 = snap(rail[3] - PAD)
+    cell.rect("met1", rail[2] - 0.01, rail[1], x0 + PAD, rail[3])
+    cell.rect("met1", x0, y0, x0 + PAD, rail[3])
+    return via1(cell, x0 + PAD / 2, y0 + PAD / 2)
+
+
+def gate_pad(cell, shapes):
+    strap = shapes[0][1]
+    centre = snap((strap[0] + strap[2]) / 2)
+    cell.rect("met1", centre - PAD / 2, strap[1], centre + PAD / 2, strap[1] + PAD)
+    return via1(cell, centre, strap[1] + PAD / 2)
+
+
+def via1(cell, x, y):
+    x, y = snap(x), snap(y)
+    half = VIA1 / 2
+    cell.rect("via", x - half, y - half, x + half, y + half)
+    return (x, y)
+
+
+def lowest(shapes):
+    return min((b for _, b in shapes), key=lambda b: (b[1], b[3]))
+
+
 def _check_table(block, names, table, order):
+    check_devices(block, names, table)
+    check_order(block, names, table, order, "ORDER")
+
+
+def check_devices(block, names, table):
+    """Each device once, of a kind the builders draw, on its rail's bulk."""
     repeated = sorted({name for name in names if names.count(name) > 1})
     if repeated:
         raise ValueError(f"{block}: device {', '.join(repeated)} listed twice in the device table")
-    listed = sorted({name for name in order if order.count(name) > 1})
-    if listed:
-        raise ValueError(f"{block}: device {', '.join(listed)} listed twice in ORDER")
-    missing = [name for name in names if name not in order]
-    if missing:
-        raise ValueError(f"{block}: device {', '.join(missing)} missing from ORDER")
-    unknown = [name for name in order if name not in table]
-    if unknown:
-        raise ValueError(f"{block}: ORDER names {', '.join(unknown)}, which the device table lacks")
-
     for name, device, nets, _, _ in table.values():
         if device == MIM:
             if len(nets) != 2:
@@ -286,6 +293,19 @@ def _check_table(block, names, table, order):
             raise ValueError(f"{block}: {name} needs four nets (d, g, s, b), got {len(nets)}")
         if nets[3] != RAIL[device]:
             raise ValueError(f"{block}: {name} has bulk {nets[3]!r}; a {device} here sits on {RAIL[device]!r}")
+
+
+def check_order(block, names, table, order, label):
+    """A placement list that names every device of the table once."""
+    listed = sorted({name for name in order if order.count(name) > 1})
+    if listed:
+        raise ValueError(f"{block}: device {', '.join(listed)} listed twice in {label}")
+    missing = [name for name in names if name not in order]
+    if missing:
+        raise ValueError(f"{block}: device {', '.join(missing)} missing from {label}")
+    unknown = [name for name in order if name not in table]
+    if unknown:
+        raise ValueError(f"{block}: {label} names {', '.join(unknown)}, which the device table lacks")
 
 
 def layer_box(part, layer):
@@ -300,7 +320,7 @@ def layer_box(part, layer):
     return (min(xs), min(ys), max(xs), max(ys))
 
 
-def _metal_box(part):
+def metal_box(part):
     xs, ys = [], []
     for shapes in part.terminals.values():
         for _, box in shapes:
@@ -309,18 +329,18 @@ def _metal_box(part):
     return (min(xs), min(ys), max(xs), max(ys))
 
 
-def _moved(box, dx, dy=0.0, grow=0.0):
+def moved(box, dx, dy=0.0, grow=0.0):
     return (box[0] + dx - grow, box[1] + dy - grow, box[2] + dx + grow, box[3] + dy + grow)
 
 
-def _gap(box, other):
+def gap(box, other):
     """Euclidean distance between two boxes, 0 where they touch or overlap."""
     dx = max(other[0] - box[2], box[0] - other[2], 0.0)
     dy = max(other[1] - box[3], box[1] - other[3], 0.0)
     return (dx * dx + dy * dy) ** 0.5
 
 
-def _union(box, other):
+def union(box, other):
     if box[0] is None:
         return list(other)
     return [min(box[0], other[0]), min(box[1], other[1]), max(box[2], other[2]), max(box[3], other[3])]

@@ -21,7 +21,7 @@ DEVICES = [
     ("Mi3n",  "nfet_01v8",    ("out", "n2",    "vss", "vss"),  1.0,  0.15),
     ("Mi3p",  "pfet_01v8",    ("out", "n2",    "vdd", "vdd"),  2.0,  0.15),
     ("Mrfn",  "nfet_01v8",    ("rf",  "out",   "vss", "vss"),  0.42, 0.15),
-    ("Mrfp",  "pfet_01v8",    ("rf",  "vrfr",  "vdd", "vdd"),  0.42, 0.5),
+    ("Mrfp",  "pfet_01v8",    ("rf",  "vrfr",  "vdd", "vdd"),  1.68, 2.0),
     ("Mrr",   "nfet_01v8",    ("rf",  "rst",   "vss", "vss"),  0.42, 0.15),
     ("Mrst",  "pfet_01v8",    ("mem", "rf",    "vdd", "vdd"),  2.0,  0.15),
     ("Cdl",   "pfet_01v8",    ("vdd", "vleak", "vdd", "vdd"),  3.0,  3.0),
@@ -29,10 +29,11 @@ DEVICES = [
 
 
 def schematic():
-    return subckt(NAME, PORTS, DEVICES)
+    return subckt(NAME, PORTS, DEVICES, FINGERS)
 
 
 # ------------------------------------------------------------------ layout
+FINGERS = {"Mleak": 6, "Mrfp": 4}
 ORDER = ["Mi3n", "Mrr", "Mrfn", "Mi2n", "Mfe", "Mfb", "Mi1n",
          "Mi1p", "Mi2p", "Mrst", "Mleak", "Mrfp", "Mi3p", "Cdl", "Cmem"]
 ROWS  = ["n1", "n2", "mem", "rf"]
@@ -41,4 +42,4 @@ ROWS  = ["n1", "n2", "mem", "rf"]
 def layout():
     from inilay.blocks.layout import Block
 
-    return Block(NAME, PORTS, DEVICES, order=ORDER, rows=ROWS).draw()
+    return Block(NAME, PORTS, DEVICES, fingers=FINGERS, order=ORDER, rows=ROWS).draw()

@@ -1,0 +1,20 @@
+* ==============================================================================
+* benches/detector.spice   the coincidence detector with its sources
+* ==============================================================================
+
+* Input spikes rise at t_a and t_b and stay high t_wa and t_wb. A lone spike
+* parks the other input's edge past the end of its run (t_b = 1 s).
+.param t_rst=1n t_first=7n t_a={t_first} t_b={t_first} t_w=1n t_wa={t_w} t_wb={t_w} t_s=30p
+.param dvtau=0 vtau_lo=-0.1 vtau_hi=0.1
+
+* ------------------------------------------------------------------ supplies
+vdd   vdd   0     {vdd}
+iref  vdd   iref  1u
+vtau  vtau  0     {vdd/2 + dvtau}
+vrst  rst   0     pwl(0 {vdd} {t_rst} {vdd} {t_rst+t_s} 0)
+
+* ------------------------------------------------------------------ detector
+va    ina   0     pwl(0 0 {t_a} 0 {t_a+t_s} {vdd} {t_a+t_wa} {vdd} {t_a+t_wa+t_s} 0)
+vb    inb   0     pwl(0 0 {t_b} 0 {t_b+t_s} {vdd} {t_b+t_wb} {vdd} {t_b+t_wb+t_s} 0)
+Xdut  ina   inb   out   rst   iref  vtau  vdd   0   coincidence
+Cl    out   0     20f

@@ -1,0 +1,109 @@
+* pulse_gen characterisation
+* ==============================================================================
+* benches/pulsegen.sp   pulse width, input filter and low time of pulse_gen
+* ==============================================================================
+
+.param t_in=3n t_w=1n t_gap=1n t_w2=1n second=0 t_s=30p
+
+* ------------------------------------------------------------------ bias and load
+vdd   vdd   0     {vdd}
+iref  vdd   iref  1u
+vtau  vtau  0     {vdd/2}
+vrst  rst   0     pwl(0 {vdd} 1n {vdd} {1n+t_s} 0)
+XBS   iref  vtau  vw    gtau  vleak vrfr  vp    vdd   0     bias_slice
+XS    pre_n post  vw    gtau  vdd   0     dpi_synapse
+vpost post  0     {vdd-0.3}
+
+* ------------------------------------------------------------------ one-shot
+* The second spike, when asked for, rises t_gap after the first one falls.
+vin   in    0     pwl(0 0 {t_in} 0 {t_in+t_s} {vdd} {t_in+t_w} {vdd} {t_in+t_w+t_s} 0
++                     {t_in+t_w+t_gap} 0 {t_in+t_w+t_gap+t_s} {vdd*second}
++                     {t_in+t_w+t_gap+t_w2} {vdd*second} {t_in+t_w+t_gap+t_w2+t_s} 0)
+XP    in    pre_n rst   vp    vdd   0     pulse_gen
+
+.csparam vhalf = {vdd/2}
+
+.control
+set num_threads=1
+
+* ------------------------------------------------------------------ width
+* Vectors that outlive a run are made first, in the const plot.
+let half = vhalf
+let t_p_ns = 0
+let t_p_short_ns = 0
+let delay_ns = 0
+let ramp_ns = 0
+let ignored_below_ns = 0
+let low_min_ns = 0
+let lo = 0
+let hi = 0
+let f2 = -1
+let r2 = -1
+alterparam t_w = 1n
+reset
+tran 1p 6n
+meas tran t_fall when v(pre_n)=$&half fall=1
+meas tran t_rise when v(pre_n)=$&half rise=1
+meas tran t_edge when v(in)=$&half rise=1
+meas tran t_ramp when v(xp.ramp)=$&half rise=1
+meas tran t_qb when v(xp.qb)=$&half fall=1
+let t_p_ns = (t_rise - t_fall) * 1e9
+let delay_ns = (t_fall - t_edge) * 1e9
+let ramp_ns = (t_ramp - t_qb) * 1e9
+destroy all
+
+alterparam t_w = 0.3n
+reset
+tran 1p 6n
+meas tran t_fall when v(pre_n)=$&half fall=1
+meas tran t_rise when v(pre_n)=$&half rise=1
+let t_p_short_ns = (t_rise - t_fall) * 1e9
+destroy all
+
+* ------------------------------------------------------------------ input filter
+* Widest input that gives no pulse and narrowest that does, bisected to 5 ps.
+let lo = 10p
+let hi = 0.3n
+while hi - lo gt 5p
+  let mid = (lo + hi) / 2
+  alterparam t_w = $&mid
+  reset
+  tran 1p 5n
+  meas tran low min v(pre_n)
+  if low lt half
+    let hi = mid
+  else
+    let lo = mid
+  end
+  destroy all
+end
+let ignored_below_ns = lo * 1e9
+
+* ------------------------------------------------------------------ low time
+* Least gap after a 1 ns spike for which a second 1 ns spike gives a pulse
+* within 10 % of the first one's width. A missing second pulse reads the
+* const plot's -1 for f2 and r2, so it counts as too short.
+alterparam t_w = 1n
+alterparam second = 1
+let lo = 10p
+let hi = 1n
+while hi - lo gt 10p
+  let mid = (lo + hi) / 2
+  alterparam t_gap = $&mid
+  reset
+  tran 1p 8n
+  meas tran f2 when v(pre_n)=$&half fall=2
+  meas tran r2 when v(pre_n)=$&half rise=2
+  let width = (r2 - f2) * 1e9
+  if abs(width - t_p_ns) lt 0.1 * t_p_ns
+    let hi = mid
+  else
+    let lo = mid
+  end
+  destroy all
+end
+let low_min_ns = hi * 1e9
+
+print t_p_ns t_p_short_ns delay_ns ramp_ns ignored_below_ns low_min_ns
+.endc
+.end
