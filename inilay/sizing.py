@@ -32,6 +32,7 @@ WORKING = {
     "i_leak": 8e-6,
     "t_p":    0.15e-9,
 }
+I_RFR = 8e-6
 
 EDGE_LIMITS = (0.5e-9, 4e-9)
 EDGE_TOL    = 1e-12
@@ -55,30 +56,31 @@ MIM_DW = 0.15
 # Fitted devices
 # ------------------------------------------------------------------------------
 
-# EKV constants at tt, 27 C, each device at its size and bias range in the
-# cell tables; node capacitances in F at the CAP_BIAS levels. Re-fit both
-# with `python3 -m inilay.sizing --fit` (ngspice DC and AC) and paste here.
+# EKV constants at tt, 27 C, each device as drawn (its fingers in parallel,
+# so w/l is the whole device's) over its bias range in the cell tables;
+# node capacitances in F at the CAP_BIAS levels. Re-fit both with
+# `python3 -m inilay.sizing --fit` (ngspice DC and AC) and paste here.
 EKV = {
-    "Mpre":  dict(i_sq=1.6808e-07, vt0=0.7776, n=2.3067, sigma=+0.0904, lam=+0.8367),  # rms ln error 0.172
-    "Mtau":  dict(i_sq=3.0409e-07, vt0=0.5403, n=1.0351, sigma=+0.0054, lam=-0.0216),  # rms ln error 0.028
+    "Mpre":  dict(i_sq=1.5511e-07, vt0=0.7480, n=2.3450, sigma=+0.0924, lam=+0.8613),  # rms ln error 0.168
+    "Mtau":  dict(i_sq=2.8066e-07, vt0=0.5359, n=1.0784, sigma=+0.0066, lam=-0.0105),  # rms ln error 0.024
     "Mcn":   dict(i_sq=3.4610e-07, vt0=0.6941, n=1.4507, sigma=+0.0361, lam=+0.2021),  # rms ln error 0.112
     "Mcp":   dict(i_sq=1.7126e-07, vt0=0.7516, n=2.3270, sigma=+0.0966, lam=+0.6798),  # rms ln error 0.166
     "Mhys":  dict(i_sq=1.3790e-07, vt0=0.6806, n=2.3248, sigma=+0.0125, lam=+1.0576),  # rms ln error 0.160
     "Mdn":   dict(i_sq=3.4081e-07, vt0=0.6908, n=1.4217, sigma=+0.0428, lam=+0.0394),  # rms ln error 0.144
     "Mdp":   dict(i_sq=1.6678e-07, vt0=0.7368, n=2.2986, sigma=+0.0992, lam=+0.5651),  # rms ln error 0.168
     "Msyn":  dict(i_sq=2.2970e-07, vt0=0.6345, n=1.1929, sigma=+0.0546, lam=+0.0098),  # rms ln error 0.313
-    "Mw":    dict(i_sq=3.3750e-07, vt0=0.5439, n=1.0917, sigma=+0.0046, lam=+0.0098),  # rms ln error 0.033
-    "Mleak": dict(i_sq=1.2026e-07, vt0=0.9736, n=1.3402, sigma=-0.0084, lam=+0.2026),  # rms ln error 0.037
+    "Mw":    dict(i_sq=2.9878e-07, vt0=0.5402, n=1.1186, sigma=+0.0069, lam=+0.0238),  # rms ln error 0.031
+    "Mleak": dict(i_sq=1.3525e-07, vt0=0.8861, n=1.4388, sigma=-0.0138, lam=+0.3205),  # rms ln error 0.044
     "Mi1n":  dict(i_sq=1.4190e-06, vt0=0.6776, n=1.4079, sigma=-0.0266, lam=-0.5000),  # rms ln error 0.007
     "Mi1p":  dict(i_sq=4.0221e-07, vt0=0.6786, n=1.6001, sigma=-0.0554, lam=-0.3302),  # rms ln error 0.009
 }
 
 NODE_CAPS = {
-    "syn": {"Mpre": 1.323e-15, "Mtau": 8.563e-16, "Mcn": 1.245e-15, "Mcp": 2.157e-15},
+    "syn": {"Mpre": 1.321e-15, "Mtau": 8.566e-16, "Mcn": 1.245e-15, "Mcp": 2.157e-15},
     "son": {"Mcn": 3.860e-16, "Mcp": 3.757e-16, "Mhys": 9.130e-17, "Mdn": 1.245e-15, "Mdp": 1.625e-15},
     "sw": {"Mhys": 4.336e-16, "Mdn": 3.860e-16, "Mdp": 2.816e-16, "Msyn": 1.541e-15},
-    "x": {"Msyn": 7.757e-16, "Mw": 1.203e-15},
-    "mem": {"Mleak": 1.128e-15, "Mi1n": 2.990e-15, "Mi1p": 3.545e-15, "Mfb": 3.661e-16, "Mrst": 5.013e-16, "2xMsyn": 1.465e-15},
+    "x": {"Msyn": 7.757e-16, "Mw": 1.205e-15},
+    "mem": {"Mleak": 1.447e-15, "Mi1n": 2.990e-15, "Mi1p": 3.545e-15, "Mfb": 3.661e-16, "Mrst": 5.013e-16, "2xMsyn": 1.465e-15},
 }
 
 # Two nodes swing through a region where a large device changes its
@@ -90,11 +92,11 @@ LEVELS = {
     "mem": [0.6, 0.8, 1.0, 1.2, 1.4, 1.5, 1.6, 1.7, 1.8],
 }
 # Mpre's gate to drain capacitance, through which the pulse edges kick syn
-KICK = 3.273e-15
+KICK = 3.361e-15
 
 TABLES = {
-    "x": [3.567e-14, 3.055e-14, 1.995e-14, 8.694e-15, 3.198e-15, 2.322e-15, 1.979e-15, 1.842e-15],
-    "mem": [9.871e-15, 1.020e-14, 1.029e-14, 1.008e-14, 1.042e-14, 1.297e-14, 1.913e-14, 2.469e-14, 2.796e-14],
+    "x": [3.477e-14, 3.002e-14, 2.019e-14, 9.157e-15, 3.278e-15, 2.337e-15, 1.980e-15, 1.842e-15],
+    "mem": [9.874e-15, 1.021e-14, 1.031e-14, 1.019e-14, 1.148e-14, 1.557e-14, 2.141e-14, 2.563e-14, 2.820e-14],
 }
 
 # ------------------------------------------------------------------------------
@@ -139,6 +141,33 @@ def device(cell, name):
 def geometry(cell, name):
     _, kind, _, w, l = device(cell, name)
     return kind, w, l
+
+
+def fingers(cell, name):
+    """Finger count and finger width of a device as its block draws it."""
+    w = device(cell, name)[3]
+    count = getattr(CELLS[cell], "FINGERS", {}).get(name, 1)
+    if not (isinstance(count, int) and not isinstance(count, bool) and count >= 1):
+        raise SizingError(f"{cell}.{name}: finger count {count!r} is not a whole number")
+    return count, round(w / count, 3)
+
+
+def instances(label, nets, cell, name):
+    """Kit instances of a device as drawn, one a finger, as the block netlists it."""
+    kind, _, l = geometry(cell, name)
+    count, width = fingers(cell, name)
+    labels = [label] if count == 1 else [f"{label}_{k + 1}" for k in range(count)]
+    return [f"{item} {' '.join(nets)} sky130_fd_pr__{kind} w={width:g} l={l:g}" for item in labels]
+
+
+def bias_diode(label, net, cell, name, total):
+    """Bias diode of a device: one of its fingers at its current over the finger count."""
+    kind, _, l = geometry(cell, name)
+    count, width = fingers(cell, name)
+    rail = "vdd" if kind.startswith("pfet") else "0"
+    source = f"{net:<5} 0   " if kind.startswith("pfet") else f"vdd   {net:<5}"
+    return [f"xb{label:<4}{net:<5} {net:<5} {rail:<4} {rail:<4} sky130_fd_pr__{kind} w={width:g} l={l:g}",
+            f"i{label:<5}{source} {total / count:.6e}"]
 
 
 def mim_cap(w, l):
@@ -281,7 +310,7 @@ class Detector:
             if name not in self.params:
                 raise SizingError(f"no EKV constants for {name}; run --fit")
 
-        # replica biases
+        # replica biases; one finger at I/N has the whole device's current density
         def replica(name, vb, target, low, high):
             return brentq(lambda v: self.i(name, "bias", v, vb, v, vb) - target, low, high)
         self.v_w    = replica("Mw", 0.0, point["i_w"], 0.0, VDD)
@@ -616,12 +645,16 @@ TARGETS = {
 
 
 def matched_devices():
-    """Every (site, device) on the charge path with its kind, width and length."""
+    """Every (site, device) on the charge path with its kind, finger size and finger count.
+
+    A bias replica is one finger of the device it biases.
+    """
     rows = []
     for site, names in (("a", SYNAPSE_DEVICES), ("neuron", NEURON_DEVICES), ("bias", REPLICAS)):
         for name in names:
-            kind, w, l = geometry(OWNER[name], name)
-            rows.append((site, name, kind, w, l))
+            kind, _, l = geometry(OWNER[name], name)
+            count, width = fingers(OWNER[name], name)
+            rows.append((site, name, kind, width, l, 1 if site == "bias" else count))
     return rows
 
 
@@ -650,9 +683,10 @@ def matching_report(point, detector, edge, sensitivity):
         d_r = (other.single_spike()[0] / other.q_th - r0) / r0 * scale
         return d_r, (d_pos + d_neg) / width, (d_pos - d_neg) / 2
 
+    # each finger is its own draw, with the kit's small-geometry factors at its width
     rows = []
-    for site, name, kind, w, l in matched_devices():
-        sigma = sigma_vt(kind, w, l, matching)
+    for site, name, kind, w, l, count in matched_devices():
+        sigma = sigma_vt(kind, w, l, matching) / math.sqrt(count)
         d_r, d_width, d_centre = shares(shifts={(site, name): VT_STEP}, scale=sigma / VT_STEP)
         label = f"{name}_{'synapse' if site == 'a' else site}"
         rows.append((label, 2 if site == "a" else 1, sigma, d_r, d_width, d_centre))
@@ -715,9 +749,15 @@ CORNERS = {
     "ss_hot":  ("ss", 1.60, 125.0),
     "ff_cold": ("ff", 1.95, -40.0),
 }
-CORNER_START = 2e-9
-CORNER_STOP  = 12e-9
+CORNER_START  = 2e-9
+CORNER_STOP   = 12e-9
 CORNER_LEVELS = 14
+
+# Probe mem at 100 MHz, near the time scale of a spike. At 1 MHz the
+# one-finger vleak diode is softer than its decoupling, so mem's coupling
+# through Mleak's gate comes back six times over through the mirror and
+# Q_th reads 30 % high; on the ns scale the decoupling holds vleak.
+CORNER_PROBE  = 100e6
 
 
 def corner_deck(corner, point=None):
@@ -728,25 +768,19 @@ def corner_deck(corner, point=None):
     """
     point = dict(WORKING if point is None else point)
     process, vdd, temp = CORNERS[corner]
-    _, w_w, l_w = geometry("dpi_synapse", "Mw")
-    _, w_tau, l_tau = geometry("dpi_synapse", "Mtau")
-    _, w_leak, l_leak = geometry("lif_neuron", "Mleak")
-    _, w_rfr, l_rfr = geometry("lif_neuron", "Mrfp")
     open_neuron = [line for line in lif_neuron.schematic().splitlines()
                    if line.split()[0] not in ("XMfb", "XMfe", "XMrst")]
     open_neuron = "\n".join(open_neuron).replace(".subckt lif_neuron ", ".subckt lif_neuron_open ").replace(
         ".ends lif_neuron", ".ends lif_neuron_open")
     levels = corner_levels(vdd)
-    sweep = [f"alter vm dc = {level:.4f}\nac lin 1 1e6 1e6\n"
-             f"let c_mem{k} = -imag(i(vm))/(2*pi*1e6)\nprint c_mem{k}\ndestroy"
+    sweep = [f"alter vm dc = {level:.4f}\nac lin 1 {CORNER_PROBE:g} {CORNER_PROBE:g}\n"
+             f"let c_mem{k} = -imag(i(vm))/(2*pi*{CORNER_PROBE:g})\nprint c_mem{k}\ndestroy"
              for k, level in enumerate(levels)]
     replicas = []
-    for label, (n_name, n_cell), (p_name, p_cell) in (("s", ("Mcn", "dpi_synapse"), ("Mcp", "dpi_synapse")),
-                                                     ("t", ("Mi1n", "lif_neuron"), ("Mi1p", "lif_neuron"))):
-        _, w_n, l_n = geometry(n_cell, n_name)
-        _, w_p, l_p = geometry(p_cell, p_name)
-        replicas.append(f"xn{label} o{label} in 0 0 sky130_fd_pr__nfet_01v8 w={w_n:g} l={l_n:g}")
-        replicas.append(f"xp{label} o{label} in vdd vdd sky130_fd_pr__pfet_01v8 w={w_p:g} l={l_p:g}")
+    for label, cell, n_name, p_name in (("s", "dpi_synapse", "Mcn", "Mcp"),
+                                        ("t", "lif_neuron", "Mi1n", "Mi1p")):
+        replicas += instances(f"xn{label}", [f"o{label}", "in", "0", "0"], cell, n_name)
+        replicas += instances(f"xp{label}", [f"o{label}", "in", "vdd", "vdd"], cell, p_name)
     t_p, slew = point["t_p"], T_SLEW
     pulse = (f"0 {vdd} {CORNER_START:.6e} {vdd} {CORNER_START + slew:.6e} 0 "
              f"{CORNER_START + t_p:.6e} 0 {CORNER_START + t_p + slew:.6e} {vdd}")
@@ -757,21 +791,18 @@ def corner_deck(corner, point=None):
         dpi_synapse.schematic(),
         open_neuron,
         f"vdd   vdd  0 {vdd}",
-        f"xbw   vw   vw   0 0 sky130_fd_pr__nfet_01v8 w={w_w:g} l={l_w:g}",
-        f"iw    vdd  vw   {point['i_w']:.6e}",
-        "cdw   vw   0    300f",
-        f"xbt   vtau vtau 0 0 sky130_fd_pr__nfet_01v8 w={w_tau:g} l={l_tau:g}",
-        f"it    vdd  vtau {point['i_tau']:.6e}",
-        "cdt   vtau 0    300f",
+        *bias_diode("w", "vw", "dpi_synapse", "Mw", point["i_w"]),
+        "cdw   vw    0    300f",
+        *bias_diode("t", "vtau", "dpi_synapse", "Mtau", point["i_tau"]),
+        "cdt   vtau  0    300f",
         f"va    pa   0    pwl({pulse})",
         "xa    pa   post vw vtau vdd 0 dpi_synapse",
         f"vpost post 0    {2 * vdd / 3:.4f}",
         "vin   in   0    0.9",
         *replicas,
-        f"xbl   vleak vleak vdd vdd sky130_fd_pr__pfet_01v8 w={w_leak:g} l={l_leak:g}",
-        f"il    vleak 0    {point['i_leak']:.6e}",
-        f"xbf   vrfr vrfr vdd vdd sky130_fd_pr__pfet_01v8 w={w_rfr:g} l={l_rfr:g}",
-        "if    vrfr 0    8u",
+        *bias_diode("l", "vleak", "lif_neuron", "Mleak", point["i_leak"]),
+        "cdl   vleak vdd  300f",
+        *bias_diode("f", "vrfr", "lif_neuron", "Mrfp", I_RFR),
         f"vm    mem  0    {vdd} ac 1",
         "xma   vdd  mem  vw vtau vdd 0 dpi_synapse",
         "xmb   vdd  mem  vw vtau vdd 0 dpi_synapse",
@@ -951,9 +982,11 @@ CAP_BIAS = {
 
 
 def fit_deck(name):
+    """The device as drawn, its fingers in parallel, at each fit case."""
     kind, w, l = geometry(OWNER[name], name)
+    count, _ = fingers(OWNER[name], name)
     bulk = "vdd" if kind.startswith("pfet") else "0"
-    lines = [f"* ekv fit {name} {kind} {w:g}/{l:g}", f".lib {kit_lib()} {CORNER}",
+    lines = [f"* ekv fit {name} {kind} {w:g}/{l:g} in {count}", f".lib {kit_lib()} {CORNER}",
              f".temp {TEMP:g}", f"vdd vdd 0 {VDD}", "vg g 0 0.9"]
     cases = FIT_CASES[name][0]
     for k, (source, drain) in enumerate(cases):
@@ -962,7 +995,7 @@ def fit_deck(name):
             lines.append(f"vd{k} g d{k} 0")
         else:
             lines.append(f"vd{k} d{k} 0 {drain}")
-        lines.append(f"xm{k} d{k} g s{k} {bulk} sky130_fd_pr__{kind} w={w:g} l={l:g}")
+        lines += instances(f"xm{k}", [f"d{k}", "g", f"s{k}", bulk], OWNER[name], name)
     vectors = " ".join(f"i(vd{k})" for k in range(len(cases)))
     lines += [".control", "set wr_singlescale", "dc vg 0 1.8 0.005",
               f"wrdata {{work}}/fit.txt {vectors}", ".endc", ".end"]
@@ -1010,13 +1043,13 @@ def cap_deck(bias=None, nodes=None):
     if nodes is not None:
         sites = [site for site in sites if site[0] in nodes]
     for node, cell, alias, count in sites:
-        for name, kind, nets, w, l in CELLS[cell].DEVICES:
+        for name, kind, nets, _, _ in CELLS[cell].DEVICES:
             if kind.startswith("cap") or alias not in nets:
                 continue
             label = f"{node}_{name}"
             mapped = [f"t_{label}" if n == alias else ("0" if n == "vss" else f"b_{n}") for n in nets]
             lines.append(f"vt_{label} t_{label} 0 {bias[node]} ac 1")
-            lines.append(f"x_{label} {' '.join(mapped)} sky130_fd_pr__{kind} w={w:g} l={l:g}")
+            lines += instances(f"x_{label}", mapped, cell, name)
             probes.append((label, node, name, count))
     lines += [".control", "ac lin 1 1e6 1e6"]
     for label, *_ in probes:
@@ -1028,11 +1061,10 @@ def cap_deck(bias=None, nodes=None):
 
 def fit_kick():
     """Capacitance from pre_n into syn, with Mpre halfway through its turn-off."""
-    kind, w, l = geometry("dpi_synapse", "Mpre")
     deck = "\n".join([
         "* pulse coupling fit", f".lib {kit_lib()} {CORNER}", f".temp {TEMP:g}",
         f"vdd vdd 0 {VDD}", "vs syn 0 1.8", f"vg g 0 {VDD / 2} ac 1",
-        f"xm syn g vdd vdd sky130_fd_pr__{kind} w={w:g} l={l:g}",
+        *instances("xm", ["syn", "g", "vdd", "vdd"], "dpi_synapse", "Mpre"),
         ".control", "ac lin 1 1e6 1e6", "let c_kick = imag(i(vs))/(2*pi*1e6)", "print c_kick",
         ".endc", ".end"]) + "\n"
     stdout, _ = ngspice(deck)
@@ -1080,11 +1112,35 @@ def fit():
     print("}")
 
 
+def working_point(text):
+    """WORKING with the entries of NAME=VALUE,... (SI units) changed."""
+    point = dict(WORKING)
+    for item in text.split(","):
+        name, equals, value = item.partition("=")
+        name = name.strip()
+        if not equals or name not in WORKING:
+            raise SizingError(f"--point {item!r}: expected NAME=VALUE with NAME one of {', '.join(WORKING)}")
+        try:
+            number = float(value)
+        except ValueError:
+            raise SizingError(f"--point {item!r}: {value!r} is not a number") from None
+        if not math.isfinite(number) or number <= 0:
+            raise SizingError(f"--point {item!r}: {name} must be a positive number")
+        point[name] = number
+    return point
+
+
 def main(argv):
     if "--fit" in argv:
         fit()
         return
-    lines = corner_report() if "--corners" in argv else report()
+    point = None
+    if "--point" in argv:
+        index = argv.index("--point")
+        if index + 1 >= len(argv):
+            raise SizingError("--point needs NAME=VALUE,...")
+        point = working_point(argv[index + 1])
+    lines = corner_report(point) if "--corners" in argv else report(point)
     for name, value in lines.items():
         if isinstance(value, str):
             print(f"{name} = {value}")

@@ -4,6 +4,8 @@
 
 import math
 import os
+import re
+from collections import namedtuple
 from pathlib import Path
 
 import numpy as np
@@ -46,8 +48,8 @@ def written(path):
     return number(fields[0], path)
 
 
-def read(path, names):
-    """Time and the named columns of a wrdata file (wr_singlescale, wr_vecnames)."""
+def read(path, names, scale="time"):
+    """The scale (time unless named) and the named columns of a wrdata file (wr_singlescale, wr_vecnames)."""
     path = Path(path)
     if not path.is_file():
         raise WaveError(f"{path}: no such wave file")
@@ -56,8 +58,8 @@ def read(path, names):
         raise WaveError(f"{path}: empty wave file")
 
     header = lines[0].split()
-    if header[0] != "time":
-        raise WaveError(f"{path}: header {lines[0].strip()!r} does not start with time")
+    if header[0] != scale:
+        raise WaveError(f"{path}: header {lines[0].strip()!r} does not start with {scale}")
     missing = [name for name in names if name not in header]
     if missing:
         raise WaveError(f"{path}: no column {', '.join(missing)} in header {' '.join(header)}")
@@ -79,8 +81,8 @@ def read(path, names):
     if not np.all(np.isfinite(data)):
         raise WaveError(f"{path}: values that are not finite")
     if np.any(np.diff(data[:, 0]) < 0):
-        raise WaveError(f"{path}: time runs backwards")
-    return {name: data[:, header.index(name)] for name in ["time", *names]}
+        raise WaveError(f"{path}: {scale} runs backwards")
+    return {name: data[:, header.index(name)] for name in [scale, *names]}
 
 
 def stamps(path, count):
@@ -168,3 +170,146 @@ def check_pulses(name, wave, separation, vdd, pulse_width):
         if abs(width - pulse_width) > INPUT_TOL:
             raise WaveError(f"{name}: {label} pulse {width * 1e12:.1f} ps wide, "
                             f"not {pulse_width * 1e12:g} ps")
+
+
+# ------------------------------------------------------------------------------
+# Detector pair probes
+# ------------------------------------------------------------------------------
+
+SPIKE_LEVEL   = 0.9
+SPIKE_WIDTH   = 100e-12
+RESOLUTION    = 0.010
+BOUND         = 16.0
+VTAU_TOL      = 1e-6
+PAIR_COLUMNS  = ["v(out)", "v(ina)", "v(inb)", "v(xdut.mem)", "v(vtau)"]
+SIDES         = {"pos": 1, "neg": -1}
+
+Probe = namedtuple("Probe", "index role separation width_a width_b dvtau count")
+
+
+def read_probes(path):
+    """Each pair probe of a detector deck: separation and widths in ns, dvtau in V, spike count."""
+    path = Path(path)
+    if not path.is_file():
+        raise WaveError(f"{path}: no such probe record")
+    probes = []
+    for count, line in enumerate(path.read_text(errors="replace").splitlines(), start=1):
+        fields = line.split()
+        where = f"{path}:{count}"
+        if len(fields) != 7 or not fields[0].isdigit() or not re.fullmatch(r"[a-z_]+", fields[1]):
+            raise WaveError(f"{where}: unparsed probe {line.strip()!r}")
+        if int(fields[0]) != count:
+            raise WaveError(f"{where}: probe {fields[0]} where probe {count} belongs")
+        spikes = number(fields[6], where)
+        if spikes < 0 or spikes != int(spikes):
+            raise WaveError(f"{where}: spike count {fields[6]!r} is no count")
+        values = [number(field, where) for field in fields[2:6]]
+        probes.append(Probe(count, fields[1], *values, int(spikes)))
+    if not probes:
+        raise WaveError(f"{path}: no probes")
+    return probes
+
+
+def read_edges(path, roles):
+    """The edge in ns that the deck found for each role and side."""
+    path = Path(path)
+    if not path.is_file():
+        raise WaveError(f"{path}: no such edge record")
+    edges = {}
+    for count, line in enumerate(path.read_text(errors="replace").splitlines(), start=1):
+        fields = line.split()
+        if len(fields) != 3 or fields[0] not in roles or fields[1] not in SIDES or tuple(fields[:2]) in edges:
+            raise WaveError(f"{path}:{count}: unparsed edge {line.strip()!r}")
+        edges[tuple(fields[:2])] = number(fields[2], f"{path}:{count}")
+    missing = [f"{role} {side}" for role in roles for side in SIDES if (role, side) not in edges]
+    if missing:
+        raise WaveError(f"{path}: no edge for {', '.join(missing)}")
+    return edges
+
+
+def bracket(probes, sign):
+    """Greatest firing and least silent separation on one side, in ns, None where there is none."""
+    side = [(probe.separation * sign, probe.count > 0) for probe in probes if probe.separation * sign >= 0]
+    firing = [separation for separation, fired in side if fired]
+    silent = [separation for separation, fired in side if not fired]
+    low = max(firing, default=None)
+    high = min(silent, default=None)
+    if low is not None and high is not None and low > high:
+        raise WaveError(f"fires at {low:g} ns beyond a silent probe at {high:g} ns")
+    return low, high
+
+
+def kernel_edge(low, high):
+    """First silent separation of a closed bracket, 0 for a silent pair at 0 ns, the bound if all fired."""
+    if high is None:
+        if low is None or abs(low - BOUND) > 1e-9:
+            raise WaveError(f"no silent probe, and the search stopped at {low} ns, short of {BOUND:g} ns")
+        return BOUND
+    if high == 0:
+        return 0.0
+    if low is None or high - low > RESOLUTION + 1e-4:
+        raise WaveError(f"bracket {low} to {high} ns is wider than {RESOLUTION * 1e3:g} ps")
+    return high
+
+
+def search_edges(probes, role, found):
+    """Both edges of one search from its probes, held against those that the deck wrote."""
+    searched = [probe for probe in probes if probe.role == role]
+    edges = {}
+    for side, sign in SIDES.items():
+        try:
+            edges[side] = kernel_edge(*bracket(searched, sign))
+        except WaveError as error:
+            raise WaveError(f"{role} {side}: {error}") from None
+        if abs(edges[side] - found[role, side]) > 1e-4:
+            raise WaveError(f"{role} {side}: the probes close at {edges[side]:g} ns, "
+                            f"the deck gave {found[role, side]:g} ns")
+    return edges
+
+
+def pick(probes, role, separation, tolerance=1e-6):
+    """The one probe of a role at a separation in ns."""
+    found = [probe for probe in probes if probe.role == role and abs(probe.separation - separation) <= tolerance]
+    if len(found) != 1:
+        raise WaveError(f"{len(found)} {role} probes at {separation:g} ns, 1 expected")
+    return found[0]
+
+
+def rises(t, v, vdd):
+    """Rising edges at half supply of an active-high input."""
+    return [start for start, _ in spans(t, v, vdd / 2)]
+
+
+def check_inputs(name, wave, separation, vdd, width_a, width_b):
+    """Each input high once, B rising separation (ns) after A, for width_a and width_b (ns)."""
+    t = wave["time"]
+    edge_a, edge_b = rises(t, wave["v(ina)"], vdd), rises(t, wave["v(inb)"], vdd)
+    if len(edge_a) != 1 or len(edge_b) != 1:
+        raise WaveError(f"{name}: {len(edge_a)} pulses on A and {len(edge_b)} on B, 1 and 1 expected")
+    if abs(edge_b[0] - edge_a[0] - separation * 1e-9) > INPUT_TOL:
+        raise WaveError(f"{name}: B rose {(edge_b[0] - edge_a[0]) * 1e9:.4f} ns after A, "
+                        f"not {separation:g} ns")
+    for label, port, width in (("A", "v(ina)", width_a), ("B", "v(inb)", width_b)):
+        found = widest(t, wave[port], vdd / 2)
+        if abs(found - width * 1e-9) > INPUT_TOL:
+            raise WaveError(f"{name}: {label} pulse {found * 1e12:.1f} ps wide, not {width * 1e3:g} ps")
+
+
+def first_spike(t, out, after=-math.inf):
+    """Start of the first stretch of out from after on that counts as a spike, None when none does."""
+    return next((start for start, end in spans(t, out, SPIKE_LEVEL)
+                 if start >= after and end - start >= SPIKE_WIDTH), None)
+
+
+def check_probe(folder, probe, vdd):
+    """The wave of one probe against its record: inputs, vtau and a recount of its spikes."""
+    name = f"wave_{probe.index}.txt"
+    wave = read(Path(folder) / name, PAIR_COLUMNS)
+    check_inputs(name, wave, probe.separation, vdd, probe.width_a, probe.width_b)
+    vtau = vdd / 2 + probe.dvtau
+    if np.max(np.abs(wave["v(vtau)"] - vtau)) > VTAU_TOL:
+        raise WaveError(f"{name}: vtau is not {vtau:g} V throughout")
+    recount = spikes(wave["time"], wave["v(out)"], SPIKE_LEVEL, SPIKE_WIDTH)
+    if recount != probe.count:
+        raise WaveError(f"{name}: the deck counted {probe.count} spikes, the recount {recount}")
+    return wave

@@ -15,6 +15,7 @@ from inilay import sizing, waves
 from inilay.blocks import dpi_synapse, lif_neuron
 
 BENCH       = Path(__file__).parent / "cases" / "sizing_pair.sp"
+CELL_BENCH  = Path(__file__).parent.parent / "benches" / "cellpair.spice"
 T_START     = 30e-9
 T_SLEW      = 30e-12
 T_TAIL      = 15e-9
@@ -52,15 +53,18 @@ def deck(separation, single=False, closed=True):
     point = sizing.WORKING
     cells = dpi_synapse.schematic() + lif_neuron.schematic() + open_loop_neuron()
     t_end = T_START + separation + T_TAIL
-    # bias diodes mirror the cell devices one to one
-    _, w_w, l_w = sizing.geometry("dpi_synapse", "Mw")
-    _, w_tau, l_tau = sizing.geometry("dpi_synapse", "Mtau")
-    _, w_leak, l_leak = sizing.geometry("lif_neuron", "Mleak")
+    bias = {}
+    for key, cell, name, total in (("w",    "dpi_synapse", "Mw",    point["i_w"]),
+                                   ("tau",  "dpi_synapse", "Mtau",  point["i_tau"]),
+                                   ("leak", "lif_neuron",  "Mleak", point["i_leak"]),
+                                   ("rfr",  "lif_neuron",  "Mrfp",  sizing.I_RFR)):
+        count, width = sizing.fingers(cell, name)
+        bias.update({f"w_{key}": width, f"l_{key}": sizing.geometry(cell, name)[2],
+                     f"i_{key}": f"{total / count:.6e}"})
     return string.Template(BENCH.read_text()).substitute(
         PDK_ROOT=os.environ["PDK_ROOT"],
         cells=cells,
-        w_w=w_w, l_w=l_w, w_tau=w_tau, l_tau=l_tau, w_leak=w_leak, l_leak=l_leak,
-        i_w=point["i_w"], i_tau=point["i_tau"], i_leak=point["i_leak"],
+        **bias,
         pulse_a=pulse(T_START), pulse_b=pulse(None if single else T_START + separation),
         neuron="lif_neuron" if closed else "lif_neuron_open",
         t_rest=f"{T_START - 0.5e-9:.6e}", t_end=f"{t_end:.6e}",
@@ -161,10 +165,10 @@ def test_pair_peak_exceeds_single(figures):
 
 
 # The edge moves about five times faster than r in the model, so the model's
-# 10 % error in r and its missing coupling from son into syn give an edge
-# near twice the schematic's. It stays a listed miss at the one tolerance.
+# 8 % error in r and its missing coupling from son into syn give an edge
+# well past the schematic's. It stays a listed miss at the one tolerance.
 LISTED_MISSES = {
-    "edge_ns": "model edge about 1.9 times the schematic's (design review log, section 5)",
+    "edge_ns": "model edge 1.50 ns, 1.7 times the schematic's 0.90 ns (design review log, section 5)",
 }
 
 
@@ -277,6 +281,43 @@ def test_garbled_ngspice_output_raises():
 
 
 # ------------------------------------------------------------------------------
+# Fingers
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("cell, name, count, width", [
+    ("dpi_synapse", "Mw",   6, 0.5),
+    ("lif_neuron",  "Mrfp", 4, 0.42),
+    ("dpi_synapse", "Mcn",  1, 1.0),
+])
+def test_fingers_follow_the_block(cell, name, count, width):
+    assert sizing.fingers(cell, name) == (count, pytest.approx(width))
+
+
+def test_fingers_of_unknown_device_raise():
+    with pytest.raises(sizing.SizingError, match="no device Mnone"):
+        sizing.fingers("dpi_synapse", "Mnone")
+
+
+@pytest.mark.parametrize("diode, source, cell, name", [
+    ("XBw", "Iw", "dpi_synapse", "Mw"),
+    ("XBt", "It", "dpi_synapse", "Mtau"),
+    ("XBl", "Il", "lif_neuron",  "Mleak"),
+    ("XBf", "If", "lif_neuron",  "Mrfp"),
+])
+def test_cell_bench_bias_is_one_finger(diode, source, cell, name):
+    rows = {line.split()[0]: line.split() for line in CELL_BENCH.read_text().splitlines() if line.strip()}
+    count, width = sizing.fingers(cell, name)
+    assert f"w={width:g}" in rows[diode] and f"l={sizing.geometry(cell, name)[2]:g}" in rows[diode]
+    assert rows[source][3].endswith(f"/{count}}}"), rows[source]
+
+
+def test_fit_deck_draws_the_fingers():
+    lines = [line for line in sizing.fit_deck("Mw").splitlines() if line.startswith("xm0")]
+    assert len(lines) == 6
+    assert all(line.endswith("w=0.5 l=3") for line in lines)
+
+
+# ------------------------------------------------------------------------------
 # Matching
 # ------------------------------------------------------------------------------
 
@@ -371,3 +412,27 @@ def test_budget_rejects_bad_rows():
         sizing.budget([], 3.0)
     with pytest.raises(sizing.SizingError, match="only stated shares"):
         sizing.budget([row("pulse_gen", 0.01, sigma=None)], 3.0)
+
+
+# ------------------------------------------------------------------------------
+# Working point from the command line
+# ------------------------------------------------------------------------------
+
+def test_point_option_changes_only_named_entries():
+    point = sizing.working_point("t_p=0.27e-9, i_leak=7.5e-6")
+    assert point["t_p"] == pytest.approx(0.27e-9)
+    assert point["i_leak"] == pytest.approx(7.5e-6)
+    assert point["i_w"] == sizing.WORKING["i_w"]
+
+
+@pytest.mark.parametrize("text, message", [
+    ("t_p",          "NAME=VALUE"),
+    ("t_q=1e-9",     "NAME=VALUE"),
+    ("t_p=fast",     "not a number"),
+    ("t_p=0",        "positive"),
+    ("t_p=nan",      "positive"),
+    ("",             "NAME=VALUE"),
+])
+def test_bad_point_option_raises(text, message):
+    with pytest.raises(sizing.SizingError, match=message):
+        sizing.working_point(text)

@@ -14,6 +14,7 @@ vdd   vdd   0  1.8
 vrst  rst   0  pwl(0 1.8 2n 1.8 2.05n 0)
 
 * ------------------------------------------------------------------ bias replicas
+* each one finger of the device it biases, at that device's current over its fingers
 XBw   vw    vw    0     0    sky130_fd_pr__nfet_01v8  w=$w_w    l=$l_w
 Iw    vdd   vw    $i_w
 Cdw   vw    0     300f
@@ -23,8 +24,8 @@ Cdt   vtau  0     300f
 XBl   vleak vleak vdd   vdd  sky130_fd_pr__pfet_01v8  w=$w_leak l=$l_leak
 Il    vleak 0     $i_leak
 Cdl   vleak vdd   300f
-XBf   vrfr  vrfr  vdd   vdd  sky130_fd_pr__pfet_01v8  w=0.42    l=0.5
-If    vrfr  0     8u
+XBf   vrfr  vrfr  vdd   vdd  sky130_fd_pr__pfet_01v8  w=$w_rfr  l=$l_rfr
+If    vrfr  0     $i_rfr
 Cdf   vrfr  vdd   300f
 
 * ------------------------------------------------------------------ detector

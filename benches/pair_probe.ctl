@@ -1,0 +1,45 @@
+* ==============================================================================
+* benches/pair_probe.ctl   one input pair, its spike count and record
+* ==============================================================================
+
+* ------------------------------------------------------------------ pair
+* It reads role and the vectors of pair_setup.ctl. sep is the magnitude and
+* sign the order: B leads when sign is negative.
+let probes = probes + 1
+let t_a    = t_first
+let t_b    = t_first + sep
+if sign lt 0
+  let t_a  = t_first + sep
+  let t_b  = t_first
+end
+let t_stop = t_first + sep + t_tail
+alterparam t_a  = $&t_a
+alterparam t_b  = $&t_b
+alterparam t_wa = $&width_a
+alterparam t_wb = $&width_b
+reset
+tran 2p $&t_stop 0 5p
+wrdata wave_{$&probes}.txt v(out) v(ina) v(inb) v(xdut.mem) v(vtau)
+
+* ------------------------------------------------------------------ spikes
+* held marks each grid point that starts a run of window steps above level,
+* and each rise of held starts one spike.
+linearize v(out)
+let high  = v(out) gt level
+let last  = length(high) - 1 - window
+let held  = high[0, last]
+let shift = 1
+while shift le window
+  let held  = held * high[shift, last + shift]
+  let shift = shift + 1
+end
+let rises = held[1, last] gt held[0, last - 1]
+let count = floor(held[0] + mean(rises) * last + 0.5)
+let fired = count gt 0
+destroy all
+
+* ------------------------------------------------------------------ record
+let sep_ns = sign * sep * 1e9
+let wa_ns  = width_a * 1e9
+let wb_ns  = width_b * 1e9
+echo "$&probes {$role} $&sep_ns $&wa_ns $&wb_ns $&dvtau_v $&count" >> probes.txt
