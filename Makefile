@@ -12,11 +12,13 @@ all: install build
 install:
 	$(PYTHON) -m pip install --quiet --no-cache-dir -e .
 
+# The build imports inilay from this tree, so that a patched copy (a fault
+# run) builds its own sources rather than those the package install points at.
 build:
-	$(PYTHON) -m inilay.build --out $(BUILD)
+	PYTHONPATH=$(CURDIR) $(PYTHON) -m inilay.build --out $(BUILD)
 
 cells:
-	$(PYTHON) -m inilay.build --out $(BUILD) --cells cells
+	PYTHONPATH=$(CURDIR) $(PYTHON) -m inilay.build --out $(BUILD) --cells cells
 
 # ==============================================================================
 # Tests and sign-off

@@ -46,10 +46,10 @@ meas tran t_fall when v(pre_n)=$&half fall=1
 meas tran t_rise when v(pre_n)=$&half rise=1
 meas tran t_edge when v(in)=$&half rise=1
 meas tran t_ramp when v(xp.ramp)=$&half rise=1
-meas tran t_qb when v(xp.qb)=$&half fall=1
+meas tran t_set when v(xp.set_n)=$&half fall=1
 let t_p_ns = (t_rise - t_fall) * 1e9
 let delay_ns = (t_fall - t_edge) * 1e9
-let ramp_ns = (t_ramp - t_qb) * 1e9
+let ramp_ns = (t_ramp - t_set) * 1e9
 destroy all
 
 alterparam t_w = 0.3n

@@ -1,0 +1,153 @@
+# ==============================================================================
+# tests/test_static.py   window average and record of the static bench
+# ==============================================================================
+
+import numpy as np
+import pytest
+
+from inilay import supply
+from inilay.waves import WaveError
+from support import bench_module
+from test_far import VDD, input_pulse, output_spike, write_wave
+
+static = bench_module("static")
+
+STEP = 0.97e-9
+
+
+def drifting(t, first, second):
+    """Current that steps from first to second half way through the window."""
+    return np.where(t < (static.T_START + static.T_END) / 2, first, second)
+
+
+def static_folder(folder, current=13.8e-6, ring=0.0, deck=None, window=None, pulse=False, spike=False):
+    """A static run folder; ring alternates the current from point to point as trapezoidal steps do."""
+    t = np.arange(0.0, static.T_END + STEP / 2, STEP)
+    flow = np.broadcast_to(current if np.ndim(current) else np.full_like(t, current), t.shape).copy()
+    flow += ring * (-1.0) ** np.arange(t.size)
+    columns = {
+        "i(vdd)": -flow,
+        "v(out)": output_spike(t, 100e-9, 5e-9) if spike else np.zeros_like(t),
+        "v(ina)": input_pulse(t, 100e-9, 5e-9) if pulse else np.zeros_like(t),
+        "v(inb)": np.zeros_like(t),
+    }
+    write_wave(folder / "wave_idle.txt", t, columns)
+    start, end = window or (static.T_START, static.T_END)
+    charge = -supply.charge(t, flow, start, end) if deck is None else deck
+    (folder / "charge.txt").write_text(f"idle {start:.6g} {end:.6g} {charge:.6g}\n")
+    (folder / "clock.txt").write_text("100.00\n100.33\n")
+    return folder
+
+
+def run_post(folder, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    static.main()
+    return dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+
+
+# ------------------------------------------------------------------------------
+# Window average
+# ------------------------------------------------------------------------------
+
+def test_average_of_a_step_between_samples():
+    t = np.array([0.0, 1e-9, 2e-9, 3e-9, 4e-9])
+    current = np.array([10e-6, 10e-6, 10e-6, 12e-6, 12e-6])
+    assert supply.average(t, current, 1e-9, 3e-9) == pytest.approx(10.5e-6, rel=1e-12)
+    assert supply.charge(t, current, 0.5e-9, 1e-9) == pytest.approx(5e-15, rel=1e-12)
+
+
+def test_ringing_current_averages_out():
+    t = np.arange(0.0, 200e-9 + STEP / 2, STEP)
+    current = 13.8e-6 + 4e-6 * (-1.0) ** np.arange(t.size)
+    assert supply.average(t, current, 50e-9, 150e-9) == pytest.approx(13.8e-6, rel=1e-3)
+
+
+@pytest.mark.parametrize("second, settled", [
+    (13.86e-6, True), (13.87e-6, False), (13.74e-6, True), (13.73e-6, False),
+])
+def test_drift_across_the_window_just_past_the_limit(second, settled):
+    t = np.arange(0.0, 260e-9, 0.1e-9)
+    current = drifting(t, 13.8e-6, second)
+    if settled:
+        assert supply.settled(t, current, static.T_START, static.T_END, 0.005) == pytest.approx(
+            (13.8e-6 + second) / 2, rel=1e-3)
+    else:
+        with pytest.raises(WaveError, match="current moves from"):
+            supply.settled(t, current, static.T_START, static.T_END, 0.005)
+
+
+@pytest.mark.parametrize("start, end", [(-1e-9, 100e-9), (50e-9, 300e-9), (100e-9, 100e-9)])
+def test_window_outside_the_trace_fails(start, end):
+    t = np.arange(0.0, 250e-9, 1e-9)
+    with pytest.raises(WaveError, match="is not inside the trace"):
+        supply.charge(t, np.full_like(t, 1e-6), start, end)
+
+
+def test_current_into_the_supply_fails():
+    t = np.arange(0.0, 260e-9, 1e-9)
+    with pytest.raises(WaveError, match="is not positive"):
+        supply.settled(t, np.full_like(t, -1e-6), static.T_START, static.T_END, 0.005)
+
+
+def test_unequal_trace_fails():
+    with pytest.raises(WaveError, match="same length"):
+        supply.charge([0.0, 1e-9, 2e-9], [1e-6, 1e-6], 0.0, 1e-9)
+
+
+# ------------------------------------------------------------------------------
+# Post script
+# ------------------------------------------------------------------------------
+
+def test_static_current(tmp_path, monkeypatch, capsys):
+    printed = run_post(static_folder(tmp_path, ring=3e-6), monkeypatch, capsys)
+    assert printed["current_ua"] == "13.8000"
+    assert printed["sim_s"] == "0.33"
+
+
+@pytest.mark.parametrize("scale, passes", [(1.00009, True), (1.00011, False)])
+def test_deck_charge_just_past_the_recount(tmp_path, monkeypatch, capsys, scale, passes):
+    t = np.arange(0.0, static.T_END + STEP / 2, STEP)
+    deck = -supply.charge(t, np.full_like(t, 13.8e-6), static.T_START, static.T_END) * scale
+    folder = static_folder(tmp_path, deck=deck)
+    if passes:
+        run_post(folder, monkeypatch, capsys)
+    else:
+        with pytest.raises(WaveError, match="the deck's charge gives"):
+            run_post(folder, monkeypatch, capsys)
+
+
+def test_unsettled_window_fails(tmp_path, monkeypatch, capsys):
+    t = np.arange(0.0, static.T_END + STEP / 2, STEP)
+    with pytest.raises(WaveError, match="current moves from 13.80.. to 13.99.. uA"):
+        run_post(static_folder(tmp_path, current=drifting(t, 13.8e-6, 14.0e-6)), monkeypatch, capsys)
+
+
+@pytest.mark.parametrize("keywords, message", [
+    ({"pulse": True},                   "1 pulses on A, 0 expected"),
+    ({"spike": True},                   "1 output spikes with the inputs idle"),
+    ({"window": (40e-9, 250e-9)},       "idle t_start is 4e-08, not 5e-08"),
+])
+def test_idle_run_off_the_deck_fails(tmp_path, monkeypatch, capsys, keywords, message):
+    with pytest.raises(WaveError, match=message):
+        run_post(static_folder(tmp_path, **keywords), monkeypatch, capsys)
+
+
+@pytest.mark.parametrize("text, message", [
+    ("",                                   "empty record"),
+    ("idle 5e-08 2.5e-07\n",               "unparsed line"),
+    ("idle 5e-08 2.5e-07 nan\n",           "not a finite number"),
+    ("burst 5e-08 2.5e-07 -2.76e-12\n",    "cases burst, not idle"),
+])
+def test_garbled_charge_record_fails(tmp_path, monkeypatch, capsys, text, message):
+    folder = static_folder(tmp_path)
+    (folder / "charge.txt").write_text(text)
+    with pytest.raises(WaveError, match=message):
+        run_post(folder, monkeypatch, capsys)
+
+
+def test_missing_idle_wave_fails(tmp_path, monkeypatch, capsys):
+    folder = static_folder(tmp_path)
+    (folder / "wave_idle.txt").unlink()
+    with pytest.raises(WaveError, match="no such wave file"):
+        run_post(folder, monkeypatch, capsys)
