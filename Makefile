@@ -5,7 +5,7 @@
 PYTHON ?= python3
 BUILD  ?= build
 
-.PHONY: all install build cells check test signoff cellbench cellbench-first clean
+.PHONY: all install build cells check test signoff cellbench cellbench-first corners clean
 
 all: install build
 
@@ -113,6 +113,34 @@ cellbench-first:
 	cp signoff/coincidence.toml $(FIRST_TREE)/signoff/
 	$(MAKE) --no-print-directory -C $(FIRST_TREE) -f $(abspath $(firstword $(MAKEFILE_LIST))) \
 	    INILAY_ROOT=$(CURDIR) cellbench
+
+# ==============================================================================
+# Corner study of the detector's schematic
+# ==============================================================================
+
+CORNER_JOBS      ?= 3
+comma            = ,
+CORNER_BENCHES   = kernel latency tuning far single startup rate static energy ratio pulsegen
+CROSSINGS        = ss_cold,ff_hot,sf,fs,ss_rc_low,ff_rc_high
+CROSSING_BENCHES = kernel single ratio
+END_BENCHES      = kernel latency far single
+VTAU_ENDS        = $(shell sed -n 's/^.param dvtau=0 vtau_lo=\(\S*\) vtau_hi=\(\S*\)/\1$(comma)\2/p' benches/detector.spice)
+
+.PHONY: $(addprefix corners-,$(CORNER_BENCHES)) $(addprefix crossings-,$(CROSSING_BENCHES)) $(addprefix ends-,$(END_BENCHES))
+
+corners: build $(addprefix corners-,$(CORNER_BENCHES)) $(addprefix crossings-,$(CROSSING_BENCHES)) $(addprefix ends-,$(END_BENCHES))
+
+$(addprefix corners-,$(CORNER_BENCHES)): corners-%:
+	$(call timed,$(BUILD)/corners/$*,$* --corner tt$(comma)ss_hot$(comma)ff_cold --schematic -j $(CORNER_JOBS))
+
+$(addprefix crossings-,$(CROSSING_BENCHES)): crossings-%:
+	@mkdir -p $(BUILD)/corners
+	PYTHONPATH=$(INILAY_ROOT) signoff sim signoff/crossings.toml $* --corner $(CROSSINGS) --schematic -j $(CORNER_JOBS) \
+	    --out $(BUILD)/corners/crossings_$* > $(BUILD)/corners/crossings_$*.txt 2>&1 || { cat $(BUILD)/corners/crossings_$*.txt; exit 1; }
+
+# the vtau range ends at tt
+$(addprefix ends-,$(END_BENCHES)): ends-%:
+	$(call timed,$(BUILD)/corners/ends_$*,$* --corner tt --at dvtau=$(VTAU_ENDS) --schematic -j 2)
 
 clean:
 	rm -rf $(BUILD)

@@ -15,6 +15,10 @@ INSIDE    = 0.020
 SLACK     = 1e-4
 CASES     = ["zero", "pos", "neg"]
 NO_SPIKE  = -1
+# A silent case gives the probe's run after the later input as its latency,
+# a figure that fails the row by its size alone, since signoff passed the
+# schematic's -1 against the row's lone max.
+SILENT_NS = 12.0
 TRIP      = ["v(trip_in)", "v(xtrip.n1)"]
 
 
@@ -125,7 +129,8 @@ def main():
         value = latencies[case]
         print(f"latency_{case}_ns = {NO_SPIKE if value is None else value:.4f}")
     print(f"silent_cases = {sum(value is None for value in latencies.values())}")
-    print(f"threshold_to_spike_ns = {NO_SPIKE if picked is None else picked[0]:.4f}")
+    silent = any(value is None for value in latencies.values())
+    print(f"threshold_to_spike_ns = {SILENT_NS if silent else picked[0]:.4f}")
 
     start, end = waves.stamps(folder / "clock.txt", 2)
     print(f"sim_s = {end - start:.2f}")

@@ -10,12 +10,18 @@
 .csparam vdd_v   = {vdd}
 
 * ------------------------------------------------------------------ trip replica
-* A second neuron with its membrane on a source gives the transfer curve of
-* the threshold inverter Mi1n/Mi1p, whatever its sizes. The leak pfets are
-* off, rst is low, and vrfr at 0 holds rf, which would float otherwise; none
-* of them loads n1 at DC.
+* A copy of the neuron's threshold inverter (Mi1n, Mi1p) with its input on a
+* source gives the transfer curve. It is written out here rather than taken
+* as a second lif_neuron, because a deck's own instance of a drawn cell
+* would bring in that cell's extracted view, which then also replaces the
+* neuron inside the detector. Keep the sizes at those of
+* inilay/blocks/lif_neuron.py.
+.subckt trip_copy in vdd vss
+XMi1n n1    in    vss   vss  sky130_fd_pr__nfet_01v8  w=2 l=0.15
+XMi1p n1    in    vdd   vdd  sky130_fd_pr__pfet_01v8  w=4 l=0.15
+.ends trip_copy
 vtrip trip_in 0        {vdd}
-Xtrip trip_in trip_out 0   vdd 0 vdd 0 lif_neuron
+Xtrip trip_in vdd   0     trip_copy
 
 .control
 set num_threads=1

@@ -4,11 +4,18 @@
 * ==============================================================================
 
 .include detector.spice
+
+* Run it with --schematic only. The deck's own synapses, neuron and bias slice
+* would otherwise take the drawn cells' extracted views, which then also
+* stand in for the detector's instances.
 .param t_b=1
 
 * ------------------------------------------------------------------ membrane
 * A copy of the neuron and two idle synapses on a bias slice of their own,
 * mem held by a source whose AC current gives the capacitance at each level.
+* The probe runs at 100 MHz, where the decoupled vleak line holds still as it
+* does on the scale of a spike; at 1 MHz the one-finger leak diode lets mem's
+* swing back through the mirror.
 * rf is held high through vrfr, so the reset device stays off.
 vm    memx  0     {vdd} ac 1
 irx   vdd   irx   1u
@@ -46,8 +53,8 @@ let q = 0
 while k lt steps
   let level = v_trip + (vsup - v_trip) * (k + 0.5) / steps
   alter vm dc = $&level
-  ac lin 1 1e6 1e6
-  let c = -imag(i(vm)) / (2 * pi * 1e6)
+  ac lin 1 100e6 100e6
+  let c = -imag(i(vm)) / (2 * pi * 100e6)
   let q = q + c * (vsup - v_trip) / steps
   destroy all
   let k = k + 1

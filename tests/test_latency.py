@@ -222,7 +222,7 @@ def test_post_script_with_a_silent_inside_probe(tmp_path, monkeypatch, capsys):
     record = (tmp_path / "probes.txt").read_text().replace("24 inside 1.21828 1 1 0 1", "24 inside 1.21828 1 1 0 0")
     (tmp_path / "probes.txt").write_text(record)
     assert post(latency, tmp_path, monkeypatch, capsys) == figures(
-        {"latency_pos_ns": "-1.0000", "silent_cases": "1", "threshold_to_spike_ns": "-1.0000"})
+        {"latency_pos_ns": "-1.0000", "silent_cases": "1", "threshold_to_spike_ns": "12.0000"})
 
 
 def test_post_script_with_a_silent_zero(tmp_path, monkeypatch, capsys):
@@ -232,7 +232,7 @@ def test_post_script_with_a_silent_zero(tmp_path, monkeypatch, capsys):
     write_wave(tmp_path / "wave_1.txt", pair_wave(probe(0.0, 0)))
     assert post(latency, tmp_path, monkeypatch, capsys) == figures(
         {"latency_zero_ns": "-1.0000", "latency_pos_ns": "-1.0000", "latency_neg_ns": "-1.0000",
-         "silent_cases": "3", "threshold_to_spike_ns": "-1.0000"})
+         "silent_cases": "3", "threshold_to_spike_ns": "12.0000"})
 
 
 @pytest.mark.parametrize("name, text, message", [

@@ -9,13 +9,17 @@ The parts that exist now are listed below.
 | Part                          | Views                                          |
 |-------------------------------|------------------------------------------------|
 | primitives `mos`, `ring` (with tap strips), `capmim` | GDS, SPICE subcircuit, pins |
-| blocks `dpi_synapse`, `lif_neuron` | GDS, SPICE subcircuit in `cells/`, pins; clean in DRC, LVS and extraction |
+| blocks `dpi_synapse`, `lif_neuron`, `pulse_gen`, `bias_slice` | GDS, SPICE subcircuit in `cells/`, pins; clean in DRC, LVS and extraction |
+| detector `coincidence`        | SPICE subcircuit in `cells/` from the four blocks; no layout yet |
 | hand sizing (`inilay/sizing.py`)   | working point, window of r, edge sensitivities, matching budget, the synapse alone at three corners (`--corners`) |
 | cell bench (`benches/cellbench.sp`, `benches/celledge.sp`) | pair probes and bisected kernel edges of both blocks with ideal bias, and a 30-sample mismatch run |
+| detector benches (`benches/kernel.sp` and the rest) | one bench for each row of the specification but the Monte Carlo rows and area, run by `signoff run` on the schematic until the detector is laid out |
 
-The pulse generator, bias slice, delay tap and the detector itself, the
+The delay tap, the detector's layout and its Monte Carlo bench, the
 primitives `mirror`, `pair`, `rpoly` and `pnp`, LEF abstracts and the command
-line are not written yet. `signoff/pending` lists every open item.
+line are not written yet. `signoff/pending` lists every open item. The
+pulse generator and bias slice are described in `doc/detector.rst`, and
+the corner study of the detector's schematic in `doc/corners.rst`.
 
 ## 1 Setting up and running
 
@@ -30,6 +34,7 @@ command `signoff`.
 | `make cells`     | rebuilds and refreshes the committed subcircuits in `cells/`          |
 | `make cellbench` | runs the cell bench at the three corners, at two vtau settings, with M_tau doubled and over 30 mismatch samples, outside CI |
 | `make cellbench-first` | runs the same bench on the first cells (7a6128f) in a worktree under `build/first`, outside CI |
+| `make corners`   | runs the corner study of the detector's schematic (every bench at the three corners, and the kernel, single and ratio benches at the crossings), outside CI |
 
 ## 2 Sign-off
 
@@ -47,5 +52,5 @@ reason.
 | `cells/`    | block subcircuits, refreshed by `make cells` and held equal to the build |
 | `benches/`  | ngspice decks and their post scripts                       |
 | `signoff/`  | sign-off configuration, locked limits, pending list        |
-| `tests/`    | pytest; `tests/cases/` own inputs                          |
-| `doc/`      | design review log                                          |
+| `tests/`    | pytest; `tests/cases/` own inputs, `tests/faults/` planted faults |
+| `doc/`      | design review log, pulse generator and bias slice, corner study |
