@@ -47,7 +47,7 @@ The devices of the two cells are given below, with the working point of
      - 6 / 0.15
    * - dpi_synapse
      - Mtau
-     - discharge mirror, I_tau from vtau
+     - discharge mirror, I_tau from vtau (four fingers)
      - 2 / 4
    * - dpi_synapse
      - Mcn, Mcp
@@ -59,7 +59,7 @@ The devices of the two cells are given below, with the working point of
      - 0.42 / 0.15, 1 / 0.15, 1.5 / 0.15
    * - dpi_synapse
      - Msyn, Mw
-     - output switch and weight mirror, I_w from vw
+     - output switch and weight mirror, I_w from vw (six fingers)
      - 2 / 0.15, 3 / 3
    * - dpi_synapse
      - Cdt, Cdw
@@ -71,7 +71,7 @@ The devices of the two cells are given below, with the working point of
      - 2.5 x 2.5
    * - lif_neuron
      - Mleak
-     - leak mirror, I_leak from vleak
+     - leak mirror, I_leak from vleak (six fingers)
      - 3 / 1.8
    * - lif_neuron
      - Mi1n, Mi1p
@@ -87,12 +87,18 @@ The devices of the two cells are given below, with the working point of
      - 1 / 0.15, 2 / 0.15, 1 / 0.15, 2 / 0.15
    * - lif_neuron
      - Mrfn, Mrfp, Mrr, Mrst
-     - refractory node rf, its 8 uA mirror, rst and the reset
-     - 0.42 / 0.15, 0.42 / 0.5, 0.42 / 0.15, 2 / 0.15
+     - refractory node rf, its 8 uA mirror (four fingers), rst and the reset
+     - 0.42 / 0.15, 1.68 / 2, 0.42 / 0.15, 2 / 0.15
    * - lif_neuron
      - Cdl
      - MOS decoupling of vleak
      - 3 / 3
+
+Each mirror that the bias slice feeds is drawn in fingers of the width of
+its replica diode, and the schematic lists one instance a finger, so that
+the simulated device is the drawn one. The refractory mirror was 0.42 / 0.5
+in one finger up to e363ada, and the cell bench figures of sections 5 to 8
+were taken with that form, with whole-width mirrors and ideal bias.
 
 The first cells, drawn before the kernel change (7a6128f), used an n-type
 DPI whose diode Mdif discharged C_syn within 50 ps, so that M_tau barely
@@ -627,6 +633,20 @@ on son and sw delays the comparator's turn-off.
 
 7 Sizing report
 ===============
+
+The figures of this section are those of the cells at e363ada, whose
+mirrors were simulated as one wide device each. Since f74e066 the model fits
+each mirror as drawn, in fingers, and biases it from a one-finger replica at
+the current divided by the finger count, as the bias slice does. At that
+commit ``python3 -m inilay.sizing`` gives r 0.879, a window of 0.757 to
+1.18, an edge of 1.497 ns, d ln edge / d ln (r, leak, I_tau) of +4.81,
+-1.99 and -1.63, an edge of 0.241 ns with M_tau doubled, and a width spread
+of 0.104 against the 0.10 target. The one-finger replicas of vw and vleak
+take 6.9 and 6.2 % of the width spread, and the worst share of r is now the
+vw replica's (1.48 %). ``--corners`` now probes the membrane at 100 MHz,
+because at 1 MHz the one-finger leak replica lets the membrane's swing back
+through the mirror; it gives r moves of +12.0 % at ss_hot and -6.6 % at
+ff_cold.
 
 ``python3 -m inilay.sizing`` gives the working point below at tt. The
 window of r is found by scaling I_w until the pair at 0.5 ns stops firing
