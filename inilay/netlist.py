@@ -18,6 +18,12 @@ def device_line(name, device, nets, w, l):
 def subckt(cell, ports, devices, fingers=None):
     """A block's subcircuit; a device drawn in fingers is written as one instance a finger."""
     fingers = fingers or {}
+    names = [entry[0] for entry in devices]
+    for name, count in fingers.items():
+        if name not in names:
+            raise ValueError(f"{cell}: fingers name {name}, which the device table lacks")
+        if isinstance(count, bool) or not isinstance(count, int) or count < 1:
+            raise ValueError(f"{cell}: {name} has {count!r} fingers; a whole number of at least 1 is needed")
     lines = [f".subckt {cell} {' '.join(ports)}"]
     for name, device, nets, w, l in devices:
         count = fingers.get(name, 1)
