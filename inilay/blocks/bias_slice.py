@@ -53,14 +53,17 @@ DEVICES = [
 ]
 
 
+# ------------------------------------------------------------------ fingers
+# drawn and simulated one instance a finger
+FINGERS = {"Mref": 4, "Mnm": 4, "Mpm": 4, "Mpw": 7, "Mnl": 5, "Mnf": 8, "Mnp": 12,
+           "Mt1": 4, "Mt2": 4, "Mpt": 4, "Mpu": 6}
+
+
 def schematic():
     return subckt(NAME, PORTS, DEVICES, FINGERS)
 
 
 # ------------------------------------------------------------------ layout
-FINGERS = {"Mref": 4, "Mnm": 4, "Mpm": 4, "Mpw": 7, "Mnl": 5, "Mnf": 8, "Mnp": 12,
-           "Mt1": 4, "Mt2": 4, "Mpt": 4, "Mpu": 6}
-
 #         bottom, facing up          top, facing down
 ROWS = [
     [

@@ -25,12 +25,16 @@ DEVICES = [
 ]
 
 
+# ------------------------------------------------------------------ fingers
+# drawn and simulated one instance a finger
+FINGERS = {"Mpre": 3, "Mw": 6, "Mtau": 4}
+
+
 def schematic():
     return subckt(NAME, PORTS, DEVICES, FINGERS)
 
 
 # ------------------------------------------------------------------ layout
-FINGERS = {"Mpre": 3, "Mw": 6, "Mtau": 4}
 ORDER   = ["Cdt", "Cdw", "Mw", "Msyn", "Mtau", "Mdn", "Mcn",
            "Mcp", "Mdp", "Mhys", "Mpre", "Csyn"]
 ROWS    = ["son", "sw", "syn"]

@@ -28,12 +28,16 @@ DEVICES = [
 ]
 
 
+# ------------------------------------------------------------------ fingers
+# drawn and simulated one instance a finger
+FINGERS = {"Mleak": 6, "Mrfp": 4}
+
+
 def schematic():
     return subckt(NAME, PORTS, DEVICES, FINGERS)
 
 
 # ------------------------------------------------------------------ layout
-FINGERS = {"Mleak": 6, "Mrfp": 4}
 ORDER = ["Mi3n", "Mrr", "Mrfn", "Mi2n", "Mfe", "Mfb", "Mi1n",
          "Mi1p", "Mi2p", "Mrst", "Mleak", "Mrfp", "Mi3p", "Cdl", "Cmem"]
 ROWS  = ["n1", "n2", "mem", "rf"]

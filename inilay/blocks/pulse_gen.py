@@ -60,13 +60,16 @@ DEVICES = [
 ]
 
 
+# ------------------------------------------------------------------ fingers
+# drawn and simulated one instance a finger
+FINGERS = {"Mps": 20}
+
+
 def schematic():
     return subckt(NAME, PORTS, DEVICES, FINGERS)
 
 
 # ------------------------------------------------------------------ layout
-FINGERS = {"Mps": 20}
-
 #         nfets, facing up    pfets, facing down
 ROWS = [
     [
