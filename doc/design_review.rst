@@ -838,6 +838,17 @@ At k_tau 0.62 pairs up to 3 ns fire, and at 1.3 pairs up to 0.5 ns. In the
 schematics rf is released 0.90 to 0.99 ns after a spike, so most of the
 extracted release time is the wiring on rf.
 
+The new cells' column is that of ad8747d to e363ada, whose mirrors were
+one wide device each and whose refractory mirror was 0.42 / 0.5. With the
+mirrors in fingers and one-finger replicas (a819b54), ``make cellbench``
+(6 min 56 s wall) gives edges of 2.188, 2.312 and 2.004 ns at tt, ss_hot
+and ff_cold, 4.500 and 1.238 ns at k_tau 0.62 and 1.3 (the first outside
+the 4 ns row), a silent pair at 0 ns with M_tau doubled, rf releasing 4.94
+to 5.16 ns after a spike, and over 30 samples at tt a width spread of 0.095,
+a centre sigma of 16.2 ps and edges of 1.812 to 2.578 ns. The schematic's
+edge with the same bias is 0.8965 ns (``tests/test_sizing.py``), so
+extraction now lengthens it 2.4 times.
+
 9 Runs behind the figures
 =========================
 
