@@ -94,9 +94,10 @@ because the ramp starts at the set and the pulse at the latch.
 3 Bias slice
 ============
 
-The bias slice sinks ``iref`` in a four-finger nfet diode (Mref, 2 / 2). Each
-finger of an nfet or pfet mirror in the slice is one unit of that diode's
-size, so every feeder current is a whole number of quarters of ``iref``. Each
+The bias slice sinks ``iref`` in a four-finger nfet diode (Mref, 2 / 2). The
+pfet master (Mpm) is four pfet fingers fed one ``iref``. Every finger of a
+feeder mirror is a 0.5 / 2 unit of its master, so every feeder current is a
+whole number of quarters of ``iref``. Each
 line ends in a diode that is one finger of the mirror it biases in the other
 cells, so the cell's device carries the feeder current times its finger
 count at the same current density.
@@ -169,7 +170,8 @@ the ones the datasheet will state.
        ff_cold
    * - input low time, least
      - 0.5 ns
-     - see section 5
+     - the pulsegen bench found at most 0.1 ns (``doc/corners.rst``,
+       section 5)
    * - rst after the supply and iref have risen, least
      - 500 ns
      - the startup bench, with a 100 ns ramp; 240 ns was the shortest that
