@@ -21,8 +21,8 @@ PROBES = {
     "single": None,
 }
 FAR         = ["p4", "m4"]
-SPIKE_LEVEL = 0.9
-SPIKE_WIDTH = 100e-12
+SPIKE_LEVEL = waves.SPIKE_LEVEL
+SPIKE_WIDTH = waves.SPIKE_WIDTH
 WIDTH_LEVEL = 0.9
 COLUMNS     = ["v(out)", "v(mem)", "v(pa)", "v(pb)", "v(xn.rf)"]
 

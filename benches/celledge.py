@@ -11,8 +11,8 @@ from pathlib import Path
 from inilay import waves
 
 SIDES       = {"pos": 1, "neg": -1}
-SPIKE_LEVEL = 0.9
-SPIKE_WIDTH = 100e-12
+SPIKE_LEVEL = waves.SPIKE_LEVEL
+SPIKE_WIDTH = waves.SPIKE_WIDTH
 RESOLUTION  = 0.010
 BOUND       = 16.0
 EDGE_MIN    = 0.5

@@ -7,10 +7,8 @@ from pathlib import Path
 import numpy as np
 
 from inilay import waves
-from inilay.waves import WaveError
+from inilay.waves import SPIKE_LEVEL, SPIKE_WIDTH, WaveError
 
-SPIKE_LEVEL = 0.9
-SPIKE_WIDTH = 100e-12
 EXCURSION   = 0.2
 EDGE_SLEW   = 30e-12
 EDGE_TOL    = 1e-12

@@ -176,6 +176,7 @@ def check_pulses(name, wave, separation, vdd, pulse_width):
 # Detector pair probes
 # ------------------------------------------------------------------------------
 
+# an output spike: out above 0.9 V for at least 100 ps, the one rule of every bench
 SPIKE_LEVEL   = 0.9
 SPIKE_WIDTH   = 100e-12
 RESOLUTION    = 0.010
