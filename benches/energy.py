@@ -15,6 +15,7 @@ T_PERIOD  = 20e-9
 T_WIDTH   = 1e-9
 T_START   = T_FIRST - 0.5e-9
 T_END     = T_FIRST + PAIRS * T_PERIOD + 20e-9
+T_STOP    = T_END + 1e-9
 T_REST    = 2e-9
 REST_TOL  = 0.01
 MEAS_TOL  = 1e-4
@@ -39,7 +40,7 @@ def charges(folder, record, vdd):
 
 def burst_spikes(wave, vdd):
     """Output spikes of the burst, which must give exactly one for each pair."""
-    spikes, counts, early = cases.burst_figures("wave_burst.txt", wave, T_FIRST, T_PERIOD, T_WIDTH, PAIRS, vdd)
+    spikes, counts, early = cases.burst_figures("wave_burst.txt", wave, T_FIRST, T_PERIOD, T_WIDTH, PAIRS, vdd, T_STOP)
     missed = [str(k + 1) for k, count in enumerate(counts) if count != 1]
     if early or missed:
         raise waves.WaveError(f"wave_burst.txt: {early} spikes before the first pair, "
@@ -74,8 +75,9 @@ def main():
     idle, idle_charge = found["idle"]
     burst, burst_charge = found["burst"]
     cases.check_inputs("wave_idle.txt", idle, [], [], vdd)
-    if cases.spike_times("wave_idle.txt", idle["time"], idle["v(out)"]):
-        raise waves.WaveError("wave_idle.txt: output spikes with the inputs idle")
+    waves.check_span("wave_idle.txt", idle["time"], T_STOP)
+    if cases.excursions(idle["time"], idle["v(out)"], vdd):
+        raise waves.WaveError("wave_idle.txt: out rises above 0.2 VDD with the inputs idle")
     spikes = burst_spikes(burst, vdd)
 
     # energy above static

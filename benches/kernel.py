@@ -53,11 +53,11 @@ def fires_near(counts):
     return int(all(count == 1 for count in counts.values()))
 
 
-def io_latency(wave):
-    """A rising past 0.9 V to the first output spike, in ns; None without a spike."""
+def io_latency(wave, vdd):
+    """A rising past half the supply to out rising past 0.9 VDD into a firing spike, in ns; None without one."""
     t = wave["time"]
-    rise = waves.spans(t, wave["v(ina)"], waves.SPIKE_LEVEL)[0][0]
-    spike = waves.first_spike(t, wave["v(out)"], rise)
+    rise = waves.spans(t, wave["v(ina)"], vdd / 2)[0][0]
+    spike = waves.first_spike(t, wave["v(out)"], vdd, rise)
     if spike is None:
         return None
     return (spike - rise) * 1e9
@@ -76,7 +76,7 @@ def main():
 
     # figures
     counts = near_counts(probes)
-    latency = io_latency(traces[waves.pick(probes, ROLE, 0.0).index])
+    latency = io_latency(traces[waves.pick(probes, ROLE, 0.0).index], vdd)
     print(f"fires_near_min = {fires_near(counts)}")
     print(f"edge_pos_ns = {edges['pos']:.4f}")
     print(f"edge_neg_ns = {edges['neg']:.4f}")

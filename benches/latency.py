@@ -19,6 +19,7 @@ NO_SPIKE  = -1
 # a figure that fails the row by its size alone, since signoff passed the
 # schematic's -1 against the row's lone max.
 SILENT_NS = 12.0
+OUT_LEVEL = 0.9
 TRIP      = ["v(trip_in)", "v(xtrip.n1)"]
 
 
@@ -60,20 +61,21 @@ def check_sweep(sweep, vdd):
 # Latency
 # ------------------------------------------------------------------------------
 
-def threshold_latency(wave, v_trip):
-    """mem falling through v_trip to out rising into the first spike, in ns; None without a spike.
+def threshold_latency(wave, v_trip, vdd):
+    """mem falling through v_trip to out rising past 0.9 V into the first firing spike, in ns.
 
-    The crossing is the last one before the spike, as mem may dip below v_trip
-    and recover before it falls for good.
+    None without a spike. The crossing of mem is the last one before out's
+    rise, as mem may dip below v_trip and recover before it falls for good.
     """
     t = wave["time"]
-    spike = waves.first_spike(t, wave["v(out)"])
+    spike = waves.first_spike(t, wave["v(out)"], vdd)
     if spike is None:
         return None
-    falls = [end for _, end in waves.spans(t, wave["v(xdut.mem)"], v_trip) if end <= spike and end < t[-1]]
+    rise = max(start for start, _ in waves.spans(t, wave["v(out)"], OUT_LEVEL) if start <= spike)
+    falls = [end for _, end in waves.spans(t, wave["v(xdut.mem)"], v_trip) if end <= rise and end < t[-1]]
     if not falls:
-        raise waves.WaveError(f"a spike at {spike * 1e9:.4f} ns, and mem not above {v_trip:.4f} V before it")
-    return (spike - falls[-1]) * 1e9
+        raise waves.WaveError(f"a spike at {rise * 1e9:.4f} ns, and mem not above {v_trip:.4f} V before it")
+    return (rise - falls[-1]) * 1e9
 
 
 def inside_probes(probes, edges):
@@ -119,7 +121,7 @@ def main():
 
     # latency of each case
     cases = {"zero": waves.pick(probes, ROLE, 0.0)} | inside_probes(probes, edges)
-    latencies = {case: None if probe is None else threshold_latency(traces[probe.index], v_trip)
+    latencies = {case: None if probe is None else threshold_latency(traces[probe.index], v_trip, vdd)
                  for case, probe in cases.items()}
     picked = worst(latencies)
 

@@ -22,20 +22,7 @@ tran 2p $&t_stop 0 5p
 wrdata wave_{$&probes}.txt v(out) v(ina) v(inb) v(xdut.mem) v(vtau)
 
 * ------------------------------------------------------------------ spikes
-* held marks each grid point that starts a run of window steps above level,
-* and each rise of held starts one spike.
-linearize v(out)
-let high  = v(out) gt level
-let last  = length(high) - 1 - window
-let held  = high[0, last]
-let shift = 1
-while shift le window
-  let held  = held * high[shift, last + shift]
-  let shift = shift + 1
-end
-let rises = held[1, last] gt held[0, last - 1]
-let count = floor(held[0] + mean(rises) * last + 0.5)
-let fired = count gt 0
+.include spike_count.ctl
 destroy all
 
 * ------------------------------------------------------------------ record

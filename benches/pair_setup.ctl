@@ -8,7 +8,8 @@ set wr_vecnames
 * ------------------------------------------------------------------ settings
 * The window counts steps of the 2 ps grid, so 50 of them span 100 ps.
 let t_tail     = 12n
-let level      = 0.9
+let level_high = 0.9 * vsupply
+let level_low  = 0.1 * vsupply
 let window     = 50
 let bound      = 16n
 let resolution = 10p

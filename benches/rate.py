@@ -68,10 +68,12 @@ def burst(folder, name, case, crossings, vdd):
     The deck's count of crossings is held against the wave's.
     """
     wave = waves.read(Path(folder) / f"wave_{name[1:]}.txt", COLUMNS)
-    _, counts, early = cases.burst_figures(name, wave, T_FIRST, case["t_period"], case["t_w"], PAIRS, vdd)
-    found = len(waves.spans(wave["time"], wave["v(out)"], cases.SPIKE_LEVEL))
+    _, counts, early = cases.burst_figures(name, wave, T_FIRST, case["t_period"], case["t_w"], PAIRS, vdd,
+                                         case["t_stop"])
+    level = waves.SPIKE_HIGH * vdd
+    found = len(waves.spans(wave["time"], wave["v(out)"], level))
     if found != crossings:
-        raise waves.WaveError(f"{name}: the deck counted {crossings:g} crossings of {cases.SPIKE_LEVEL} V, "
+        raise waves.WaveError(f"{name}: the deck counted {crossings:g} crossings of {level:.4f} V, "
                               f"the wave holds {found}")
     return sum(count == 1 for count in counts), early
 

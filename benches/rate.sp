@@ -15,12 +15,12 @@ set wr_vecnames
 
 * ------------------------------------------------------------------ bursts
 * Rates rise, each burst after its own rst, until a burst does not cross
-* 0.9 V once for every pair; the post script judges each pair's slot. Inputs
+* 0.9 VDD once for every pair; the post script judges each pair's slot. Inputs
 * stay 1 ns wide, which leaves them low for 0.67 ns at 600 MHz.
 * The maximum step stays off the 1 ps grid of the sources' corners. With a
 * 20 ps step, runs ended in "timestep too small" at a corner of vb or at the
 * stop time, 2.5e-23 s short of it.
-let level     = 0.9
+let level     = 0.9 * vsupply
 let t_tail    = 6n
 let crossings = 0
 let bursts    = 0
@@ -35,7 +35,7 @@ foreach rate 50 100 200 300 400 500 600
   tran 23.7p $&t_stop
   wrdata wave_{$rate}.txt v(out) v(ina) v(inb)
 
-  * crossings of 0.9 V
+  * crossings of 0.9 VDD
   let high      = v(out) gt level
   let samples   = length(high)
   let rising    = high[1, samples - 1] gt high[0, samples - 2]

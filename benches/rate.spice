@@ -5,6 +5,7 @@
 * Both inputs rise together pairs times from t_first, one period apart, each
 * pulse t_w wide at half supply. t_first = 1 s leaves them idle.
 .param t_rst=1n t_first=7n t_period=20n t_w=1n t_s=30p pairs=20 dvtau=0
+.csparam vsupply = {vdd}
 
 * ------------------------------------------------------------------ supplies
 vdd   vdd   0     {vdd}

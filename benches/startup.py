@@ -21,20 +21,23 @@ SLEW      = 30e-12
 RAMP_TOL  = 1e-12
 LEVEL_TOL = 1e-6
 
-# second A pulse and the B pulse after the first A pulse
+# A pulse, second A pulse and B pulse after t_first
 CASES = {
-    "quiet": (20e-9, 24e-9),
-    "near":  (T_PARK, 0.0),
+    "quiet":    (0.0,    20e-9,  24e-9),
+    "near_0":   (0.0,    T_PARK, 0.0),
+    "near_pos": (0.0,    T_PARK, 0.5e-9),
+    "near_neg": (0.5e-9, T_PARK, 0.0),
 }
+QUIET = "quiet"
 
 
 def expected():
     t_rst = T_RAMP + T_RST_MIN
     t_first = t_rst + T_READY
-    return {name: {"t_ramp": T_RAMP, "t_rst": t_rst, "t_a": t_first, "t_a2": t_first + delay_a2,
+    return {name: {"t_ramp": T_RAMP, "t_rst": t_rst, "t_a": t_first + delay_a, "t_a2": t_first + delay_a2,
                    "t_b": t_first + delay_b, "t_w": T_WIDTH,
-                   "t_stop": t_first + (0.0 if delay_a2 >= T_PARK else delay_b) + T_WIDTH + T_TAIL}
-            for name, (delay_a2, delay_b) in CASES.items()}
+                   "t_stop": t_first + delay_a + delay_b + T_WIDTH + T_TAIL}
+            for name, (delay_a, delay_a2, delay_b) in CASES.items()}
 
 
 def check_supplies(name, wave, case, vdd):
@@ -54,19 +57,30 @@ def check_supplies(name, wave, case, vdd):
 
 
 def case_figures(folder, name, case, vdd):
-    """Spikes over the whole run, excursions while rst is held and the membrane's low after it."""
+    """Excursions once the supply is up, firing spikes, excursions while rst is held, and the membrane's low.
+
+    An input whose start the record puts at or past the stop time is parked.
+    """
     wave = waves.read(Path(folder) / f"wave_{name}.txt", COLUMNS)
     t = wave["time"]
+    waves.check_span(name, t, case["t_stop"])
     released = check_supplies(name, wave, case, vdd)
-    asked_a = [(start, case["t_w"]) for start in (case["t_a"], case["t_a2"]) if start < t[-1]]
-    asked_b = [(case["t_b"], case["t_w"])] if case["t_b"] < t[-1] else []
+    stop = case["t_stop"]
+    asked_a = [pulse for start in (case["t_a"], case["t_a2"]) for pulse in cases.asked_pulse(start, case["t_w"], stop)]
+    asked_b = cases.asked_pulse(case["t_b"], case["t_w"], stop)
     cases.check_inputs(name, wave, asked_a, asked_b, vdd)
-    held = t <= released
+    held, up = t <= released, t >= case["t_ramp"]
     return {
-        "spikes":          len(cases.spike_times(name, t, wave["v(out)"])),
+        "excursions":      cases.excursions(t[up], wave["v(out)"][up], vdd),
+        "full_spikes":     len(cases.spike_times(t, wave["v(out)"], vdd)),
         "rst_excursions":  cases.excursions(t[held], wave["v(out)"][held], vdd),
         "mem_min_v":       float(wave["v(xdut.mem)"][~held].min()),
     }
+
+
+def near_miss(figures):
+    """1 unless a near pair gave exactly one firing spike and nothing else above 0.2 VDD."""
+    return int(figures["full_spikes"] != 1 or figures["excursions"] != 1)
 
 
 def main():
@@ -77,12 +91,18 @@ def main():
     table = expected()
     cases.check_record(folder / "cases.txt", cases.read_record(folder / "cases.txt", FIELDS), table)
 
-    # spikes of each case
+    # excursions of the quiet case, and each near pair that did not fire once
     found = {name: case_figures(folder, name, case, vdd) for name, case in table.items()}
-    print(f"spikes = {found['quiet']['spikes']}")
-    print(f"near_spikes = {found['near']['spikes']}")
+    near = {name: figures for name, figures in found.items() if name != QUIET}
+    quiet = found[QUIET]["excursions"]
+    misses = sum(near_miss(figures) for figures in near.values())
+    print(f"spikes = {quiet + misses}")
+    print(f"quiet_spikes = {quiet}")
+    print(f"near_misses = {misses}")
+    for name, figures in near.items():
+        print(f"full_spikes_{name} = {figures['full_spikes']}")
     print(f"rst_excursions = {sum(figures['rst_excursions'] for figures in found.values())}")
-    print(f"mem_min_quiet_v = {found['quiet']['mem_min_v']:.4f}")
+    print(f"mem_min_quiet_v = {found[QUIET]['mem_min_v']:.4f}")
     print(f"t_rst_min_ns = {T_RST_MIN * 1e9:g}")
 
     # simulation time

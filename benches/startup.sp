@@ -42,21 +42,23 @@ set wr_vecnames
 
 * ------------------------------------------------------------------ cases
 * quiet: a lone spike on A, then 20 ns later a pair with A 4 ns ahead.
-* near: a zero-separation pair as the first event after rst.
-*                       quiet  near
-compose delay_a2 values 20n    0
-compose delay_b  values 24n    0
-compose park_a2  values 0      1
+* near: a pair at 0, +0.5 or -0.5 ns as the first event after rst.
+*                       quiet  near_0  near_pos  near_neg
+compose delay_a  values 0      0       0         0.5n
+compose delay_a2 values 20n    0       0         0
+compose delay_b  values 24n    0       0.5n      0
+compose park_a2  values 0      1       1         1
 let t_tail = 8n
 let k = 0
 
 shell rm -f cases.txt wave_*.txt
 shell sh -c "date +%s.%N > clock.txt"
-foreach case quiet near
-  let t_a    = t_first
+foreach case quiet near_0 near_pos near_neg
+  let t_a    = t_first + delay_a[k]
   let t_a2   = t_first + delay_a2[k] + park_a2[k]
   let t_b    = t_first + delay_b[k]
-  let t_stop = t_first + delay_b[k] + t_w + t_tail
+  let t_stop = t_first + delay_a[k] + delay_b[k] + t_w + t_tail
+  alterparam t_a  = $&t_a
   alterparam t_a2 = $&t_a2
   alterparam t_b  = $&t_b
   reset

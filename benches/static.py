@@ -20,7 +20,7 @@ def static_current(wave, deck_charge, vdd):
     name = "wave_idle.txt"
     t = wave["time"]
     cases.check_inputs(name, wave, [], [], vdd)
-    spikes = cases.spike_times(name, t, wave["v(out)"])
+    spikes = cases.spike_times(t, wave["v(out)"], vdd)
     if spikes:
         raise waves.WaveError(f"{name}: {len(spikes)} output spikes with the inputs idle")
     current = supply.settled(t, -wave["i(vdd)"], T_START, T_END, SETTLED)

@@ -7,9 +7,8 @@ from pathlib import Path
 import numpy as np
 
 from inilay import waves
-from inilay.waves import SPIKE_LEVEL, SPIKE_WIDTH, WaveError
+from inilay.waves import WaveError
 
-EXCURSION   = 0.2
 EDGE_SLEW   = 30e-12
 EDGE_TOL    = 1e-12
 RECORD_TOL  = 1e-5
@@ -89,16 +88,14 @@ def train(first, count, period, width):
 # Output spikes
 # ------------------------------------------------------------------------------
 
-def spike_times(name, t, out):
-    """Rise of each stretch of out above 0.9 V that lasts at least 100 ps."""
-    if out[-1] > SPIKE_LEVEL:
-        raise WaveError(f"{name}: out is still above {SPIKE_LEVEL} V when the run ends")
-    return [start for start, end in waves.spans(t, out, SPIKE_LEVEL) if end - start >= SPIKE_WIDTH]
+def spike_times(t, out, vdd):
+    """Rise of each firing spike of out."""
+    return [start for start, _ in waves.spike_spans(t, out, vdd)]
 
 
 def excursions(t, out, vdd):
     """Stretches of out above a fifth of the supply, however short."""
-    return len(waves.spans(t, out, EXCURSION * vdd))
+    return waves.excursions(t, out, vdd)
 
 
 def per_pair(spikes, starts):
@@ -119,30 +116,41 @@ def per_pair(spikes, starts):
 PAIR_COLUMNS = ["v(out)", "v(ina)", "v(inb)", "v(xdut.mem)"]
 
 
-def pair_figures(folder, name, case, vdd, columns=PAIR_COLUMNS):
-    """Spikes and margins of one case with one pulse on each input, after its inputs are checked.
+def asked_pulse(start, width, stop):
+    """One pulse as check_input takes it, or none for an input parked at or past the stop time."""
+    return [(start, width)] if start < stop else []
 
-    An input parked past the end of the run has no pulse in it.
+
+def pair_figures(folder, name, case, vdd, columns=PAIR_COLUMNS):
+    """Output excursions, firing spikes and margins of one case with at most one pulse on each input.
+
+    The wave must reach the stop time of the record, and an input whose start
+    the record puts at or past it is parked and must not pulse.
     """
     wave = waves.read(Path(folder) / f"wave_{name}.txt", columns)
     t = wave["time"]
-    asked = [[(start, width)] if start < t[-1] else []
+    waves.check_span(name, t, case["t_stop"])
+    asked = [asked_pulse(start, width, case["t_stop"])
              for start, width in ((case["t_a"], case["t_wa"]), (case["t_b"], case["t_wb"]))]
     check_inputs(name, wave, *asked, vdd)
     return wave, {
-        "spikes":     len(spike_times(name, t, wave["v(out)"])),
-        "excursions": excursions(t, wave["v(out)"], vdd),
-        "peak_v":     float(wave["v(out)"].max()),
-        "mem_min_v":  float(wave["v(xdut.mem)"].min()),
+        "spikes":      excursions(t, wave["v(out)"], vdd),
+        "full_spikes": len(spike_times(t, wave["v(out)"], vdd)),
+        "peak_v":      float(wave["v(out)"].max()),
+        "mem_min_v":   float(wave["v(xdut.mem)"].min()),
     }
 
 
 def print_totals(found):
-    """Spikes of each case, then totals and margins over all of them."""
+    """Excursions of each case, then totals and margins over all of them.
+
+    A silent case counts every excursion of out above 0.2 VDD as a spike;
+    full_spikes gives those that also pass the firing rule.
+    """
     for name, figures in found.items():
         print(f"spikes_{name} = {figures['spikes']}")
     print(f"spikes = {sum(figures['spikes'] for figures in found.values())}")
-    print(f"excursions = {sum(figures['excursions'] for figures in found.values())}")
+    print(f"full_spikes = {sum(figures['full_spikes'] for figures in found.values())}")
     print(f"peak_out_v = {max(figures['peak_v'] for figures in found.values()):.4f}")
     print(f"mem_min_v = {min(figures['mem_min_v'] for figures in found.values()):.4f}")
 
@@ -151,13 +159,15 @@ def print_totals(found):
 # Bursts
 # ------------------------------------------------------------------------------
 
-def burst_figures(name, wave, first, period, width, pairs, vdd):
+def burst_figures(name, wave, first, period, width, pairs, vdd, stop):
     """Output spikes of a burst of coincident pairs, per pair and before the first one.
 
-    Both inputs must carry the same train of pairs pulses.
+    Both inputs must carry the same train of pairs pulses, and the wave must
+    reach the stop time of the record.
     """
+    waves.check_span(name, wave["time"], stop)
     asked = train(first, pairs, period, width)
     check_inputs(name, wave, asked, asked, vdd)
-    spikes = spike_times(name, wave["time"], wave["v(out)"])
+    spikes = spike_times(wave["time"], wave["v(out)"], vdd)
     counts, early = per_pair(spikes, [start + EDGE_SLEW / 2 for start, _ in asked])
     return spikes, counts, early

@@ -128,9 +128,9 @@ def spans(t, v, level):
     return found
 
 
-def spikes(t, v, level, min_width):
-    """Pulses above level that last at least min_width."""
-    return int(sum(end - start >= min_width for start, end in spans(t, v, level)))
+def lows(t, v, level):
+    """Start and end of each stretch below level, edges interpolated."""
+    return spans(t, -np.asarray(v, dtype=float), -level)
 
 
 def widest(t, v, level):
@@ -143,6 +143,13 @@ def widest(t, v, level):
 # ------------------------------------------------------------------------------
 
 INPUT_TOL = 1e-12
+
+
+def check_span(name, t, stop):
+    """The wave runs from 0 to the stop time of its record, so that no input or spike is cut off."""
+    if abs(t[0]) > INPUT_TOL or abs(t[-1] - stop) > INPUT_TOL:
+        raise WaveError(f"{name}: the wave runs from {t[0] * 1e9:.4f} to {t[-1] * 1e9:.4f} ns, "
+                        f"not from 0 to {stop * 1e9:.4f} ns")
 
 
 def falls(t, v, vdd):
@@ -176,9 +183,15 @@ def check_pulses(name, wave, separation, vdd, pulse_width):
 # Detector pair probes
 # ------------------------------------------------------------------------------
 
-# an output spike: out above 0.9 V for at least 100 ps, the one rule of every bench
-SPIKE_LEVEL   = 0.9
+# Output spikes, the one rule of every bench. A firing spike holds out above
+# 0.9 VDD for at least 100 ps and then brings it back below 0.1 VDD. A silent
+# case counts every excursion above 0.2 VDD, however short.
+SPIKE_HIGH    = 0.9
+SPIKE_LOW     = 0.1
 SPIKE_WIDTH   = 100e-12
+EXCURSION     = 0.2
+PROBE_FIRST   = 7e-9
+PROBE_TAIL    = 12e-9
 RESOLUTION    = 0.010
 BOUND         = 16.0
 VTAU_TOL      = 1e-6
@@ -186,6 +199,37 @@ PAIR_COLUMNS  = ["v(out)", "v(ina)", "v(inb)", "v(xdut.mem)", "v(vtau)"]
 SIDES         = {"pos": 1, "neg": -1}
 
 Probe = namedtuple("Probe", "index role separation width_a width_b dvtau count")
+
+
+def spike_spans(t, out, vdd):
+    """Stretch above 0.9 VDD of each firing spike of out.
+
+    A stretch counts from the first one of at least 100 ps after out was last
+    below 0.1 VDD, and only once out falls below 0.1 VDD again, so a spike cut
+    off by the end of the run does not count. Stretches in between belong to
+    the same spike.
+    """
+    highs = [(start, end) for start, end in spans(t, out, SPIKE_HIGH * vdd) if end - start >= SPIKE_WIDTH]
+    returns = [start for start, _ in lows(t, out, SPIKE_LOW * vdd)]
+    found, back = [], -math.inf
+    for start, end in highs:
+        if start < back:
+            continue
+        back = next((low for low in returns if low >= end), None)
+        if back is None:
+            break
+        found.append((start, end))
+    return found
+
+
+def spikes(t, out, vdd):
+    """Firing spikes of out."""
+    return len(spike_spans(t, out, vdd))
+
+
+def excursions(t, out, vdd):
+    """Stretches of out above 0.2 VDD, however short."""
+    return len(spans(t, out, EXCURSION * vdd))
 
 
 def read_probes(path):
@@ -296,21 +340,21 @@ def check_inputs(name, wave, separation, vdd, width_a, width_b):
             raise WaveError(f"{name}: {label} pulse {found * 1e12:.1f} ps wide, not {width * 1e3:g} ps")
 
 
-def first_spike(t, out, after=-math.inf):
-    """Start of the first stretch of out from after on that counts as a spike, None when none does."""
-    return next((start for start, end in spans(t, out, SPIKE_LEVEL)
-                 if start >= after and end - start >= SPIKE_WIDTH), None)
+def first_spike(t, out, vdd, after=-math.inf):
+    """Rise of the first firing spike of out from after on, None when there is none."""
+    return next((start for start, _ in spike_spans(t, out, vdd) if start >= after), None)
 
 
 def check_probe(folder, probe, vdd):
     """The wave of one probe against its record: inputs, vtau and a recount of its spikes."""
     name = f"wave_{probe.index}.txt"
     wave = read(Path(folder) / name, PAIR_COLUMNS)
+    check_span(name, wave["time"], PROBE_FIRST + abs(probe.separation) * 1e-9 + PROBE_TAIL)
     check_inputs(name, wave, probe.separation, vdd, probe.width_a, probe.width_b)
     vtau = vdd / 2 + probe.dvtau
     if np.max(np.abs(wave["v(vtau)"] - vtau)) > VTAU_TOL:
         raise WaveError(f"{name}: vtau is not {vtau:g} V throughout")
-    recount = spikes(wave["time"], wave["v(out)"], SPIKE_LEVEL, SPIKE_WIDTH)
+    recount = spikes(wave["time"], wave["v(out)"], vdd)
     if recount != probe.count:
         raise WaveError(f"{name}: the deck counted {probe.count} spikes, the recount {recount}")
     return wave
