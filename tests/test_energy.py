@@ -109,7 +109,9 @@ def test_burst_missing_spikes_fails(tmp_path, monkeypatch, capsys, missing, mess
         run_post(energy_folder(tmp_path, missing=missing), monkeypatch, capsys)
 
 
-@pytest.mark.parametrize("late, passes", [(energy.T_END - 2.01e-9, True), (energy.T_END - 1.99e-9, False)])
+# out passes 0.9 VDD 18 ps after a spike of the support traces starts.
+@pytest.mark.parametrize("late, passes", [(energy.T_END - 2.001e-9 - 18e-12, True),
+                                          (energy.T_END - 1.999e-9 - 18e-12, False)])
 def test_spike_near_the_end_of_the_window(tmp_path, monkeypatch, capsys, late, passes):
     folder = energy_folder(tmp_path, late=late)
     if passes:

@@ -24,8 +24,8 @@ def input_pulse(t, start, width):
 
 
 def output_spike(t, start, width, peak=VDD):
-    """Output spike whose stretch above half of peak lasts width."""
-    plateau = width - RISE
+    """Output spike whose stretch above 0.9 VDD lasts width, back to 0 after it."""
+    plateau = max(0.0, width - 2 * RISE * (1 - 0.9 * VDD / peak))
     return np.interp(t, [start, start + RISE, start + RISE + plateau, start + 2 * RISE + plateau],
                      [0.0, peak, peak, 0.0], left=0.0, right=0.0)
 
@@ -44,8 +44,8 @@ def pair_folder(folder, spikes=None, mem=None, shift_b=0.0, table=None):
     for name, case in table.items():
         t = np.arange(0.0, case["t_stop"] + STEP / 2, STEP)
         out = np.zeros_like(t)
-        for start, width in spikes.get(name, []):
-            out = np.maximum(out, output_spike(t, start, width))
+        for start, width, *peak in spikes.get(name, []):
+            out = np.maximum(out, output_spike(t, start, width, *peak))
         write_wave(folder / f"wave_{name}.txt", t, {
             "v(out)":      out,
             "v(ina)":      input_pulse(t, case["t_a"], case["t_wa"]),
@@ -73,26 +73,34 @@ def run_post(folder, monkeypatch, capsys):
 @pytest.mark.parametrize("width, count", [(99e-12, 0), (101e-12, 1)])
 def test_spike_width_limit(width, count):
     t = np.arange(0.0, 2e-9, STEP)
-    assert len(cases.spike_times("x", t, output_spike(t, 0.5e-9, width))) == count
+    assert len(cases.spike_times(t, output_spike(t, 0.5e-9, width), VDD)) == count
 
 
-@pytest.mark.parametrize("peak, count", [(0.899, 0), (0.901, 1)])
+@pytest.mark.parametrize("peak, count", [(1.619, 0), (1.621, 1)])
 def test_spike_level_limit(peak, count):
     t = np.arange(0.0, 2e-9, STEP)
     out = output_spike(t, 0.5e-9, 300e-12, peak)
-    assert len(cases.spike_times("x", t, out)) == count
+    assert len(cases.spike_times(t, out, VDD)) == count
+
+
+@pytest.mark.parametrize("vdd, peak", [(1.6, 1.439), (1.8, 1.619), (1.95, 1.754)])
+def test_half_swing_is_no_spike_at_any_supply(vdd, peak):
+    t = np.arange(0.0, 2e-9, STEP)
+    assert cases.spike_times(t, output_spike(t, 0.5e-9, 300e-12, peak), vdd) == []
+    assert len(cases.spike_times(t, output_spike(t, 0.5e-9, 300e-12, peak + 0.002), vdd)) == 1
 
 
 def test_spike_rises_where_out_passes_the_level():
     t = np.arange(0.0, 2e-9, STEP)
     out = np.maximum(output_spike(t, 0.3e-9, 200e-12), output_spike(t, 1.2e-9, 200e-12))
-    assert cases.spike_times("x", t, out) == pytest.approx([0.31e-9, 1.21e-9], abs=1e-15)
+    assert cases.spike_times(t, out, VDD) == pytest.approx([0.318e-9, 1.218e-9], abs=1e-15)
 
 
-def test_run_that_ends_in_a_spike_fails():
+def test_spike_cut_by_the_end_of_the_run_counts_only_as_an_excursion():
     t = np.arange(0.0, 2e-9, STEP)
-    with pytest.raises(WaveError, match="still above 0.9 V when the run ends"):
-        cases.spike_times("x", t, output_spike(t, 1.8e-9, 500e-12))
+    out = output_spike(t, 1.8e-9, 500e-12)
+    assert cases.spike_times(t, out, VDD) == []
+    assert cases.excursions(t, out, VDD) == 1
 
 
 @pytest.mark.parametrize("peak, count", [(0.359, 0), (0.361, 1)])
@@ -186,15 +194,24 @@ def test_record_within_echo_precision_passes(tmp_path):
 
 def test_silent_pairs(tmp_path, monkeypatch, capsys):
     printed = run_post(pair_folder(tmp_path), monkeypatch, capsys)
-    assert printed["spikes"] == "0" and printed["excursions"] == "0"
+    assert printed["spikes"] == "0" and printed["full_spikes"] == "0"
     assert printed["sim_s"] == "21.50"
 
 
-@pytest.mark.parametrize("width, count", [(99e-12, "0"), (101e-12, "1")])
-def test_spike_just_past_the_width_counts(tmp_path, monkeypatch, capsys, width, count):
-    printed = run_post(pair_folder(tmp_path, spikes={"m6": [(16e-9, width)]}), monkeypatch, capsys)
-    assert printed["spikes"] == count and printed["spikes_m6"] == count
-    assert printed["excursions"] == "1"
+# A silent row counts a pulse of out whatever its width or height, once it
+# passes 0.2 VDD; full_spikes keeps the firing rule beside it.
+@pytest.mark.parametrize("width, peak, count, full", [
+    (99e-12,  VDD,   "1", "0"),
+    (101e-12, VDD,   "1", "1"),
+    (1e-9,    0.89,  "1", "0"),
+    (1e-9,    0.359, "0", "0"),
+    (1e-9,    0.361, "1", "0"),
+    (2e-12,   VDD,   "1", "0"),
+])
+def test_any_excursion_of_a_far_pair_counts(tmp_path, monkeypatch, capsys, width, peak, count, full):
+    folder = pair_folder(tmp_path, spikes={"m6": [(16e-9, width, peak)]})
+    printed = run_post(folder, monkeypatch, capsys)
+    assert (printed["spikes_m6"], printed["spikes"], printed["full_spikes"]) == (count, count, full)
 
 
 def test_spikes_add_up_over_pairs(tmp_path, monkeypatch, capsys):
@@ -219,7 +236,7 @@ def test_greatest_peak_in_either_order(tmp_path, monkeypatch, capsys, peaks):
         np.savetxt(path, data, fmt="%.10e", header=path.read_text().splitlines()[0], comments="")
     printed = run_post(folder, monkeypatch, capsys)
     assert printed["peak_out_v"] == "0.7000"
-    assert printed["spikes"] == "0" and printed["excursions"] == "1"
+    assert printed["spikes"] == "1" and printed["full_spikes"] == "0"
 
 
 def test_late_input_fails(tmp_path, monkeypatch, capsys):
@@ -254,4 +271,20 @@ def test_missing_clock_fails(tmp_path, monkeypatch, capsys):
     folder = pair_folder(tmp_path)
     (folder / "clock.txt").write_text("100.00\n")
     with pytest.raises(WaveError, match="1 stamps, 2 expected"):
+        run_post(folder, monkeypatch, capsys)
+
+
+def truncate(path, end):
+    """A wave file cut at end, as a run that stopped early leaves it."""
+    data = np.loadtxt(path, skiprows=1)
+    np.savetxt(path, data[data[:, 0] <= end], fmt="%.10e", header=path.read_text().splitlines()[0], comments="")
+
+
+# B of p20 is due at 27 ns and the run stops at 35 ns; cut at 20 ns, the
+# wave holds no B pulse, which parking by the wave's own end would accept.
+@pytest.mark.parametrize("end", [20e-9, 34.99e-9])
+def test_wave_cut_before_its_stop_time_fails(tmp_path, monkeypatch, capsys, end):
+    folder = pair_folder(tmp_path)
+    truncate(folder / "wave_p20.txt", end)
+    with pytest.raises(WaveError, match="p20: the wave runs from 0.0000 to .* ns, not from 0 to 35.0000 ns"):
         run_post(folder, monkeypatch, capsys)

@@ -27,8 +27,8 @@ V_TRIP  = 0.85
 
 
 def above(stretch, peak=VDD):
-    """Plateau that keeps a trapezoid of the support traces above 0.9 V for exactly stretch."""
-    return stretch - 2 * SLEW * (1 - 0.9 / peak)
+    """Plateau that keeps a trapezoid of the support traces above 0.9 VDD for exactly stretch."""
+    return stretch - 2 * SLEW * (1 - waves.SPIKE_HIGH * VDD / peak)
 
 
 # ------------------------------------------------------------------------------
@@ -257,39 +257,42 @@ def test_open_search_names_its_side():
 @pytest.mark.parametrize("stretch, count", [(99e-12, 0), (101e-12, 1)])
 def test_spike_width_limit(stretch, count):
     t, v = trace((1e-9, above(stretch), VDD))
-    assert waves.spikes(t, v, waves.SPIKE_LEVEL, waves.SPIKE_WIDTH) == count
-    assert (waves.first_spike(t, v) is None) == (count == 0)
+    assert waves.spikes(t, v, VDD) == count
+    assert (waves.first_spike(t, v, VDD) is None) == (count == 0)
 
 
 def test_first_spike_passes_a_runt():
     t, v = trace((0.5e-9, above(99e-12), VDD), (1.2e-9, above(101e-12), VDD))
-    assert waves.first_spike(t, v) == pytest.approx(1.2e-9 + SLEW * 0.5, abs=1e-15)
-    assert waves.first_spike(t, v, 1.3e-9) is None
+    assert waves.first_spike(t, v, VDD) == pytest.approx(1.2e-9 + SLEW * 0.9, abs=1e-15)
+    assert waves.first_spike(t, v, VDD, 1.3e-9) is None
 
 
 def deck_counting():
-    """The settings of benches/pair_setup.ctl and the counting lines of benches/pair_probe.ctl."""
+    """The settings of benches/pair_setup.ctl and the lines of benches/spike_count.ctl."""
     setup = (ROOT / "benches" / "pair_setup.ctl").read_text().splitlines()
-    settings = [line.strip() for line in setup if re.match(r"\s*let (level|window)\s*=", line)]
-    lines = (ROOT / "benches" / "pair_probe.ctl").read_text().splitlines()
-    start = next(k for k, line in enumerate(lines) if line.strip() == "linearize v(out)")
-    end = next(k for k, line in enumerate(lines) if line.strip().startswith("let fired ="))
-    assert len(settings) == 2
-    return settings, [line.strip() for line in lines[start:end + 1]]
+    settings = [line.strip() for line in setup if re.match(r"\s*let (level_high|level_low|window)\s*=", line)]
+    lines = (ROOT / "benches" / "spike_count.ctl").read_text().splitlines()
+    assert len(settings) == 3
+    return settings, [line.strip() for line in lines if line.strip() and not line.startswith("*")]
 
 
-def deck_count(tmp_path, pulses):
-    """The deck's count of trapezoids (start, plateau, peak); one that starts at 0 is high from there."""
+def deck_count(tmp_path, pulses, vdd=VDD):
+    """The deck's count of trapezoids (start, plateau, peak[, floor]); one that starts at 0 is high from there.
+
+    A trapezoid with a floor falls back only to it, and stays there up to the next one.
+    """
     points = []
-    for start, plateau, peak in pulses:
-        ramp = [(start + SLEW, peak)] if start == 0 else [(start, 0.0), (start + SLEW, peak)]
-        for time, value in (*ramp, (start + SLEW + plateau, peak), (start + 2 * SLEW + plateau, 0.0)):
-            points.append(f"{time:.6e} {value}")
-    points.insert(0, f"0 {pulses[0][2] if pulses[0][0] == 0 else 0}")
+    for start, plateau, peak, *floor in pulses:
+        base = floor[0] if floor else 0.0
+        ramp = [(start + SLEW, peak)] if start == 0 else [(start, points[-1][1] if points else 0.0),
+                                                           (start + SLEW, peak)]
+        points += [*ramp, (start + SLEW + plateau, peak), (start + 2 * SLEW + plateau, base)]
+    text = [f"{time:.6e} {value}" for time, value in points]
+    text.insert(0, f"0 {pulses[0][2] if pulses[0][0] == 0 else 0}")
     settings, counting = deck_counting()
-    deck = ["spike count", f"vout out 0 pwl({' '.join(points)})", "rout out 0 1k", ".control",
-            "set num_threads=1", *settings, "let count = -1", "let fired = -1", "tran 2p 3n 0 5p", *counting,
-            "print count", "print fired", ".endc", ".end"]
+    deck = ["spike count", f".csparam vsupply = {vdd}", f"vout out 0 pwl({' '.join(text)})", "rout out 0 1k",
+            ".control", "set num_threads=1", *settings, "let count = -1", "let fired = -1", "tran 2p 3n 0 5p",
+            *counting, "print count", "print fired", ".endc", ".end"]
     path = tmp_path / "count.sp"
     path.write_text("\n".join(deck) + "\n")
     done = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, cwd=tmp_path, timeout=60)
@@ -304,14 +307,28 @@ def deck_count(tmp_path, pulses):
 @pytest.mark.parametrize("pulses, count", [
     ([(1e-9, above(99.5e-12), VDD)],                                    0),
     ([(1e-9, above(102.5e-12), VDD)],                                   1),
-    ([(1e-9, 300e-12, 0.899)],                                          0),
-    ([(1e-9, 300e-12, 0.901)],                                          1),
+    ([(1e-9, 300e-12, 1.619)],                                          0),
+    ([(1e-9, 300e-12, 1.621)],                                          1),
     ([(0.5e-9, 200e-12, VDD), (1.5e-9, 200e-12, VDD)],                  2),
     ([(0.5e-9, 200e-12, VDD), (1.0e-9, above(60e-12), VDD), (1.8e-9, 200e-12, VDD)], 2),
     ([(0.0, 400e-12, VDD)],                                             1),
+    ([(1e-9, 300e-12, VDD, 0.181)],                                     0),
+    ([(1e-9, 300e-12, VDD, 0.179)],                                     1),
+    ([(0.5e-9, 200e-12, VDD, 0.5), (1.0e-9, 200e-12, VDD)],             1),
+    ([(0.5e-9, 200e-12, VDD, 0.5), (1.0e-9, 200e-12, VDD), (2.0e-9, 200e-12, VDD)], 2),
+    ([(2.7e-9, 400e-12, VDD)],                                          0),
 ])
 def test_deck_count(tmp_path, pulses, count):
     assert deck_count(tmp_path, pulses) == {"count": count, "fired": float(count > 0)}
+    t, v = trace(*[pulse[:3] for pulse in pulses], end=3e-9)
+    if all(len(pulse) == 3 for pulse in pulses) and pulses[-1][0] < 2.5e-9:
+        assert waves.spikes(t, v, VDD) == count
+
+
+@ngspice
+@pytest.mark.parametrize("vdd, peak, count", [(1.6, 1.439, 0), (1.6, 1.441, 1), (1.95, 1.754, 0), (1.95, 1.756, 1)])
+def test_deck_level_follows_the_supply(tmp_path, vdd, peak, count):
+    assert deck_count(tmp_path, [(1e-9, 300e-12, peak)], vdd)["count"] == count
 
 
 # ------------------------------------------------------------------------------
@@ -323,11 +340,11 @@ def test_probe_wave_passes(tmp_path, separation):
     case = probe(separation)
     write_wave(tmp_path / "wave_1.txt", pair_wave(case))
     wave = waves.check_probe(tmp_path, case, VDD)
-    assert waves.first_spike(wave["time"], wave["v(out)"]) is not None
+    assert waves.first_spike(wave["time"], wave["v(out)"], VDD) is not None
 
 
 @pytest.mark.parametrize("recorded, message", [
-    (probe(1.26762),                   "B rose 1.2656 ns after A, not 1.26762 ns"),
+    (probe(1.26762),                   "runs from 0.0000 to 20.2656 ns, not from 0 to 20.2676 ns"),
     (probe(-1.26562),                  "B rose 1.2656 ns after A"),
     (probe(1.26562, width=0.998),      "A pulse 1000.0 ps wide, not 998 ps"),
     (probe(1.26562, dvtau=0.1),        "vtau is not 1 V"),
@@ -428,19 +445,20 @@ def test_mixed_widths_fail():
         kernel.check_record(probes)
 
 
-# A passes 0.9 V halfway up its 30 ps edge, out halfway up its 20 ps edge 1 ns later.
-IO_LATENCY = 1.0 + (SLEW - T_S) / 2 * 1e9
+# A passes half the supply halfway up its 30 ps edge, and out passes 0.9 VDD
+# nine tenths of the way up its 20 ps edge 1 ns later.
+IO_LATENCY = 1.0 + (0.9 * SLEW - T_S / 2) * 1e9
 
 
 def test_io_latency():
-    assert kernel.io_latency(pair_wave(probe(0.0))) == pytest.approx(IO_LATENCY, abs=1e-6)
-    assert kernel.io_latency(pair_wave(probe(0.0, 0))) is None
+    assert kernel.io_latency(pair_wave(probe(0.0)), VDD) == pytest.approx(IO_LATENCY, abs=1e-6)
+    assert kernel.io_latency(pair_wave(probe(0.0, 0)), VDD) is None
 
 
 def test_io_latency_passes_a_spike_before_the_inputs():
     wave = pair_wave(probe(0.0))
     wave["v(out)"] = np.maximum(wave["v(out)"], corners(wave["time"], spike_points(3e-9)))
-    assert kernel.io_latency(wave) == pytest.approx(IO_LATENCY, abs=1e-6)
+    assert kernel.io_latency(wave, VDD) == pytest.approx(IO_LATENCY, abs=1e-6)
 
 
 # ------------------------------------------------------------------------------
@@ -451,7 +469,7 @@ def test_post_script_figures(tmp_path, monkeypatch, capsys):
     pair_folder(tmp_path, "kernel_probes.txt", "kernel_edges.txt")
     assert post(kernel, tmp_path, monkeypatch, capsys) == {
         "fires_near_min": "1", "edge_pos_ns": "1.2383", "edge_neg_ns": "1.2383",
-        "io_latency_ns": "0.9950", "sim_s": "110.50"}
+        "io_latency_ns": "1.0030", "sim_s": "110.50"}
 
 
 def test_post_script_with_a_double_spike(tmp_path, monkeypatch, capsys):
@@ -534,6 +552,7 @@ def deck_search(tmp_path, true_pos, true_neg):
         (tmp_path / name).write_text((ROOT / "benches" / name).read_text())
     (tmp_path / "pair_probe.ctl").write_text(STAND_IN)
     deck = ["search stand-in", "r1 a 0 1k", "i1 0 a 1m", ".csparam t_first = 7n", ".csparam t_w = 1n",
+            ".csparam vsupply = 1.8",
             ".csparam dvtau = 0", ".control", "set num_threads=1", ".include pair_setup.ctl",
             f"let true_pos = {true_pos}n", f"let true_neg = {true_neg}n", "set role = kernel",
             ".include edge_search.ctl", "print edge_pos", "print edge_neg", "op", ".endc", ".end"]
@@ -600,7 +619,11 @@ def deck_value(name, vector):
 
 
 def test_deck_and_post_scripts_agree():
-    assert deck_value("pair_setup.ctl", "level") == waves.SPIKE_LEVEL
+    setup = (ROOT / "benches" / "pair_setup.ctl").read_text()
+    assert re.search(rf"(?m)^let level_high = {waves.SPIKE_HIGH} \* vsupply$", setup)
+    assert re.search(rf"(?m)^let level_low  = {waves.SPIKE_LOW} \* vsupply$", setup)
+    assert ".csparam vsupply = {vdd}" in (ROOT / "benches" / "detector.spice").read_text()
+    assert ".include spike_count.ctl" in (ROOT / "benches" / "pair_probe.ctl").read_text()
     assert deck_value("pair_setup.ctl", "window") * 2e-12 == pytest.approx(waves.SPIKE_WIDTH)
     assert deck_value("pair_setup.ctl", "resolution") == pytest.approx(waves.RESOLUTION * 1e-9)
     assert deck_value("pair_setup.ctl", "bound") == pytest.approx(waves.BOUND * 1e-9)

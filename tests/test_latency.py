@@ -110,37 +110,38 @@ def test_bad_sweep_file_fails(tmp_path, text, message):
 @pytest.mark.parametrize("delay", [0.2e-9, 1.3e-9])
 def test_threshold_latency(delay):
     wave = pair_wave(probe(0.0), latency=delay)
-    assert latency.threshold_latency(wave, V_TRIP) == pytest.approx(delay * 1e9, abs=1e-6)
+    assert latency.threshold_latency(wave, V_TRIP, VDD) == pytest.approx(delay * 1e9, abs=1e-6)
 
 
 def test_threshold_latency_from_the_last_crossing():
     wave = pair_wave(probe(0.0), latency=0.2e-9, dip=True)
-    spike = waves.first_spike(wave["time"], wave["v(out)"])
+    spike = waves.first_spike(wave["time"], wave["v(out)"], VDD)
     falls = [end for _, end in waves.spans(wave["time"], wave["v(xdut.mem)"], V_TRIP) if end < spike]
     assert len(falls) == 2
-    assert latency.threshold_latency(wave, V_TRIP) == pytest.approx(0.2, abs=1e-6)
+    assert latency.threshold_latency(wave, V_TRIP, VDD) == pytest.approx(0.2, abs=1e-6)
 
 
 @pytest.mark.parametrize("stretch, measured", [(99e-12, 0.2 + 0.5), (101e-12, 0.2)])
 def test_threshold_latency_passes_a_runt(stretch, measured):
-    """A runt of out 0.5 ns before the spike counts only from 100 ps above 0.9 V."""
+    """A runt of out 0.5 ns before the spike counts only from 100 ps above 0.9 VDD."""
     wave = pair_wave(probe(0.0), latency=0.7e-9)
-    t = wave["time"]
     start = 8.0e-9 - 0.5e-9 + SLEW * 0.9 / VDD - SLEW * 0.5
-    runt = corners(t, [(start, 0.0), (start + SLEW, VDD), (start + SLEW + above(stretch), VDD),
-                       (start + 2 * SLEW + above(stretch), 0.0)])
-    wave["v(out)"] = np.maximum(wave["v(out)"], runt)
-    assert latency.threshold_latency(wave, V_TRIP) == pytest.approx(measured, abs=2e-3)
+    points = [(start, 0.0), (start + SLEW, VDD), (start + SLEW + above(stretch), VDD),
+              (start + 2 * SLEW + above(stretch), 0.0)]
+    t = np.union1d(wave["time"], [time for time, _ in points])
+    wave = {name: np.interp(t, wave["time"], values) for name, values in wave.items()}
+    wave["v(out)"] = np.maximum(wave["v(out)"], corners(t, points))
+    assert latency.threshold_latency(wave, V_TRIP, VDD) == pytest.approx(measured, abs=2e-3)
 
 
 def test_silent_probe_has_no_latency():
-    assert latency.threshold_latency(pair_wave(probe(0.0, 0)), V_TRIP) is None
+    assert latency.threshold_latency(pair_wave(probe(0.0, 0)), V_TRIP, VDD) is None
 
 
 def test_spike_without_a_crossing_fails():
     wave = pair_wave(probe(0.0))
     with pytest.raises(WaveError, match="mem not above 1.9000 V before it"):
-        latency.threshold_latency(wave, 1.9)
+        latency.threshold_latency(wave, 1.9, VDD)
 
 
 # ------------------------------------------------------------------------------

@@ -18,7 +18,7 @@ LATENCY = 0.8e-9
 
 def burst_wave(case, missing=(), doubled=(), extra=()):
     """Inputs of a burst and one spike a pair, less the missing pairs, twice for the doubled ones."""
-    t = np.arange(0.0, case["t_stop"] + STEP / 2, STEP)
+    t = np.append(np.arange(0.0, case["t_stop"] - STEP / 2, STEP), case["t_stop"])
     starts = [rate.T_FIRST + k * case["t_period"] for k in range(rate.PAIRS)]
     inputs = sum(input_pulse(t, start, case["t_w"]) for start in starts)
     out = np.zeros_like(t)
@@ -39,7 +39,7 @@ def rate_folder(folder, count=len(rate.RATES), faults=None, crossings=None):
     for name, case in rate.expected(count).items():
         t, columns = burst_wave(case, **faults.get(name, {}))
         write_wave(folder / f"wave_{name[1:]}.txt", t, columns)
-        found = crossings.get(name, len(waves.spans(t, columns["v(out)"], cases.SPIKE_LEVEL)))
+        found = crossings.get(name, len(waves.spans(t, columns["v(out)"], waves.SPIKE_HIGH * VDD)))
         lines.append(f"{name} {case['t_period']:.6g} {case['t_w']:.6g} {case['t_stop']:.6g} {found}")
     (folder / "bursts.txt").write_text("\n".join(lines) + "\n")
     (folder / "clock.txt").write_text("100.00\n156.00\n")
@@ -102,7 +102,7 @@ def test_burst_with_a_missing_spike(missing, good):
     t, columns = burst_wave(case, missing=missing)
     wave = {"time": t, **columns}
     spikes, counts, early = cases.burst_figures("r50", wave, rate.T_FIRST, case["t_period"], case["t_w"],
-                                                rate.PAIRS, VDD)
+                                                rate.PAIRS, VDD, case["t_stop"])
     assert (len(spikes), sum(count == 1 for count in counts), early) == (good, good, 0)
 
 
@@ -112,7 +112,7 @@ def test_burst_with_a_pulse_too_few_fails():
     columns["v(inb)"] = columns["v(inb)"] * (t < rate.T_FIRST + 19 * case["t_period"])
     with pytest.raises(WaveError, match="r50: 19 pulses on B, 20 expected"):
         cases.burst_figures("r50", {"time": t, **columns}, rate.T_FIRST, case["t_period"], case["t_w"],
-                            rate.PAIRS, VDD)
+                            rate.PAIRS, VDD, case["t_stop"])
 
 
 # ------------------------------------------------------------------------------
@@ -189,7 +189,7 @@ def test_narrow_glitch_stops_the_search_but_passes_the_burst(tmp_path, monkeypat
 
 def test_recount_of_crossings_off_the_deck_fails(tmp_path, monkeypatch, capsys):
     folder = rate_folder(tmp_path, count=2, faults={"r100": {"missing": (3,)}}, crossings={"r100": 18})
-    with pytest.raises(WaveError, match="r100: the deck counted 18 crossings of 0.9 V, the wave holds 19"):
+    with pytest.raises(WaveError, match="r100: the deck counted 18 crossings of 1.6200 V, the wave holds 19"):
         run_post(folder, monkeypatch, capsys)
 
 
@@ -205,3 +205,13 @@ def test_missing_record_fails(tmp_path, monkeypatch, capsys):
     (folder / "bursts.txt").unlink()
     with pytest.raises(WaveError, match="bursts.txt: not written by the deck"):
         run_post(folder, monkeypatch, capsys)
+
+
+def test_burst_wave_cut_before_its_stop_time_fails():
+    case = rate.expected(1)["r50"]
+    t, columns = burst_wave(case)
+    cut = t <= case["t_stop"] - 1e-9
+    wave = {"time": t[cut], **{name: values[cut] for name, values in columns.items()}}
+    with pytest.raises(WaveError, match="r50: the wave runs from 0.0000 to .* ns, not from 0 to 413.0000 ns"):
+        cases.burst_figures("r50", wave, rate.T_FIRST, case["t_period"], case["t_w"], rate.PAIRS, VDD,
+                            case["t_stop"])

@@ -21,8 +21,8 @@ def single_folder(folder, spikes=None, fired=(), widths=None, park=True):
         width_a, width_b = widths.get(name, (case["t_wa"], case["t_wb"]))
         start_b = case["t_b"] if park else min(case["t_b"], case["t_a"])
         out = np.zeros_like(t)
-        for start, width in spikes.get(name, []):
-            out = np.maximum(out, output_spike(t, start, width))
+        for start, width, *peak in spikes.get(name, []):
+            out = np.maximum(out, output_spike(t, start, width, *peak))
         pulse = input_pulse(t, case["t_a"] + 0.1e-9, 0.25e-9)
         write_wave(folder / f"wave_{name}.txt", t, {
             "v(out)":      out,
@@ -59,11 +59,20 @@ def test_silent_cases(tmp_path, monkeypatch, capsys):
     assert printed["mem_min_v"] == "1.6000"
 
 
-@pytest.mark.parametrize("width, count", [(99e-12, "0"), (101e-12, "1")])
-def test_spike_from_a_runt_just_past_the_width(tmp_path, monkeypatch, capsys, width, count):
-    folder = single_folder(tmp_path, spikes={"runt_b": [(8e-9, width)]}, fired=[("runt_b", "pb")])
+# A runt beside a valid spike on the other input is the runt's own case, so
+# whatever the output does there counts, full spike or not.
+@pytest.mark.parametrize("case", ["runt_a", "runt_b"])
+@pytest.mark.parametrize("width, peak, full", [(99e-12, 1.8, "0"), (101e-12, 1.8, "1"), (1e-9, 0.361, "0")])
+def test_output_beside_a_runt_counts(tmp_path, monkeypatch, capsys, case, width, peak, full):
+    folder = single_folder(tmp_path, spikes={case: [(8e-9, width, peak)]})
     printed = run_post(folder, monkeypatch, capsys)
-    assert (printed["spikes_runt_b"], printed["spikes"], printed["runt_pulses"]) == (count, count, "1")
+    assert (printed[f"spikes_{case}"], printed["spikes"], printed["full_spikes"]) == ("1", "1", full)
+
+
+@pytest.mark.parametrize("case", ["a", "b"])
+def test_output_below_a_fifth_of_the_supply_is_silent(tmp_path, monkeypatch, capsys, case):
+    folder = single_folder(tmp_path, spikes={case: [(8e-9, 1e-9, 0.359)]})
+    assert run_post(folder, monkeypatch, capsys)["spikes"] == "0"
 
 
 def test_pulses_of_the_valid_input_are_not_runt_pulses(tmp_path, monkeypatch, capsys):

@@ -16,14 +16,16 @@ FINE = 2e-12
 
 def time_grid(case):
     """1 ns steps while rst is held, 2 ps steps from 2 ns before it falls, as the deck's pacer gives."""
-    coarse = np.arange(1e-11, case["t_rst"] - 2e-9, 1e-9)
+    coarse = np.arange(0.0, case["t_rst"] - 2e-9, 1e-9)
     fine = np.arange(case["t_rst"] - 2e-9, case["t_stop"] + FINE / 2, FINE)
     return np.concatenate([coarse, fine])
 
 
 def startup_folder(folder, spikes=None, ramp=None, release=None, lows=None, table=None):
-    """A start-up run folder: spikes by case, and optionally another ramp, rst release or membrane low."""
-    spikes, lows = spikes or {}, lows or {}
+    """A start-up run folder: spikes (start, width, peak) by case, and optionally another ramp, rst
+    release or membrane low. Each near pair fires once unless spikes names it."""
+    spikes = FIRED | (spikes or {})
+    lows = lows or {}
     table = table or startup.expected()
     lines = []
     for name, case in table.items():
@@ -33,8 +35,8 @@ def startup_folder(folder, spikes=None, ramp=None, release=None, lows=None, tabl
         supply = VDD * np.minimum(t / t_ramp, 1.0)
         rst = np.where(t < t_rst, supply, np.interp(t, [t_rst, t_rst + 30e-12], [VDD, 0.0]))
         out = np.zeros_like(t)
-        for start, width in spikes.get(name, []):
-            out = np.maximum(out, output_spike(t, start, width))
+        for start, width, *peak in spikes.get(name, []):
+            out = np.maximum(out, output_spike(t, start, width, *peak))
         ina = sum(input_pulse(t, start, case["t_w"]) for start in (case["t_a"], case["t_a2"]))
         write_wave(folder / f"wave_{name}.txt", t, {
             "v(out)":      out,
@@ -57,62 +59,95 @@ def run_post(folder, monkeypatch, capsys):
     return dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
 
 
-NEAR = {"near": [(607.5e-9, 300e-12)]}
+NEAR  = ["near_0", "near_pos", "near_neg"]
+FIRED = {name: [(608e-9, 300e-12)] for name in NEAR}
 
 
 def test_cases_of_the_deck():
     table = startup.expected()
+    assert list(table) == ["quiet", *NEAR]
     assert table["quiet"]["t_rst"] == pytest.approx(600e-9)
     assert table["quiet"]["t_a"] == pytest.approx(606e-9)
     assert (table["quiet"]["t_a2"], table["quiet"]["t_b"]) == pytest.approx((626e-9, 630e-9))
     assert table["quiet"]["t_stop"] == pytest.approx(639e-9)
-    assert table["near"]["t_stop"] == pytest.approx(615e-9)
+    assert (table["near_0"]["t_a"], table["near_0"]["t_b"], table["near_0"]["t_stop"]) == \
+        pytest.approx((606e-9, 606e-9, 615e-9))
+    assert (table["near_pos"]["t_a"], table["near_pos"]["t_b"]) == pytest.approx((606e-9, 606.5e-9))
+    assert (table["near_neg"]["t_a"], table["near_neg"]["t_b"]) == pytest.approx((606.5e-9, 606e-9))
+    assert table["near_neg"]["t_stop"] == table["near_pos"]["t_stop"] == pytest.approx(615.5e-9)
+    assert all(case["t_a2"] > 1 for name, case in table.items() if name != "quiet")
 
 
-def test_silent_start_and_one_near_spike(tmp_path, monkeypatch, capsys):
-    printed = run_post(startup_folder(tmp_path, NEAR), monkeypatch, capsys)
-    assert (printed["spikes"], printed["near_spikes"], printed["rst_excursions"]) == ("0", "1", "0")
-    assert printed["t_rst_min_ns"] == "500"
+def test_silent_start_and_one_spike_for_each_near_pair(tmp_path, monkeypatch, capsys):
+    printed = run_post(startup_folder(tmp_path), monkeypatch, capsys)
+    assert (printed["spikes"], printed["quiet_spikes"], printed["near_misses"]) == ("0", "0", "0")
+    assert [printed[f"full_spikes_{name}"] for name in NEAR] == ["1", "1", "1"]
+    assert (printed["rst_excursions"], printed["t_rst_min_ns"]) == ("0", "500")
 
 
-@pytest.mark.parametrize("width, count", [(99e-12, "0"), (101e-12, "1")])
+# A detector that cannot fire after power-up must fail the silent row.
+@pytest.mark.parametrize("silent, count", [(["near_0"], "1"), (["near_neg"], "1"), (NEAR, "3")])
+def test_near_pair_that_does_not_fire_counts(tmp_path, monkeypatch, capsys, silent, count):
+    printed = run_post(startup_folder(tmp_path, {name: [] for name in silent}), monkeypatch, capsys)
+    assert printed[f"full_spikes_{silent[0]}"] == "0"
+    assert (printed["spikes"], printed["near_misses"], printed["quiet_spikes"]) == (count, count, "0")
+
+
+@pytest.mark.parametrize("width, count", [(99e-12, "1"), (101e-12, "0")])
 def test_near_spike_just_past_the_width(tmp_path, monkeypatch, capsys, width, count):
-    folder = startup_folder(tmp_path, {"near": [(607.5e-9, width)]})
-    assert run_post(folder, monkeypatch, capsys)["near_spikes"] == count
-
-
-@pytest.mark.parametrize("width, count", [(99e-12, "0"), (101e-12, "1")])
-def test_quiet_spike_just_past_the_width(tmp_path, monkeypatch, capsys, width, count):
-    folder = startup_folder(tmp_path, NEAR | {"quiet": [(631e-9, width)]})
+    folder = startup_folder(tmp_path, {"near_pos": [(608e-9, width)]})
     assert run_post(folder, monkeypatch, capsys)["spikes"] == count
 
 
-def test_spike_while_rst_is_held_counts(tmp_path, monkeypatch, capsys):
-    folder = startup_folder(tmp_path, NEAR | {"quiet": [(300e-9, 3e-9)]})
+@pytest.mark.parametrize("peak, count", [(1.619, "1"), (1.621, "0")])
+def test_near_spike_just_past_the_level(tmp_path, monkeypatch, capsys, peak, count):
+    folder = startup_folder(tmp_path, {"near_0": [(608e-9, 300e-12, peak)]})
+    assert run_post(folder, monkeypatch, capsys)["spikes"] == count
+
+
+@pytest.mark.parametrize("extra", [(610e-9, 300e-12), (610e-9, 20e-12, 0.5)])
+def test_near_pair_with_a_second_pulse_counts(tmp_path, monkeypatch, capsys, extra):
+    folder = startup_folder(tmp_path, {"near_0": [(608e-9, 300e-12), extra]})
     printed = run_post(folder, monkeypatch, capsys)
-    assert (printed["spikes"], printed["rst_excursions"]) == ("1", "1")
+    assert (printed["spikes"], printed["near_misses"]) == ("1", "1")
 
 
-def test_two_near_spikes_are_printed(tmp_path, monkeypatch, capsys):
-    folder = startup_folder(tmp_path, {"near": [(607.5e-9, 300e-12), (610e-9, 300e-12)]})
-    assert run_post(folder, monkeypatch, capsys)["near_spikes"] == "2"
+@pytest.mark.parametrize("width, peak, count", [
+    (99e-12,  1.8,   "1"),
+    (1e-9,    0.89,  "1"),
+    (1e-9,    0.361, "1"),
+    (1e-9,    0.359, "0"),
+])
+def test_any_quiet_excursion_counts(tmp_path, monkeypatch, capsys, width, peak, count):
+    folder = startup_folder(tmp_path, {"quiet": [(631e-9, width, peak)]})
+    printed = run_post(folder, monkeypatch, capsys)
+    assert (printed["spikes"], printed["quiet_spikes"]) == (count, count)
+
+
+# The supply reaches its level at 100 ns. An excursion while it ramps is only
+# printed, and one while rst is held after the ramp counts.
+@pytest.mark.parametrize("start, count", [(40e-9, "0"), (150e-9, "1")])
+def test_excursion_while_rst_is_held(tmp_path, monkeypatch, capsys, start, count):
+    folder = startup_folder(tmp_path, {"quiet": [(start, 3e-9, 0.74)]})
+    printed = run_post(folder, monkeypatch, capsys)
+    assert (printed["spikes"], printed["rst_excursions"]) == (count, "1")
 
 
 @pytest.mark.parametrize("lows", [(1.1, 1.3), (1.3, 1.1)])
 def test_membrane_low_of_the_quiet_case(tmp_path, monkeypatch, capsys, lows):
-    folder = startup_folder(tmp_path, NEAR, lows=dict(zip(("quiet", "near"), lows)))
+    folder = startup_folder(tmp_path, lows=dict(zip(("quiet", "near_0"), lows)))
     assert run_post(folder, monkeypatch, capsys)["mem_min_quiet_v"] == f"{lows[0]:.4f}"
 
 
 def test_early_release_fails(tmp_path, monkeypatch, capsys):
-    folder = startup_folder(tmp_path, NEAR, release=599.99e-9)
+    folder = startup_folder(tmp_path, release=599.99e-9)
     with pytest.raises(WaveError, match=r"quiet: rst high from 50.0000 to 600.0050 ns, not 50.0000 to 600.0150 ns"):
         run_post(folder, monkeypatch, capsys)
 
 
 def test_slower_ramp_fails(tmp_path, monkeypatch, capsys):
     with pytest.raises(WaveError, match="quiet: vdd does not ramp from 0 to 1.8 V by 100 ns"):
-        run_post(startup_folder(tmp_path, NEAR, ramp=101e-9), monkeypatch, capsys)
+        run_post(startup_folder(tmp_path, ramp=101e-9), monkeypatch, capsys)
 
 
 def test_record_of_a_shorter_rst_fails(tmp_path, monkeypatch, capsys):
@@ -127,7 +162,7 @@ def test_record_of_a_shorter_rst_fails(tmp_path, monkeypatch, capsys):
 
 
 def test_second_pulse_on_a_missing_fails(tmp_path, monkeypatch, capsys):
-    folder = startup_folder(tmp_path, NEAR)
+    folder = startup_folder(tmp_path)
     path = folder / "wave_quiet.txt"
     data = np.loadtxt(path, skiprows=1)
     data[data[:, 0] > 620e-9, 2] = 0.0
@@ -137,8 +172,27 @@ def test_second_pulse_on_a_missing_fails(tmp_path, monkeypatch, capsys):
 
 
 def test_wave_without_rst_fails(tmp_path, monkeypatch, capsys):
-    folder = startup_folder(tmp_path, NEAR)
-    path = folder / "wave_near.txt"
+    folder = startup_folder(tmp_path)
+    path = folder / "wave_near_pos.txt"
     path.write_text(path.read_text().replace("v(rst)", "v(rst_n)", 1))
     with pytest.raises(WaveError, match=r"no column v\(rst\)"):
+        run_post(folder, monkeypatch, capsys)
+
+
+def test_wave_cut_before_its_stop_time_fails(tmp_path, monkeypatch, capsys):
+    folder = startup_folder(tmp_path)
+    path = folder / "wave_quiet.txt"
+    data = np.loadtxt(path, skiprows=1)
+    np.savetxt(path, data[data[:, 0] <= 628e-9], fmt="%.10e", header=path.read_text().splitlines()[0], comments="")
+    with pytest.raises(WaveError, match="quiet: the wave runs from .* to 628.0000 ns, not from 0 to 639.0000 ns"):
+        run_post(folder, monkeypatch, capsys)
+
+
+def test_near_pair_of_an_input_that_never_pulses_fails(tmp_path, monkeypatch, capsys):
+    folder = startup_folder(tmp_path)
+    path = folder / "wave_near_neg.txt"
+    data = np.loadtxt(path, skiprows=1)
+    data[:, 2] = 0.0
+    np.savetxt(path, data, fmt="%.10e", header=path.read_text().splitlines()[0], comments="")
+    with pytest.raises(WaveError, match="near_neg: 0 pulses on A, 1 expected"):
         run_post(folder, monkeypatch, capsys)
