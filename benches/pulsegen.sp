@@ -21,7 +21,8 @@ vin   in    0     pwl(0 0 {t_in} 0 {t_in+t_s} {vdd} {t_in+t_w} {vdd} {t_in+t_w+t
 +                     {t_in+t_w+t_gap+t_w2} {vdd*second} {t_in+t_w+t_gap+t_w2+t_s} 0)
 XP    in    pre_n rst   vp    vdd   0     pulse_gen
 
-.csparam vhalf = {vdd/2}
+.csparam vhalf  = {vdd/2}
+.csparam t_slew = {t_s}
 
 .control
 set num_threads=1
@@ -34,11 +35,8 @@ let t_p_short_ns = 0
 let delay_ns = 0
 let ramp_ns = 0
 let ignored_below_ns = 0
-let low_min_ns = 0
 let lo = 0
 let hi = 0
-let f2 = -1
-let r2 = -1
 alterparam t_w = 1n
 reset
 tran 1p 6n
@@ -80,30 +78,18 @@ end
 let ignored_below_ns = lo * 1e9
 
 * ------------------------------------------------------------------ low time
-* Least gap after a 1 ns spike for which a second 1 ns spike gives a pulse
-* within 10 % of the first one's width. A missing second pulse reads the
-* const plot's -1 for f2 and r2, so it counts as too short.
+* Least gap after a 1 ns spike for which a second 1 ns spike gives a full
+* pulse, then one probe at the datasheet's 0.5 ns.
 alterparam t_w = 1n
 alterparam second = 1
-let lo = 10p
-let hi = 1n
-while hi - lo gt 10p
-  let mid = (lo + hi) / 2
-  alterparam t_gap = $&mid
-  reset
-  tran 1p 8n
-  meas tran f2 when v(pre_n)=$&half fall=2
-  meas tran r2 when v(pre_n)=$&half rise=2
-  let width = (r2 - f2) * 1e9
-  if abs(width - t_p_ns) lt 0.1 * t_p_ns
-    let hi = mid
-  else
-    let lo = mid
-  end
-  destroy all
-end
-let low_min_ns = hi * 1e9
+.include low_time.ctl
 
-print t_p_ns t_p_short_ns delay_ns ramp_ns ignored_below_ns low_min_ns
+let gap = 0.5n
+.include low_probe.ctl
+let width_at_datasheet_low_ns = width2_ns
+let datasheet_low_ok = full
+
+print t_p_ns t_p_short_ns delay_ns ramp_ns ignored_below_ns
+print low_min_ns low_bracketed width_at_datasheet_low_ns datasheet_low_ok
 .endc
 .end
