@@ -170,7 +170,8 @@ the ones the datasheet will state.
        ff_cold
    * - input low time, least
      - 0.5 ns
-     - the pulsegen bench found at most 0.1 ns (``doc/corners.rst``,
+     - the pulsegen bench gives a full second pulse after 0.5 ns at the
+       three CI corners and needs 0.453 ns at ss_hot (``doc/corners.rst``,
        section 5)
    * - rst after the supply and iref have risen, least
      - 500 ns
