@@ -122,7 +122,7 @@ CORNER_JOBS      ?= 3
 comma            = ,
 CORNER_BENCHES   = kernel latency tuning far single startup rate static energy ratio pulsegen
 CROSSINGS        = ss_cold,ff_hot,sf,fs,ss_rc_low,ff_rc_high
-CROSSING_BENCHES = kernel single far ratio
+CROSSING_BENCHES = kernel single far ratio static
 END_BENCHES      = kernel latency far single
 VTAU_ENDS        = $(shell sed -n 's/^.param dvtau=0 vtau_lo=\(\S*\) vtau_hi=\(\S*\)/\1$(comma)\2/p' benches/detector.spice)
 

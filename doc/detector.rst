@@ -175,8 +175,7 @@ the ones the datasheet will state.
        section 5)
    * - rst after the supply and iref have risen, least
      - 500 ns
-     - the startup bench, with a 100 ns ramp; 240 ns was the shortest that
-       passed at all three corners
+     - the startup bench, with a 100 ns ramp, at the three corners
    * - vtau, default
      - VDD / 2
      - the replica level, where k is 1

@@ -145,9 +145,13 @@ def widest(t, v, level):
 INPUT_TOL = 1e-12
 
 
+# With uic, ngspice writes no point at 0, and the first one comes one step later.
+FIRST_STEP = 0.1e-9
+
+
 def check_span(name, t, stop):
     """The wave runs from 0 to the stop time of its record, so that no input or spike is cut off."""
-    if abs(t[0]) > INPUT_TOL or abs(t[-1] - stop) > INPUT_TOL:
+    if not 0.0 <= t[0] <= FIRST_STEP or abs(t[-1] - stop) > INPUT_TOL:
         raise WaveError(f"{name}: the wave runs from {t[0] * 1e9:.4f} to {t[-1] * 1e9:.4f} ns, "
                         f"not from 0 to {stop * 1e9:.4f} ns")
 

@@ -16,7 +16,7 @@ FINE = 2e-12
 
 def time_grid(case):
     """1 ns steps while rst is held, 2 ps steps from 2 ns before it falls, as the deck's pacer gives."""
-    coarse = np.arange(0.0, case["t_rst"] - 2e-9, 1e-9)
+    coarse = np.arange(9.7e-12, case["t_rst"] - 2e-9, 1e-9)
     fine = np.arange(case["t_rst"] - 2e-9, case["t_stop"] + FINE / 2, FINE)
     return np.concatenate([coarse, fine])
 

@@ -92,6 +92,13 @@ def test_unequal_trace_raises():
         waves.spikes([0.0, 1.0, 2.0], [0.0, 1.0], VDD)
 
 
+def test_wave_of_a_uic_run_may_start_one_step_late():
+    t, _ = trace()
+    waves.check_span("w", t[1:] + 0.099e-9 - t[1], 2.099e-9)
+    with pytest.raises(WaveError, match="runs from 0.1010 to"):
+        waves.check_span("w", t[1:] + 0.101e-9 - t[1], 2.101e-9)
+
+
 @pytest.mark.parametrize("stop, message", [
     (2e-9,       None),
     (2.002e-9,   "runs from 0.0000 to 2.0000 ns, not from 0 to 2.0020 ns"),
