@@ -108,7 +108,7 @@ $(addprefix celledge-,$(CELLEDGE_RUNS) mismatch): celledge-%:
 # tree's benches with the first cells' bias in place of benches/cellpair.spice.
 cellbench-first:
 	@test -e $(FIRST_TREE)/.git || { git worktree prune && git worktree add --detach $(FIRST_TREE) $(FIRST_COMMIT); }
-	cp benches/*.sp benches/*.py $(FIRST_TREE)/benches/
+	cp benches/*.sp benches/*.py benches/*.ctl $(FIRST_TREE)/benches/
 	cp benches/first_cells/cellpair.spice $(FIRST_TREE)/benches/cellpair.spice
 	cp signoff/coincidence.toml $(FIRST_TREE)/signoff/
 	$(MAKE) --no-print-directory -C $(FIRST_TREE) -f $(abspath $(firstword $(MAKEFILE_LIST))) \

@@ -20,24 +20,21 @@ PROBES = {
     "m4":    -4.0,
     "single": None,
 }
-FAR         = ["p4", "m4"]
-SPIKE_LEVEL = waves.SPIKE_LEVEL
-SPIKE_WIDTH = waves.SPIKE_WIDTH
-WIDTH_LEVEL = 0.9
-COLUMNS     = ["v(out)", "v(mem)", "v(pa)", "v(pb)", "v(xn.rf)"]
+FAR     = ["p4", "m4"]
+COLUMNS = ["v(out)", "v(mem)", "v(pa)", "v(pb)", "v(xn.rf)"]
 
 
 def check_inputs(probe, wave, vdd, pulse_width):
     waves.check_pulses(probe, wave, PROBES[probe], vdd, pulse_width)
 
 
-def refractory(t, out, rf, level):
-    """Time from the first output spike's rise to rf rising past level, and rf's time below it."""
-    rising = [start for start, _ in waves.spans(t, out, SPIKE_LEVEL) if start > t[0]]
-    if not rising:
-        raise waves.WaveError(f"no output spike rises past {SPIKE_LEVEL} V")
-    spike = rising[0]
-    low = [(start, end) for start, end in waves.spans(t, -rf, -level) if end > spike]
+def refractory(t, out, rf, level, vdd):
+    """Time from the first firing spike's rise through 0.9 VDD to rf rising past level, and rf's time below it."""
+    rises = [start for start, _ in waves.spike_spans(t, out, vdd) if start > t[0]]
+    if not rises:
+        raise waves.WaveError("no firing output spike")
+    rise = rises[0]
+    low = [(start, end) for start, end in waves.spans(t, -rf, -level) if end > rise]
     if not low:
         raise waves.WaveError(f"rf stays above {level:.4f} V after the spike")
     start, end = low[0]
@@ -45,7 +42,7 @@ def refractory(t, out, rf, level):
         raise waves.WaveError(f"rf has not risen past {level:.4f} V after rst when the spike comes")
     if end == t[-1] and rf[-1] < level:
         raise waves.WaveError(f"rf is still below {level:.4f} V at the end of the run")
-    return end - spike, end - start
+    return end - rise, end - start
 
 
 def main():
@@ -60,12 +57,13 @@ def main():
         probes[probe] = waves.read(folder / f"wave_{probe}.txt", COLUMNS)
         check_inputs(probe, probes[probe], vdd, pulse_width)
     for probe, wave in probes.items():
-        print(f"spikes_{probe} = {waves.spikes(wave['time'], wave['v(out)'], SPIKE_LEVEL, SPIKE_WIDTH)}")
+        print(f"spikes_{probe} = {waves.spikes(wave['time'], wave['v(out)'], vdd)}")
+        print(f"excursions_{probe} = {waves.excursions(wave['time'], wave['v(out)'], vdd)}")
 
     # zero-separation width and refractory, far peaks
     t, out = probes["p0"]["time"], probes["p0"]["v(out)"]
-    print(f"width_p0_ps = {waves.widest(t, out, WIDTH_LEVEL * vdd) * 1e12:.1f}")
-    release, low = refractory(t, out, probes["p0"]["v(xn.rf)"], vdd - vtp)
+    print(f"width_p0_ps = {waves.widest(t, out, waves.SPIKE_HIGH * vdd) * 1e12:.1f}")
+    release, low = refractory(t, out, probes["p0"]["v(xn.rf)"], vdd - vtp, vdd)
     print(f"rf_release_ns = {release * 1e9:.3f}")
     print(f"rf_low_ns = {low * 1e9:.3f}")
     for probe in FAR:

@@ -6,18 +6,18 @@ import argparse
 import re
 import statistics
 import sys
+from collections import namedtuple
 from pathlib import Path
 
 from inilay import waves
 
-SIDES       = {"pos": 1, "neg": -1}
-SPIKE_LEVEL = waves.SPIKE_LEVEL
-SPIKE_WIDTH = waves.SPIKE_WIDTH
-RESOLUTION  = 0.010
-BOUND       = 16.0
-EDGE_MIN    = 0.5
-EDGE_MAX    = 4.0
-COLUMNS     = ["v(out)", "v(pa)", "v(pb)"]
+SIDES    = waves.SIDES
+EDGE_MIN = 0.5
+EDGE_MAX = 4.0
+COLUMNS  = ["v(out)", "v(pa)", "v(pb)"]
+
+# the fields of waves.Probe that waves.bracket reads
+Probe = namedtuple("Probe", "separation count")
 
 
 # ------------------------------------------------------------------------------
@@ -25,16 +25,16 @@ COLUMNS     = ["v(out)", "v(pa)", "v(pb)"]
 # ------------------------------------------------------------------------------
 
 def read_probes(path):
-    """Separation in ns (A leading when positive) and fired flag of each probe."""
+    """Separation in ns (A leading when positive) and spike count of each probe."""
     path = Path(path)
     if not path.is_file():
         raise waves.WaveError(f"{path}: no such probe record")
     probes = []
     for count, line in enumerate(path.read_text(errors="replace").splitlines(), start=1):
         fields = line.split()
-        if len(fields) != 2 or fields[1] not in ("0", "1"):
+        if len(fields) != 2 or not fields[1].isdigit():
             raise waves.WaveError(f"{path}:{count}: unparsed probe {line.strip()!r}")
-        probes.append((waves.number(fields[0], f"{path}:{count}"), fields[1] == "1"))
+        probes.append(Probe(waves.number(fields[0], f"{path}:{count}"), int(fields[1])))
     if not probes:
         raise waves.WaveError(f"{path}: no probes")
     return probes
@@ -56,45 +56,25 @@ def read_edges(path):
     return edges
 
 
-def bracket(probes, sign):
-    """Greatest firing and least silent separation on one side, in ns, None where there is none."""
-    side = [(sep * sign, fired) for sep, fired in probes if sep * sign >= 0]
-    firing = [sep for sep, fired in side if fired]
-    silent = [sep for sep, fired in side if not fired]
-    low = max(firing, default=None)
-    high = min(silent, default=None)
-    if low is not None and high is not None and low > high:
-        raise waves.WaveError(f"fires at {low:g} ns beyond a silent probe at {high:g} ns")
-    return low, high
-
-
-def edge(low, high):
-    """First silent separation of a closed bracket, or the search bound if every probe fired."""
-    if high is None:
-        if low is None or abs(low - BOUND) > 1e-9:
-            raise waves.WaveError(f"no silent probe, and the search stopped at {low} ns, short of {BOUND:g} ns")
-        return BOUND
-    if high == 0:
-        return 0.0
-    if low is None or high - low > RESOLUTION + 1e-4:
-        raise waves.WaveError(f"bracket {low} to {high} ns is wider than {RESOLUTION * 1e3:g} ps")
-    return high
-
-
 # ------------------------------------------------------------------------------
 # Waves of the bracket ends
 # ------------------------------------------------------------------------------
 
-def fires(t, out):
-    return waves.spikes(t, out, SPIKE_LEVEL, SPIKE_WIDTH) > 0
+def logged_count(probes, separation):
+    """The spike count of the one probe at separation (ns)."""
+    found = [probe.count for probe in probes if probe.separation == separation]
+    if len(found) != 1:
+        raise waves.WaveError(f"{len(found)} probes at {separation:g} ns, 1 expected")
+    return found[0]
 
 
-def check_wave(name, wave, separation, fired, vdd, pulse_width):
-    """Inputs at the logged separation (ns), and a recount of the deck's spike decision."""
+def check_wave(name, wave, separation, count, vdd, pulse_width):
+    """Inputs at the logged separation (ns), and a recount of the deck's spikes."""
     waves.check_pulses(name, wave, separation, vdd, pulse_width)
-    if fires(wave["time"], wave["v(out)"]) != fired:
-        raise waves.WaveError(f"{name}: the deck found the probe at {separation:g} ns "
-                              f"{'firing' if fired else 'silent'}, the recount does not")
+    recount = waves.spikes(wave["time"], wave["v(out)"], vdd)
+    if recount != count:
+        raise waves.WaveError(f"{name}: the deck counted {count} spikes at {separation:g} ns, "
+                              f"the recount {recount}")
 
 
 def wave_name(side, separation, fired):
@@ -135,8 +115,11 @@ def main():
     found = read_edges(folder / "edges.txt")
     edges = {}
     for side, sign in SIDES.items():
-        low, high = bracket(probes, sign)
-        edges[side] = edge(low, high)
+        try:
+            low, high = waves.bracket(probes, sign)
+            edges[side] = waves.kernel_edge(low, high)
+        except waves.WaveError as error:
+            raise waves.WaveError(f"{side}: {error}") from None
         if abs(edges[side] - found[side]) > 1e-4:
             raise waves.WaveError(f"{side}: the probes close at {edges[side]:g} ns, the deck gave {found[side]:g} ns")
 
@@ -144,7 +127,8 @@ def main():
         for separation, fired in ((low, True), (high, False)):
             if separation is not None:
                 name = wave_name(side, separation, fired)
-                check_wave(name, waves.read(folder / name, COLUMNS), sign * separation, fired, vdd, pulse_width)
+                count = logged_count(probes, sign * separation)
+                check_wave(name, waves.read(folder / name, COLUMNS), sign * separation, count, vdd, pulse_width)
 
     for name, value in figures(edges["pos"], edges["neg"]).items():
         print(f"{name} = {value:.4f}")

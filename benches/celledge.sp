@@ -6,6 +6,7 @@
 .include cellpair.spice
 .csparam t_first = {t_first}
 .csparam t_p     = {t_p}
+.csparam vsupply = {vdd}
 
 .control
 set num_threads=1
@@ -16,7 +17,8 @@ echo "$&t_p" > pulse.txt
 * ------------------------------------------------------------------ settings
 * The window counts steps of the 2 ps tran grid, so 50 of them span 100 ps.
 let t_tail     = 12n
-let level      = 0.9
+let level_high = 0.9 * vsupply
+let level_low  = 0.1 * vsupply
 let window     = 50
 let bound      = 16n
 let resolution = 10p
@@ -40,6 +42,7 @@ let zero  = -1
 let lo    = -1
 let hi    = -1
 let sep   = 0
+let count = 0
 let fired = 0
 let edge  = 0
 let edge_pos_ns = -1
@@ -82,23 +85,14 @@ while sign ne 0
     tran 2p $&t_stop 0 5p
     wrdata wave_probe.txt v(out) v(pa) v(pb)
 
-    * fired
-    linearize v(out)
-    let high = v(out) gt level
-    let last = length(high) - 1 - window
-    let held = high[0, last]
-    let shift = 1
-    while shift le window
-      let held = held * high[shift, last + shift]
-      let shift = shift + 1
-    end
-    let fired = vecmax(held)
+    * spikes
+.include spike_count.ctl
     destroy all
 
     * bracket
     let probes = probes + 1
     let sep_ns = sign * sep * 1e9
-    echo "$&sep_ns $&fired" >> probes.txt
+    echo "$&sep_ns $&count" >> probes.txt
     if sep eq 0
       let zero = fired
       shell cp wave_probe.txt wave_zero.txt

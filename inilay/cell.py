@@ -86,16 +86,13 @@ class Cell:
         return "\n".join(rows) + "\n"
 
     def write(self, stem):
-        """Write STEM.gds, STEM.spice and STEM.pins."""
+        """Write STEM.gds and STEM.pins; a block's one netlist is cells/NAME.spice."""
         folder = os.path.dirname(stem)
         if folder:
             os.makedirs(folder, exist_ok=True)
         library = gdstk.Library(unit=1e-6, precision=5e-9)
         library.add(self.gds, *self.gds.dependencies(True))
         library.write_gds(stem + ".gds")
-        with open(stem + ".spice", "w") as handle:
-            handle.write(f"* {self.name}: written by inilay, do not edit\n")
-            handle.write(self.subckt())
         with open(stem + ".pins", "w") as handle:
             handle.write(f"# {self.name}: net layer x0 y0 x1 y1 (um), written by inilay\n")
             handle.write(self.pin_table())

@@ -81,18 +81,18 @@ def test_width_of_b_is_held_too(b_width, fails):
 # Refractory release
 # ------------------------------------------------------------------------------
 
-# The spike rises through 0.9 V at 12.05 ns. The rf trace falls through 1.3 V
+# The spike rises through 0.9 VDD at 12.09 ns. The rf trace falls through 1.3 V
 # at 12.0478 ns and climbs back from 13 ns at 0.18 V/ns, through 1.3 V at 20.2222 ns.
 LEVEL   = 1.3
-SPIKE   = 12.05e-9
-RELEASE = 20.2222e-9 - SPIKE
+RISE    = 12.09e-9
+RELEASE = 20.2222e-9 - RISE
 LOW     = 20.2222e-9 - 12.0478e-9
 
 
-def spike_and_rf(peak=VDD, floor=0.0, top=VDD, risen=5e-9, end=30e-9, step=STEP):
+def spike_and_rf(peak=VDD, floor=0.0, top=VDD, risen=5e-9, back=0.0, end=30e-9, step=STEP):
     """Output spike at 12 ns and the rf trace around it, rf having risen through LEVEL after rst at risen."""
     t = np.arange(0.0, end, step)
-    out = np.interp(t, [0, 12e-9, 12.1e-9, 12.5e-9, 12.6e-9], [0, 0, peak, peak, 0])
+    out = np.interp(t, [0, 12e-9, 12.1e-9, 12.5e-9, 12.6e-9], [0, 0, peak, peak, back])
     climb = (top - floor) / VDD * 10e-9
     after_rst = np.interp(t, [0, 2e-9, 2e-9 + (risen - 2e-9) * VDD / LEVEL], [0, 0, VDD])
     spiked = np.interp(t, [0, 12.02e-9, 12.12e-9, 13e-9, 13e-9 + climb], [VDD, VDD, floor, floor, top])
@@ -100,30 +100,41 @@ def spike_and_rf(peak=VDD, floor=0.0, top=VDD, risen=5e-9, end=30e-9, step=STEP)
 
 
 def test_refractory_figures():
-    release, low = cellbench.refractory(*spike_and_rf(), LEVEL)
+    release, low = cellbench.refractory(*spike_and_rf(), LEVEL, VDD)
     assert release == pytest.approx(RELEASE, abs=1e-13)
     assert low == pytest.approx(LOW, abs=1e-13)
 
 
 @pytest.mark.parametrize("shape", [
-    {"peak": 0.901},
+    {"peak": 0.901 * VDD},
+    {"back": 0.099 * VDD},
     {"floor": LEVEL - 0.001},
     {"top": LEVEL + 0.001},
     {"risen": 12.04e-9},
 ])
 def test_refractory_just_inside_passes(shape):
-    cellbench.refractory(*spike_and_rf(**shape), LEVEL)
+    cellbench.refractory(*spike_and_rf(**shape), LEVEL, VDD)
 
 
 @pytest.mark.parametrize("shape, message", [
-    ({"peak": 0.899},           "no output spike"),
+    ({"peak": 0.899 * VDD},     "no firing output spike"),
+    ({"back": 0.101 * VDD},     "no firing output spike"),
     ({"floor": LEVEL + 0.001},  "rf stays above 1.3000 V"),
     ({"top": LEVEL - 0.001},    "still below 1.3000 V at the end"),
     ({"risen": 12.055e-9},      "not risen past 1.3000 V after rst"),
 ])
 def test_refractory_off_the_trace_fails(shape, message):
     with pytest.raises(WaveError, match=message):
-        cellbench.refractory(*spike_and_rf(**shape), LEVEL)
+        cellbench.refractory(*spike_and_rf(**shape), LEVEL, VDD)
+
+
+# The release counts from the first firing spike, so a stretch above 0.9 VDD
+# that is too short to fire, ahead of it, does not move it.
+def test_refractory_counts_from_the_firing_spike():
+    t, out, rf = spike_and_rf()
+    early = np.interp(t, [11e-9, 11.01e-9, 11.09e-9, 11.1e-9], [0, VDD, VDD, 0], left=0, right=0)
+    release, _ = cellbench.refractory(t, np.maximum(out, early), rf, LEVEL, VDD)
+    assert release == pytest.approx(RELEASE, abs=1e-13)
 
 
 def probe_folder(folder, vtp, top=VDD, columns=cellbench.COLUMNS):
@@ -155,15 +166,16 @@ def run_post(folder, monkeypatch, capsys):
 def test_post_script_figures(tmp_path, monkeypatch, capsys):
     printed = run_post(probe_folder(tmp_path, 0.5), monkeypatch, capsys)
     assert printed["spikes_p0"] == "1" and printed["spikes_single"] == "0"
+    assert printed["excursions_p0"] == "1" and printed["excursions_single"] == "0"
     assert printed["width_p0_ps"] == "420.0"
-    assert (printed["rf_release_ns"], printed["rf_low_ns"]) == ("8.172", "8.174")
+    assert (printed["rf_release_ns"], printed["rf_low_ns"]) == ("8.132", "8.174")
     assert printed["sim_s_per_probe"] == "1.000"
 
 
 # The rf trace climbs back to 1.3 V, so it reaches VDD - |V_Tp| only while |V_Tp| > 0.5 V.
 def test_post_script_level_just_reached(tmp_path, monkeypatch, capsys):
     printed = run_post(probe_folder(tmp_path, 0.501, top=1.3), monkeypatch, capsys)
-    assert printed["rf_release_ns"] == "8.167"
+    assert printed["rf_release_ns"] == "8.127"
 
 
 def test_post_script_level_missed_fails(tmp_path, monkeypatch, capsys):

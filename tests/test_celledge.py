@@ -18,74 +18,90 @@ celledge = bench_module("celledge")
 VDD = 1.8
 
 
-def above(stretch, peak=VDD):
-    """Plateau that keeps a trapezoid above 0.9 V for exactly stretch."""
-    return stretch - 2 * SLEW * (1 - 0.9 / peak)
-
-
 # ------------------------------------------------------------------------------
-# Spike decision: the post script's recount
+# Spike count: the deck's shared fragment and the post script's recount
 # ------------------------------------------------------------------------------
 
-@pytest.mark.parametrize("stretch, fired", [(99.5e-12, False), (100.5e-12, True)])
-def test_recount_width_limit(stretch, fired):
-    assert celledge.fires(*trace((1e-9, above(stretch), VDD))) is fired
+def spike(start, held, peak=1.0, floor=0.0):
+    """Corners (time, fraction of VDD) of a spike above 0.9 VDD for held that falls back to floor."""
+    rise = SLEW * (peak - waves.SPIKE_HIGH) / peak
+    fall = SLEW * (peak - waves.SPIKE_HIGH) / (peak - floor)
+    plateau = held - rise - fall
+    return [(start, 0.0), (start + SLEW, peak), (start + SLEW + plateau, peak), (start + 2 * SLEW + plateau, floor)]
 
 
-@pytest.mark.parametrize("peak, fired", [(0.899, False), (0.901, True)])
-def test_recount_level_limit(peak, fired):
-    assert celledge.fires(*trace((1e-9, 300e-12, peak), end=3e-9)) is fired
+def joined(dip):
+    """Two 200 ps stretches at VDD with a 100 ps dip to dip (fraction of VDD) between them."""
+    first = spike(0.5e-9, 200e-12, floor=dip)
+    end = first[-1][0] + 100e-12
+    return first + [(end, dip), (end + SLEW, 1.0), (end + SLEW + 200e-12, 1.0), (end + 2 * SLEW + 200e-12, 0.0)]
 
 
-def test_recount_needs_one_stretch():
-    first = 1e-9
-    second = first + 2 * SLEW + above(60e-12) + 10e-12
-    assert not celledge.fires(*trace((first, above(60e-12), VDD), (second, above(60e-12), VDD)))
+# The deck counts on its 2 ps grid, so the width cases stand 2.5 ps past the limit.
+SHAPES = {
+    "short of 100 ps":         (spike(1e-9, 99.5e-12),              0),
+    "past 100 ps":             (spike(1e-9, 102.5e-12),             1),
+    "under 0.9 VDD":           (spike(1e-9, 300e-12, peak=0.899),   0),
+    "over 0.9 VDD":            (spike(1e-9, 300e-12, peak=0.901),   1),
+    "back above 0.1 VDD":      (spike(1e-9, 300e-12, floor=0.101),  0),
+    "back below 0.1 VDD":      (spike(1e-9, 300e-12, floor=0.099),  1),
+    "dip above 0.1 VDD":       (joined(0.101),                      1),
+    "dip below 0.1 VDD":       (joined(0.099),                      2),
+}
 
 
-# ------------------------------------------------------------------------------
-# Spike decision: the deck's own lines, run by ngspice on known traces
-# ------------------------------------------------------------------------------
-
-def deck_decision():
-    """The lines of benches/celledge.sp that set the level and window, and those that decide fired."""
-    lines = (ROOT / "benches" / "celledge.sp").read_text().splitlines()
-    settings = [line.strip() for line in lines if re.match(r"\s*let (level|window)\s*=", line)]
-    start = next(k for k, line in enumerate(lines) if line.strip() == "linearize v(out)")
-    end = next(k for k, line in enumerate(lines) if k > start and line.strip().startswith("let fired ="))
-    assert len(settings) == 2
-    return settings, [line.strip() for line in lines[start:end + 1]]
+def shape_wave(corners, t):
+    times, levels = zip(*corners)
+    return VDD * np.interp(t, times, levels, left=levels[0], right=levels[-1])
 
 
-def deck_fires(tmp_path, pulses):
-    corners = ["0 0"]
-    for start, plateau, peak in pulses:
-        for time, value in ((start, 0.0), (start + SLEW, peak), (start + SLEW + plateau, peak),
-                            (start + 2 * SLEW + plateau, 0.0)):
-            corners.append(f"{time:.6e} {value}")
-    settings, decision = deck_decision()
-    deck = ["fire decision", f"vout out 0 pwl({' '.join(corners)})", "rout out 0 1k", ".control",
-            "set num_threads=1", *settings, "let fired = -1", "tran 2p 3n 0 5p", *decision,
-            "print fired", ".endc", ".end"]
-    path = tmp_path / "fire.sp"
+def deck_settings():
+    """The lines of benches/celledge.sp that set the supply, levels and window, and its count fragment."""
+    lines = [line.strip() for line in (ROOT / "benches" / "celledge.sp").read_text().splitlines()]
+    wanted = r"\.csparam vsupply\s*=.*|let (level_high|level_low|window)\s*=.*"
+    settings = [line for line in lines if re.fullmatch(wanted, line)]
+    assert len(settings) == 4, settings
+    assert lines.count(".include spike_count.ctl") == 1
+    return settings
+
+
+def deck_count(tmp_path, corners):
+    points = " ".join(f"{time:.6e} {level * VDD:.6f}" for time, level in [(0.0, 0.0), *corners])
+    settings = deck_settings()
+    deck = ["spike count", f".param vdd={VDD}", f"vout out 0 pwl({points})", "rout out 0 1k",
+            *[line for line in settings if line.startswith(".csparam")], ".control", "set num_threads=1",
+            *[line for line in settings if line.startswith("let")], "let count = -1", "let fired = -1",
+            "tran 2p 3n 0 5p", f".include {ROOT / 'benches' / 'spike_count.ctl'}", "destroy all",
+            "print count", "print fired", ".endc", ".end"]
+    path = tmp_path / "count.sp"
     path.write_text("\n".join(deck) + "\n")
     done = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, cwd=tmp_path, timeout=60)
-    found = re.findall(r"(?m)^fired = (\S+)$", done.stdout)
+    found = re.findall(r"(?m)^(count|fired) = (\S+)$", done.stdout)
     failed = re.search(r"(?m)^(Error|Warning)", done.stdout + done.stderr)
-    assert done.returncode == 0 and not failed and len(found) == 1, done.stdout[-2000:] + done.stderr[-2000:]
-    return float(found[0])
+    assert done.returncode == 0 and not failed and len(found) == 2, done.stdout[-2000:] + done.stderr[-2000:]
+    return {name: float(value) for name, value in found}
 
 
-# The deck decides on its 2 ps grid, so the cases stand 2.5 ps past the limit.
-@pytest.mark.parametrize("pulses, fired", [
-    ([(1e-9, above(99.5e-12),  VDD)],  0),
-    ([(1e-9, above(102.5e-12), VDD)],  1),
-    ([(1e-9, 300e-12,          0.899)], 0),
-    ([(1e-9, 300e-12,          0.901)], 1),
-    ([(1e-9, above(60e-12), VDD), (1.1e-9, above(60e-12), VDD)], 0),
-])
-def test_deck_decision(tmp_path, pulses, fired):
-    assert deck_fires(tmp_path, pulses) == fired
+@pytest.mark.ngspice
+@pytest.mark.parametrize("shape", SHAPES)
+def test_deck_count(tmp_path, shape):
+    corners, count = SHAPES[shape]
+    assert deck_count(tmp_path, corners) == {"count": count, "fired": float(count > 0)}
+
+
+@pytest.mark.parametrize("shape", SHAPES)
+def test_post_script_recount(shape):
+    corners, count = SHAPES[shape]
+    wave = probe_wave(1.0, False)
+    wave["v(out)"] = shape_wave([(time + 10e-9, level) for time, level in corners], wave["time"])
+    celledge.check_wave("case", wave, 1.0, count, VDD, 0.15e-9)
+    with pytest.raises(WaveError, match=f"the deck counted {count + 1} spikes at 1 ns, the recount {count}"):
+        celledge.check_wave("case", wave, 1.0, count + 1, VDD, 0.15e-9)
+
+
+def test_deck_counts_no_spike_of_its_own():
+    text = (ROOT / "benches" / "celledge.sp").read_text()
+    assert not re.search(r"let (held|high|level)\s*=|vecmax", text)
 
 
 # ------------------------------------------------------------------------------
@@ -95,7 +111,7 @@ def test_deck_decision(tmp_path, pulses, fired):
 def test_probes_and_edges_are_read():
     probes = celledge.read_probes(CASES / "celledge_probes.txt")
     assert len(probes) == 23
-    assert probes[0] == (0.0, True) and probes[-1] == (-1.49121, False)
+    assert probes[0] == (0.0, 1) and probes[-1] == (-1.49121, 0)
     assert celledge.read_edges(CASES / "celledge_edges.txt") == {"pos": 1.49121, "neg": 1.49121}
 
 
@@ -111,24 +127,40 @@ def test_bad_search_record_fails(reader, name, message):
         getattr(celledge, reader)(CASES / name)
 
 
+@pytest.mark.parametrize("line", ["0.5 -1", "0.5 1.5", "0.5 1e0", "0.5", "0.5 1 1"])
+def test_probe_without_a_count_fails(tmp_path, line):
+    (tmp_path / "probes.txt").write_text(f"0 1\n{line}\n")
+    with pytest.raises(WaveError, match="probes.txt:2: unparsed probe"):
+        celledge.read_probes(tmp_path / "probes.txt")
+
+
 def test_empty_probe_record_fails(tmp_path):
     (tmp_path / "probes.txt").write_text("")
     with pytest.raises(WaveError, match="no probes"):
         celledge.read_probes(tmp_path / "probes.txt")
 
 
+# The search of the deck is that of benches/edge_search.ctl, and its
+# record closes through the detector benches' own bracket and edge.
+def test_search_settings_are_those_of_waves():
+    text = (ROOT / "benches" / "celledge.sp").read_text()
+    found = re.findall(r"(?m)^\s*let (bound|resolution)\s*=\s*([\d.]+)([np])\s*$", text)
+    in_ns = {name: float(value) * {"n": 1.0, "p": 1e-3}[unit] for name, value, unit in found}
+    assert len(found) == 2 and in_ns == pytest.approx({"bound": waves.BOUND, "resolution": waves.RESOLUTION})
+
+
 def test_bracket_of_each_side():
     probes = celledge.read_probes(CASES / "celledge_probes.txt")
     for sign in (1, -1):
-        low, high = celledge.bracket(probes, sign)
+        low, high = waves.bracket(probes, sign)
         assert (low, high) == (1.48438, 1.49121)
-        assert celledge.edge(low, high) == 1.49121
+        assert waves.kernel_edge(low, high) == 1.49121
 
 
 def test_firing_beyond_silence_fails():
     probes = celledge.read_probes(CASES / "celledge_probes_split.txt")
     with pytest.raises(WaveError, match="fires at 4 ns beyond a silent probe at 0.5 ns"):
-        celledge.bracket(probes, 1)
+        waves.bracket(probes, 1)
 
 
 @pytest.mark.parametrize("low, high, expected", [
@@ -137,7 +169,7 @@ def test_firing_beyond_silence_fails():
     (1.0,   1.009, 1.009),
 ])
 def test_edge_of_a_closed_bracket(low, high, expected):
-    assert celledge.edge(low, high) == expected
+    assert waves.kernel_edge(low, high) == expected
 
 
 @pytest.mark.parametrize("low, high, message", [
@@ -147,7 +179,22 @@ def test_edge_of_a_closed_bracket(low, high, expected):
 ])
 def test_open_bracket_fails(low, high, message):
     with pytest.raises(WaveError, match=message):
-        celledge.edge(low, high)
+        waves.kernel_edge(low, high)
+
+
+@pytest.mark.parametrize("separation, count", [(0.5, 1), (-0.5, 0), (0.0, 2)])
+def test_logged_count(separation, count):
+    probes = [celledge.Probe(0.0, 2), celledge.Probe(0.5, 1), celledge.Probe(-0.5, 0)]
+    assert celledge.logged_count(probes, separation) == count
+
+
+@pytest.mark.parametrize("probes, found", [
+    ([celledge.Probe(0.5, 1)],                          0),
+    ([celledge.Probe(0.25, 1), celledge.Probe(0.25, 1)], 2),
+])
+def test_logged_count_of_no_single_probe_fails(probes, found):
+    with pytest.raises(WaveError, match=f"{found} probes at 0.25 ns, 1 expected"):
+        celledge.logged_count(probes, 0.25)
 
 
 # ------------------------------------------------------------------------------
@@ -170,19 +217,19 @@ def probe_wave(separation, fired, width=0.15e-9):
 
 @pytest.mark.parametrize("separation, fired", [(1.48438, True), (-1.49121, False), (0.0, True)])
 def test_bracket_wave_passes(separation, fired):
-    celledge.check_wave("case", probe_wave(separation, fired), separation, fired, VDD, 0.15e-9)
+    celledge.check_wave("case", probe_wave(separation, fired), separation, int(fired), VDD, 0.15e-9)
 
 
-@pytest.mark.parametrize("wave, separation, fired, message", [
-    (probe_wave(1.48438, True),              1.48638, True,  "B fell"),
-    (probe_wave(1.48438, True),             -1.48438, True,  "B fell"),
-    (probe_wave(1.48438, True, 0.152e-9),    1.48438, True,  "pulse"),
-    (probe_wave(1.48438, True),              1.48438, False, "recount"),
-    (probe_wave(1.49121, False),             1.49121, True,  "recount"),
+@pytest.mark.parametrize("wave, separation, count, message", [
+    (probe_wave(1.48438, True),              1.48638, 1, "B fell"),
+    (probe_wave(1.48438, True),             -1.48438, 1, "B fell"),
+    (probe_wave(1.48438, True, 0.152e-9),    1.48438, 1, "pulse"),
+    (probe_wave(1.48438, True),              1.48438, 0, "counted 0 spikes at 1.48438 ns, the recount 1"),
+    (probe_wave(1.49121, False),             1.49121, 1, "counted 1 spikes at 1.49121 ns, the recount 0"),
 ])
-def test_bracket_wave_off_the_record_fails(wave, separation, fired, message):
+def test_bracket_wave_off_the_record_fails(wave, separation, count, message):
     with pytest.raises(WaveError, match=message):
-        celledge.check_wave("case", wave, separation, fired, VDD, 0.15e-9)
+        celledge.check_wave("case", wave, separation, count, VDD, 0.15e-9)
 
 
 def write_wave(path, wave):
@@ -215,8 +262,44 @@ def test_post_script_fails_on_a_disputed_probe(tmp_path, monkeypatch):
     search_folder(tmp_path, silent_fires=True)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
-    with pytest.raises(WaveError, match="wave_pos_silent.txt: .* the recount does not"):
+    with pytest.raises(WaveError, match="wave_pos_silent.txt: the deck counted 0 spikes at 1.49121 ns, the recount 1"):
         celledge.main()
+
+
+def run_post(folder, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    celledge.main()
+    return dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+
+
+# A silent pair at 0 ns closes both sides at 0, and a search that fires out
+# to 16 ns closes at the bound, as in the detector benches.
+def test_post_script_on_a_silent_zero_pair(tmp_path, monkeypatch, capsys):
+    search_folder(tmp_path)
+    (tmp_path / "probes.txt").write_text("0 0\n")
+    (tmp_path / "edges.txt").write_text("pos 0\nneg 0\n")
+    write_wave(tmp_path / "wave_zero.txt", probe_wave(0.0, False))
+    printed = run_post(tmp_path, monkeypatch, capsys)
+    assert (printed["width_ns"], printed["edge_pos_below_min"], printed["edge_neg_below_min"]) == ("0.0000", "1", "1")
+
+
+def test_post_script_on_a_search_out_to_the_bound(tmp_path, monkeypatch, capsys):
+    search_folder(tmp_path)
+    separations = [0, 0.5, 4, 8, 16, -0.5, -4, -8, -16]
+    (tmp_path / "probes.txt").write_text("".join(f"{separation} 1\n" for separation in separations))
+    (tmp_path / "edges.txt").write_text("pos 16\nneg 16\n")
+    for side, sign in celledge.SIDES.items():
+        write_wave(tmp_path / f"wave_{side}_fire.txt", probe_wave(sign * 16.0, True))
+    printed = run_post(tmp_path, monkeypatch, capsys)
+    assert (printed["width_ns"], printed["edge_pos_above_max"], printed["edge_neg_above_max"]) == ("32.0000", "1", "1")
+
+
+def test_post_script_on_a_search_short_of_the_bound_fails(tmp_path, monkeypatch, capsys):
+    search_folder(tmp_path)
+    (tmp_path / "probes.txt").write_text("0 1\n0.5 1\n4 1\n8 1\n-0.5 0\n")
+    with pytest.raises(WaveError, match="pos: no silent probe, and the search stopped at 8.0 ns, short of 16 ns"):
+        run_post(tmp_path, monkeypatch, capsys)
 
 
 def test_post_script_fails_on_another_edge(tmp_path, monkeypatch):

@@ -21,8 +21,7 @@ T_SLEW      = 30e-12
 T_TAIL      = 15e-9
 TOLERANCE   = 0.25
 EDGE_STEP   = 5e-12
-SPIKE_LEVEL = 0.9
-SPIKE_WIDTH = 100e-12
+VDD         = 1.8
 WORKERS     = 4
 
 # ------------------------------------------------------------------------------
@@ -82,7 +81,7 @@ def simulate(separation, single=False, closed=True):
 def fires(separation):
     run = simulate(separation)
     after = run["t"] >= T_START - 1e-9
-    return waves.spikes(run["t"][after], run["out"][after], SPIKE_LEVEL, SPIKE_WIDTH) > 0
+    return waves.spikes(run["t"][after], run["out"][after], VDD) > 0
 
 
 def peak(run, detector):

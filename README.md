@@ -8,8 +8,8 @@ The parts that exist now are listed below.
 
 | Part                          | Views                                          |
 |-------------------------------|------------------------------------------------|
-| primitives `mos`, `ring` (with tap strips), `capmim` | GDS, SPICE subcircuit, pins |
-| blocks `dpi_synapse`, `lif_neuron`, `pulse_gen`, `bias_slice` | GDS, SPICE subcircuit in `cells/`, pins; clean in DRC, LVS and extraction |
+| primitives `mos`, `ring` (with tap strips), `capmim` | GDS and pins |
+| blocks `dpi_synapse`, `lif_neuron`, `pulse_gen`, `bias_slice` | GDS and pins in `build/gds/`, SPICE subcircuit in `cells/` (the one netlist, which LVS reads); clean in DRC, LVS and extraction |
 | detector `coincidence`        | SPICE subcircuit in `cells/` from the four blocks; no layout yet |
 | hand sizing (`inilay/sizing.py`)   | working point, window of r, edge sensitivities, matching budget, the synapse alone at three corners (`--corners`) |
 | cell bench (`benches/cellbench.sp`, `benches/celledge.sp`) | pair probes and bisected kernel edges of both blocks with ideal bias, and a 30-sample mismatch run |
