@@ -71,8 +71,9 @@ def logged_count(probes, separation):
 def check_wave(name, wave, separation, count, vdd, pulse_width):
     """Inputs at the logged separation (ns), and a recount of the deck's spikes."""
     waves.check_pulses(name, wave, separation, vdd, pulse_width)
-    recount = waves.spikes(wave["time"], wave["v(out)"], vdd)
-    if recount != count:
+    least, most = waves.spike_count_range(wave["time"], wave["v(out)"], vdd)
+    if not least <= count <= most:
+        recount = least if least == most else f"{least} to {most}"
         raise waves.WaveError(f"{name}: the deck counted {count} spikes at {separation:g} ns, "
                               f"the recount {recount}")
 

@@ -3,7 +3,7 @@
 * ==============================================================================
 
 * ------------------------------------------------------------------ held stretches
-* It reads level_high, level_low and window and sets count. held marks each
+* It reads level_high, level_low and window and sets count and fired. held marks each
 * grid point that starts a run of window steps above level_high.
 linearize v(out)
 let high  = v(out) gt level_high

@@ -205,7 +205,7 @@ SIDES         = {"pos": 1, "neg": -1}
 Probe = namedtuple("Probe", "index role separation width_a width_b dvtau count")
 
 
-def spike_spans(t, out, vdd):
+def spike_spans(t, out, vdd, width=SPIKE_WIDTH):
     """Stretch above 0.9 VDD of each firing spike of out.
 
     A stretch counts from the first one of at least 100 ps after out was last
@@ -213,7 +213,7 @@ def spike_spans(t, out, vdd):
     off by the end of the run does not count. Stretches in between belong to
     the same spike.
     """
-    highs = [(start, end) for start, end in spans(t, out, SPIKE_HIGH * vdd) if end - start >= SPIKE_WIDTH]
+    highs = [(start, end) for start, end in spans(t, out, SPIKE_HIGH * vdd) if end - start >= width]
     returns = [start for start, _ in lows(t, out, SPIKE_LOW * vdd)]
     found, back = [], -math.inf
     for start, end in highs:
@@ -229,6 +229,17 @@ def spike_spans(t, out, vdd):
 def spikes(t, out, vdd):
     """Firing spikes of out."""
     return len(spike_spans(t, out, vdd))
+
+
+# A deck judges the 100 ps on its 2 ps tran grid, while the crossings here are
+# interpolated, so a stretch within two grid steps of 100 ps may go either way.
+GRID_TOL = 4e-12
+
+
+def spike_count_range(t, out, vdd):
+    """Least and greatest count of firing spikes that a deck on its 2 ps grid may find."""
+    return (len(spike_spans(t, out, vdd, SPIKE_WIDTH + GRID_TOL)),
+            len(spike_spans(t, out, vdd, SPIKE_WIDTH - GRID_TOL)))
 
 
 def excursions(t, out, vdd):
@@ -358,7 +369,8 @@ def check_probe(folder, probe, vdd):
     vtau = vdd / 2 + probe.dvtau
     if np.max(np.abs(wave["v(vtau)"] - vtau)) > VTAU_TOL:
         raise WaveError(f"{name}: vtau is not {vtau:g} V throughout")
-    recount = spikes(wave["time"], wave["v(out)"], vdd)
-    if recount != probe.count:
+    least, most = spike_count_range(wave["time"], wave["v(out)"], vdd)
+    if not least <= probe.count <= most:
+        recount = least if least == most else f"{least} to {most}"
         raise WaveError(f"{name}: the deck counted {probe.count} spikes, the recount {recount}")
     return wave

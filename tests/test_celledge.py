@@ -94,9 +94,11 @@ def test_post_script_recount(shape):
     corners, count = SHAPES[shape]
     wave = probe_wave(1.0, False)
     wave["v(out)"] = shape_wave([(time + 10e-9, level) for time, level in corners], wave["time"])
+    least, most = waves.spike_count_range(wave["time"], wave["v(out)"], VDD)
+    assert least <= count <= most
     celledge.check_wave("case", wave, 1.0, count, VDD, 0.15e-9)
-    with pytest.raises(WaveError, match=f"the deck counted {count + 1} spikes at 1 ns, the recount {count}"):
-        celledge.check_wave("case", wave, 1.0, count + 1, VDD, 0.15e-9)
+    with pytest.raises(WaveError, match=f"the deck counted {most + 1} spikes at 1 ns, the recount"):
+        celledge.check_wave("case", wave, 1.0, most + 1, VDD, 0.15e-9)
 
 
 def test_deck_counts_no_spike_of_its_own():

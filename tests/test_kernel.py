@@ -630,3 +630,28 @@ def test_deck_and_post_scripts_agree():
     assert deck_value("kernel.sp", "width_a") == pytest.approx(kernel.NARROW_WIDTH * 1e-9)
     assert deck_value("latency.sp", "inside") == pytest.approx(bench_module("latency").INSIDE * 1e-9)
     assert "tran 2p $&t_stop 0 5p" in (ROOT / "benches" / "pair_probe.ctl").read_text()
+
+
+# A stretch within 4 ps of 100 ps may go either way on the deck's 2 ps grid;
+# outside that band the deck must agree with the recount.
+@pytest.mark.parametrize("stretch, recorded, passes", [
+    (101.8e-12, 0, True),
+    (101.8e-12, 1, True),
+    (98.2e-12,  1, True),
+    (104.5e-12, 0, False),
+    (95.5e-12,  1, False),
+])
+def test_recount_allows_the_deck_grid(tmp_path, stretch, recorded, passes):
+    wave = pair_wave(probe(0.0))
+    start = T_FIRST + 1e-9
+    points = [(start, 0.0), (start + SLEW, VDD), (start + SLEW + above(stretch), VDD),
+              (start + 2 * SLEW + above(stretch), 0.0)]
+    t = np.union1d(wave["time"], [time for time, _ in points])
+    wave = {name: np.interp(t, wave["time"], values) for name, values in wave.items()}
+    wave["v(out)"] = corners(t, points)
+    write_wave(tmp_path / "wave_1.txt", wave)
+    if passes:
+        waves.check_probe(tmp_path, probe(0.0, recorded), VDD)
+    else:
+        with pytest.raises(WaveError, match=f"the deck counted {recorded} spikes, the recount {1 - recorded}"):
+            waves.check_probe(tmp_path, probe(0.0, recorded), VDD)
