@@ -8,6 +8,10 @@ NAME  = "lif_neuron"
 PORTS = ["mem", "out", "rst", "vleak", "vrfr", "vdd", "vss"]
 
 # ------------------------------------------------------------------ devices
+# rst opens Mrfs, so that Mrr does not pull rf low against the refractory
+# source in reset. The switch sits on Mrfp's drain, because on its source the
+# node between them would sink in reset and, when rst falls, kick vrfr up and
+# slow the first release.
 #  name     device          d      g        s      b      w     l
 DEVICES = [
     ("Cmem",  "cap_mim_m3_1", ("mem", "vss"),                  2.5,  2.5),
@@ -21,7 +25,8 @@ DEVICES = [
     ("Mi3n",  "nfet_01v8",    ("out", "n2",    "vss", "vss"),  1.0,  0.15),
     ("Mi3p",  "pfet_01v8",    ("out", "n2",    "vdd", "vdd"),  2.0,  0.15),
     ("Mrfn",  "nfet_01v8",    ("rf",  "out",   "vss", "vss"),  0.42, 0.15),
-    ("Mrfp",  "pfet_01v8",    ("rf",  "vrfr",  "vdd", "vdd"),  1.68, 2.0),
+    ("Mrfp",  "pfet_01v8",    ("rfd", "vrfr",  "vdd", "vdd"),  1.68, 2.0),
+    ("Mrfs",  "pfet_01v8",    ("rf",  "rst",   "rfd", "vdd"),  0.42, 0.15),
     ("Mrr",   "nfet_01v8",    ("rf",  "rst",   "vss", "vss"),  0.42, 0.15),
     ("Mrst",  "pfet_01v8",    ("mem", "rf",    "vdd", "vdd"),  2.0,  0.15),
     ("Cdl",   "pfet_01v8",    ("vdd", "vleak", "vdd", "vdd"),  3.0,  3.0),
@@ -39,7 +44,7 @@ def schematic():
 
 # ------------------------------------------------------------------ layout
 ORDER = ["Mi3n", "Mrr", "Mrfn", "Mi2n", "Mfe", "Mfb", "Mi1n",
-         "Mi1p", "Mi2p", "Mrst", "Mleak", "Mrfp", "Mi3p", "Cdl", "Cmem"]
+         "Mi1p", "Mi2p", "Mrst", "Mleak", "Mi3p", "Mrfp", "Mrfs", "Cdl", "Cmem"]
 ROWS  = ["n1", "n2", "mem", "rf"]
 
 
