@@ -123,7 +123,7 @@ comma            = ,
 CORNER_BENCHES   = kernel latency tuning far single startup rate static energy ratio pulsegen
 CROSSINGS        = ss_cold,ff_hot,sf,fs,ss_rc_low,ff_rc_high
 CROSSING_BENCHES = kernel single far ratio static
-END_BENCHES      = kernel latency far single
+END_BENCHES      = kernel latency far single startup rate static
 VTAU_ENDS        = $(shell sed -n 's/^.param dvtau=0 vtau_lo=\(\S*\) vtau_hi=\(\S*\)/\1$(comma)\2/p' benches/detector.spice)
 
 .PHONY: $(addprefix corners-,$(CORNER_BENCHES)) $(addprefix crossings-,$(CROSSING_BENCHES)) $(addprefix ends-,$(END_BENCHES))
@@ -138,9 +138,9 @@ $(addprefix crossings-,$(CROSSING_BENCHES)): crossings-%:
 	PYTHONPATH=$(INILAY_ROOT) signoff sim signoff/crossings.toml $* --corner $(CROSSINGS) --schematic -j $(CORNER_JOBS) \
 	    --out $(BUILD)/corners/crossings_$* > $(BUILD)/corners/crossings_$*.txt 2>&1 || { cat $(BUILD)/corners/crossings_$*.txt; exit 1; }
 
-# the vtau range ends at tt
+# the vtau range ends at the three corners
 $(addprefix ends-,$(END_BENCHES)): ends-%:
-	$(call timed,$(BUILD)/corners/ends_$*,$* --corner tt --at dvtau=$(VTAU_ENDS) --schematic -j 2)
+	$(call timed,$(BUILD)/corners/ends_$*,$* --corner tt$(comma)ss_hot$(comma)ff_cold --at dvtau=$(VTAU_ENDS) --schematic -j $(CORNER_JOBS))
 
 clean:
 	rm -rf $(BUILD)

@@ -8,6 +8,10 @@ NAME  = "lif_neuron"
 PORTS = ["mem", "out", "rst", "vleak", "vrfr", "vdd", "vss"]
 
 # ------------------------------------------------------------------ devices
+# Mrfn is long, so that rf falls and Mrst lifts mem only once out has held
+# 0.9 VDD for well over 100 ps at ff_cold, and Mi3n and Mi3p drive the 20 fF
+# load with sharp edges.
+#
 # rst opens Mrfs, so that Mrr does not pull rf low against the refractory
 # source in reset. The switch sits on Mrfp's drain, because on its source the
 # node between them would sink in reset and, when rst falls, kick vrfr up and
@@ -22,9 +26,9 @@ DEVICES = [
     ("Mfe",   "nfet_01v8",    ("fb",  "rf",    "vss", "vss"),  1.0,  0.15),
     ("Mi2n",  "nfet_01v8",    ("n2",  "n1",    "vss", "vss"),  1.0,  0.15),
     ("Mi2p",  "pfet_01v8",    ("n2",  "n1",    "vdd", "vdd"),  2.0,  0.15),
-    ("Mi3n",  "nfet_01v8",    ("out", "n2",    "vss", "vss"),  1.0,  0.15),
-    ("Mi3p",  "pfet_01v8",    ("out", "n2",    "vdd", "vdd"),  2.0,  0.15),
-    ("Mrfn",  "nfet_01v8",    ("rf",  "out",   "vss", "vss"),  0.42, 0.15),
+    ("Mi3n",  "nfet_01v8",    ("out", "n2",    "vss", "vss"),  2.0,  0.15),
+    ("Mi3p",  "pfet_01v8",    ("out", "n2",    "vdd", "vdd"),  4.0,  0.15),
+    ("Mrfn",  "nfet_01v8",    ("rf",  "out",   "vss", "vss"),  0.42, 0.5),
     ("Mrfp",  "pfet_01v8",    ("rfd", "vrfr",  "vdd", "vdd"),  1.68, 2.0),
     ("Mrfs",  "pfet_01v8",    ("rf",  "rst",   "rfd", "vdd"),  0.42, 0.15),
     ("Mrr",   "nfet_01v8",    ("rf",  "rst",   "vss", "vss"),  0.42, 0.15),
