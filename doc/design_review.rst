@@ -28,7 +28,11 @@ when it falls through the trip point of Mi1n and Mi1p. Mfb then pulls the
 membrane down, and the feedback is cut by Mfe while rf is low, so that it
 never works against the reset. The output sets rf low through Mrfn, Mrst
 resets the membrane, and rf climbs back through the 8 uA refractory
-mirror Mrfp.
+mirror Mrfp. Mrfn is long, so that ``out`` holds 0.9 VDD for well over
+100 ps before the reset takes the membrane back, and the output inverter
+(Mi3n, Mi3p) drives the 20 fF load with sharp edges. While rst is high,
+Mrr holds rf low and Mrfs opens the refractory mirror's drain, so that
+the neuron draws no current in reset.
 
 The devices of the two cells are given below, with the working point of
 ``inilay/sizing.py`` (I_w 10.5 uA, I_tau 12 uA, I_leak 8 uA, T_p 0.15 ns).
@@ -84,11 +88,12 @@ The devices of the two cells are given below, with the working point of
    * - lif_neuron
      - Mi2n, Mi2p, Mi3n, Mi3p
      - output buffer
-     - 1 / 0.15, 2 / 0.15, 1 / 0.15, 2 / 0.15
+     - 1 / 0.15, 2 / 0.15, 2 / 0.15, 4 / 0.15
    * - lif_neuron
-     - Mrfn, Mrfp, Mrr, Mrst
-     - refractory node rf, its 8 uA mirror (four fingers), rst and the reset
-     - 0.42 / 0.15, 1.68 / 2, 0.42 / 0.15, 2 / 0.15
+     - Mrfn, Mrfp, Mrfs, Mrr, Mrst
+     - refractory node rf, its 8 uA mirror (four fingers), the mirror's
+       switch opened by rst, rst's pull-down of rf, and the reset
+     - 0.42 / 0.5, 1.68 / 2, 0.42 / 0.15, 0.42 / 0.15, 2 / 0.15
    * - lif_neuron
      - Cdl
      - MOS decoupling of vleak
@@ -269,14 +274,14 @@ Its cases are listed below with their status.
      - ``coincidence:spec:kernel_centre_offset``
    * - 3
      - The start-up row passes a detector that cannot fire after power-up.
-     - not built yet
+     - built (B1 in section 9)
      - The startup bench also applies a near pair (0, then +-0.5 ns) as the
        first event after the minimum rst. Each such pair that does not give
        exactly one spike adds 1 to ``startup.spikes``.
      - ``coincidence:spec:silent_startup``
    * - 4
      - A runt accepted as a full spike passes when it arrives alone.
-     - not built yet
+     - built (B4 in section 9)
      - The single bench adds a runt on A with a valid spike on B at zero
        separation, and the reverse. Their outputs count in
        ``single.spikes``.
@@ -290,7 +295,7 @@ Its cases are listed below with their status.
    * - 6
      - One spike definition hides short false pulses and accepts half-swing
        ones.
-     - not built yet
+     - built (B2 and B3 in section 9)
      - Firing rows also require ``out`` above 0.9 VDD and back below
        0.1 VDD. Silent rows count every excursion above 0.2 VDD, whatever
        its length. At ff_cold, with ideal bias, a zero-separation pair
