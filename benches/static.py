@@ -12,14 +12,30 @@ T_END    = 250e-9
 SETTLED  = 0.005
 MEAS_TOL = 1e-4
 FIELDS   = ["t_start", "t_end", "charge"]
-COLUMNS  = ["i(vdd)", "v(out)", "v(ina)", "v(inb)"]
+COLUMNS  = ["i(vdd)", "v(out)", "v(ina)", "v(inb)", "v(rst)"]
+
+# rst held high over the window, or released before it
+STATES   = {"rst": True, "idle": False}
 
 
-def static_current(wave, deck_charge, vdd):
+def check_rst(name, held, t, rst, vdd):
+    """rst stays on the side of half supply that the run claims over the whole window."""
+    inside = (t >= T_START) & (t <= T_END)
+    if not inside.any():
+        raise waves.WaveError(f"{name}: no sample inside the window")
+    high = rst[inside] > vdd / 2
+    if held and not high.all():
+        raise waves.WaveError(f"{name}: rst is low inside the window, where it is held high")
+    if not held and high.any():
+        raise waves.WaveError(f"{name}: rst is high inside the window, after it has been released")
+
+
+def static_current(state, wave, deck_charge, vdd):
     """Supply current averaged over the settled window, held against the deck's charge."""
-    name = "wave_idle.txt"
+    name = f"wave_{state}.txt"
     t = wave["time"]
     cases.check_inputs(name, wave, [], [], vdd)
+    check_rst(name, STATES[state], t, wave["v(rst)"], vdd)
     spikes = cases.spike_times(name, t, wave["v(out)"])
     if spikes:
         raise waves.WaveError(f"{name}: {len(spikes)} output spikes with the inputs idle")
@@ -38,11 +54,16 @@ def main():
     # record of the deck
     path = folder / "charge.txt"
     record = cases.read_record(path, FIELDS)
-    cases.check_record(path, record, {"idle": {"t_start": T_START, "t_end": T_END}})
+    cases.check_record(path, record, {state: {"t_start": T_START, "t_end": T_END} for state in STATES})
 
-    # average over the window
-    wave = waves.read(folder / "wave_idle.txt", COLUMNS)
-    print(f"current_ua = {static_current(wave, record['idle']['charge'], vdd) * 1e6:.4f}")
+    # average over each window, the worse one as the figure
+    currents = {}
+    for state in STATES:
+        wave = waves.read(folder / f"wave_{state}.txt", COLUMNS)
+        currents[state] = static_current(state, wave, record[state]["charge"], vdd)
+    for state, current in currents.items():
+        print(f"current_{state}_ua = {current * 1e6:.4f}")
+    print(f"current_ua = {max(currents.values()) * 1e6:.4f}")
 
     # simulation time
     start, end = waves.stamps(folder / "clock.txt", 2)
