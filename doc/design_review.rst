@@ -854,8 +854,157 @@ a centre sigma of 16.2 ps and edges of 1.812 to 2.578 ns. The schematic's
 edge with the same bias is 0.8965 ns (``tests/test_sizing.py``), so
 extraction now lengthens it 2.4 times.
 
-9 Runs behind the figures
-=========================
+9 Review of the detector's benches
+==================================
+
+A read of the code and documents at 29de187, with pytest and a full
+``signoff run`` on a copy, found the faults below in the detector's benches
+and documents. B1 to B15 follow the items of the issue "Repairs from the
+review of the detector's benches". Figures of the schematic come from
+``signoff sim signoff/coincidence.toml BENCH --corner C --schematic -j 1``,
+one bench and corner a run, at 50794bb (a4ed3d4 for the static bench).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 36 30
+
+   * - No.
+     - Case
+     - Fix
+     - Covered by
+   * - B1
+     - ``startup.spikes`` came from the quiet case only, so a detector that
+       could never fire after power-up passed silent_startup. With
+       tau_width_doubled applied, the bench gave ``near_spikes=0, spikes=0``
+       at tt.
+     - Second-review case 3 is built. Pairs at 0, +0.5 and -0.5 ns are each
+       the first event after the least rst, in runs of their own. Each pair
+       that does not give exactly one firing spike and no other excursion
+       adds 1 to ``spikes``. The same patch now gives ``spikes=3`` at tt
+       (``signoff sim`` on a patched copy), and the fault entry
+       tau_width_doubled_startup expects ``spec:silent_startup``. The
+       detector gives one spike for each pair at the three corners.
+     - ``tests/test_startup.py::test_near_pair_that_does_not_fire_counts``,
+       fault tau_width_doubled_startup
+   * - B2
+     - The far, single and startup benches counted spikes by the firing
+       rule, so a 99 ps full-rail pulse or a 1 ns pulse to 0.89 V on a far
+       pair gave ``spikes=0``, and ``tests/test_far.py`` asserted it.
+     - Silent rows count every excursion of ``out`` above 0.2 VDD, however
+       short, in ``inilay.waves.excursions``. ``full_spikes`` is printed
+       beside it. The start-up bench counts from the end of the supply ramp
+       and prints the excursions during the ramp as ``rst_excursions``
+       (one in each of the four runs at ss_hot, to 0.75 V while VDD is
+       near 0.74 V).
+     - ``tests/test_far.py::test_any_excursion_of_a_far_pair_counts``
+       (0.359 and 0.361 V, 2 ps, 99 ps), the same in the single and
+       startup tests
+   * - B3
+     - The spike level was 0.9 V, half the supply at tt, in
+       ``inilay/waves.py`` and ``benches/pair_setup.ctl``.
+     - A firing spike holds ``out`` above 0.9 VDD for at least 100 ps and
+       then brings it back below 0.1 VDD, in ``inilay.waves.spike_spans``
+       and in the decks' shared ``benches/spike_count.ctl`` alike. The
+       deck's 2 ps grid may judge a stretch within 4 ps of 100 ps either
+       way, and the recount allows that band. At ff_cold the output stayed
+       above 0.9 VDD for only 101 to 103 ps, so the neuron's Mrfn was
+       lengthened to 0.5 um and its output inverter doubled. A zero
+       separation pair now holds ``out`` above 0.9 VDD for 265, 466 and
+       175 ps at tt, ss_hot and ff_cold (scratch deck of the schematic).
+     - ``tests/test_waves.py``, ``tests/test_kernel.py::test_deck_count``
+       and ``test_deck_level_follows_the_supply`` (1.6 and 1.95 V),
+       ``test_recount_allows_the_deck_grid``
+   * - B4
+     - A runt accepted as a full spike would pass when it arrives alone.
+     - Second-review case 4 was already in the single bench (cases
+       ``runt_a`` and ``runt_b``, a 50 ps runt beside a valid spike at zero
+       separation), and both count in ``single.spikes``, now as excursions.
+     - ``tests/test_single.py::test_output_beside_a_runt_counts``
+   * - B5
+     - ``inilay/cases.py`` and ``benches/startup.py`` took an input that
+       starts at or after the last time point as parked, so a wave of the
+       far bench cut at 20 ns gave ``spikes_p20 = 0`` with no error.
+     - Every wave must reach the stop time of its record
+       (``inilay.waves.check_span``; a uic run may start one step late,
+       at most 0.1 ns), and an input is parked only when the record starts
+       it at or past the stop time. The kernel, latency and tuning probes,
+       the rate and energy bursts and the static windows are held the same
+       way.
+     - ``tests/test_far.py::test_wave_cut_before_its_stop_time_fails`` and
+       the same in the start-up, rate and waves tests
+   * - B6
+     - A failed ``meas`` in ``benches/pulsegen.sp`` left the last good
+       ``f2`` and ``r2``, so the least low time printed (17.7 ps) was the
+       bisection's floor.
+     - The search is in ``benches/low_time.ctl`` and ``low_probe.ctl``. The
+       measures are reset before each run, both bracket ends are probed
+       first, and the gap starts at twice the input slew. The least low
+       times are 0.240, 0.453 and 0.148 ns at tt, ss_hot and ff_cold, and a
+       0.5 ns low time gives a full second pulse at each corner
+       (``doc/corners.rst``, section 5).
+     - ``tests/test_low_time.py``, which runs the same fragments on a
+       stand-in deck
+   * - B7
+     - The pending Monte Carlo rows quoted figures of the e363ada cells.
+     - Each figure names its commit.
+     - ``signoff/pending``
+   * - B8
+     - "240 ns was the shortest that passed" and "a DC run of an earlier
+       form, k 0.80 to 1.16" came from no committed run.
+     - Both are removed.
+     - ``doc/detector.rst``, ``doc/corners.rst``
+   * - B9
+     - The vtau range was run at tt only, and at ff_cold its high end gave
+       edges of 0.27 ns.
+     - The range is VDD / 2 - 0.15 V to VDD / 2 + 0.04 V. Every row that is
+       not a Monte Carlo row holds at both ends at the three corners
+       (``doc/corners.rst``, section 2). The stretch row tuning then gives
+       1.75 at ss_hot.
+     - ``make corners`` (targets ``ends-*``)
+   * - B10
+     - Cases 3, 4 and 6 of the second review read "not built yet", and the
+       xfail reason of the sizing test cited section 5 and old figures.
+     - The statuses are updated, and the reason cites section 6 and the
+       figures of the present run.
+     - This log, ``tests/test_sizing.py``
+   * - B11
+     - ``benches/latency.sp`` and ``benches/ratio.sp`` hold hand copies of
+       the trip inverter, and a changed copy left every test passing.
+     - A test compares both copies with ``lif_neuron.DEVICES``, and the
+       half-width copies in the synapse and pulse generator with half of
+       it.
+     - ``tests/test_trip_copies.py``
+   * - B12
+     - ``benches/celledge.py`` kept its own bracket, edge, resolution and
+       bound.
+     - It uses those of ``inilay.waves``, and counts spikes with the shared
+       deck fragment.
+     - ``tests/test_celledge.py``
+   * - B13
+     - ``build/gds/NAME.spice`` was a second, unfingered netlist view that
+       nothing read.
+     - It is no longer written. ``cells/NAME.spice`` is the one netlist view
+       and the LVS reference.
+     - ``tests/test_build.py``
+   * - B14
+     - The crossings were described as kernel, single and ratio, while far
+       was run too, and the static current at the hot crossings was never
+       measured.
+     - The crossings run the kernel, single, far, ratio and static benches.
+     - ``make corners`` (targets ``crossings-*``)
+   * - B15
+     - With rst held, the detector drew 21.50 uA at tt against 13.81 uA
+       released. 7.7 uA flowed through Mrr against the refractory source.
+       A DC comparison of every transistor found no other leg that carries
+       current only in reset.
+     - Mrfs, a pfet on the refractory mirror's drain with its gate on rst,
+       opens the mirror in reset. The static bench measures both states and
+       prints the worse. Held and released now draw 13.81, 13.33 and
+       14.56 uA at tt, ss_hot and ff_cold.
+     - ``tests/test_static.py``, ``static.current_ua``
+
+10 Runs behind the figures
+==========================
 
 The runs that made the figures above are listed below.
 
@@ -882,3 +1031,8 @@ The runs that made the figures above are listed below.
        summing the capacitors on each net of ``build/extracted/CELL.spice``
    * - Dropped forms of section 5, the first sizing's failure to fire (E1)
      - scratch decks that are not in the repository
+   * - Detector figures of section 9
+     - ``signoff sim signoff/coincidence.toml BENCH --corner C --schematic
+       -j 1`` for each bench and CI corner at 50794bb (static at a4ed3d4)
+   * - Output spike widths of B3, the legs that draw current in reset (B15)
+     - scratch decks of the schematic that are not in the repository

@@ -48,7 +48,8 @@ The detector's ports are those of the plan.
      - output spike, drives 20 fF
    * - rst
      - input
-     - holds the membrane high and clears both pulse generators while high
+     - holds the membrane high and clears both pulse generators while high,
+       with no more supply current than when released
    * - iref
      - input
      - 1 uA reference current, sunk by the block
@@ -180,8 +181,10 @@ the ones the datasheet will state.
      - VDD / 2
      - the replica level, where k is 1
    * - vtau range
-     - VDD / 2 - 0.15 V to VDD / 2 + 0.1 V
-     - the tuning bench
+     - VDD / 2 - 0.15 V to VDD / 2 + 0.04 V
+     - every row but the Monte Carlo rows at both ends and the three CI
+       corners (``doc/corners.rst``, section 2); at ff_cold a higher end
+       closes the kernel below 0.5 ns
    * - iref
      - 1 uA into the block
      - every bench
