@@ -5,7 +5,7 @@
 * Input spikes rise at t_a and t_b and stay high t_wa and t_wb. A lone spike
 * parks the other input's edge past the end of its run (t_b = 1 s).
 .param t_rst=1n t_first=7n t_a={t_first} t_b={t_first} t_w=1n t_wa={t_w} t_wb={t_w} t_s=30p
-.param dvtau=0 vtau_lo=-0.15 vtau_hi=0.04
+.param dvtau=0 vtau_lo=-0.12 vtau_hi=0.04
 .csparam vsupply = {vdd}
 
 * ------------------------------------------------------------------ supplies
