@@ -956,10 +956,17 @@ one bench and corner a run, at 50794bb (a4ed3d4 for the static bench).
    * - B9
      - The vtau range was run at tt only, and at ff_cold its high end gave
        edges of 0.27 ns.
-     - The range is VDD / 2 - 0.15 V to VDD / 2 + 0.04 V. Every row that is
-       not a Monte Carlo row holds at both ends at the three corners
-       (``doc/corners.rst``, section 2). The stretch row tuning then gives
-       1.75 at ss_hot.
+     - Both ends were run at the three corners with every bench of a row
+       that is not a Monte Carlo row. At ff_cold the high end must stay at
+       or below +0.04 V (edges of 0.698, 0.555 and 0.375 ns at +0.02, +0.04
+       and +0.06 V, kernel bench at d356408, before the neuron's output
+       stage changed), and at the old low end a far pair after start-up
+       fires (the membrane reaches 0.108 V at -0.15 V, and stays above
+       1.049, 1.188 and 1.269 V at -0.14, -0.13 and -0.12 V, startup bench
+       at 50794bb and 73a31bb, whose cells are the same). The range is
+       therefore VDD / 2 - 0.12 V to VDD / 2 + 0.04 V, and every such row
+       holds at both ends at the three corners (``doc/corners.rst``,
+       section 2). The stretch row tuning misses 2 at ss_hot over it.
      - ``make corners`` (targets ``ends-*``)
    * - B10
      - Cases 3, 4 and 6 of the second review read "not built yet", and the

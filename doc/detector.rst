@@ -181,10 +181,9 @@ the ones the datasheet will state.
      - VDD / 2
      - the replica level, where k is 1
    * - vtau range
-     - VDD / 2 - 0.15 V to VDD / 2 + 0.04 V
-     - every row but the Monte Carlo rows at both ends and the three CI
-       corners (``doc/corners.rst``, section 2); at ff_cold a higher end
-       closes the kernel below 0.5 ns
+     - VDD / 2 - 0.12 V to VDD / 2 + 0.04 V
+     - every row but the Monte Carlo rows holds at both ends at the three
+       CI corners (``doc/corners.rst``, section 2)
    * - iref
      - 1 uA into the block
      - every bench
