@@ -590,8 +590,9 @@ capacitances are fitted by AC runs of each device, and x and mem take
 tables over their swing, because Mw's and Mleak's channels couple to them
 in triode. The edge of Mpre's gate couples into syn through a fitted
 capacitance (3.27 fF). The figures below come from
-``pytest tests/test_sizing.py -s -k "ngspice or pair_peak"``, with both
-peaks and Q_th taken through the model's capacitance table. The ngspice
+``pytest tests/test_sizing.py -s -k "ngspice or pair_peak"`` at 554f628
+(the cells of f74e066 gave the same figures), with both peaks and Q_th
+taken through the model's capacitance table. The ngspice
 edge is the first silent separation of a bisection that stops within 5 ps.
 The test holds every figure to 25 % of the schematic.
 
@@ -604,33 +605,33 @@ The test holds every figure to 25 % of the schematic.
      - ngspice
      - Model off by
    * - Pair peak at zero separation (Q_th)
-     - 1.340
-     - 1.206
-     - +11 %
+     - 1.301
+     - 1.221
+     - +7 %
    * - Single-spike peak (Q_th)
-     - 0.539
-     - 0.472
-     - +14 %
+     - 0.536
+     - 0.489
+     - +9 %
    * - Kernel edge (ns)
-     - 1.567
-     - 0.820
-     - +91 %, a listed miss
+     - 1.497
+     - 0.897
+     - +67 %, a listed miss
    * - r = Q1 / Q_th
-     - 0.910
-     - 0.825
-     - +10 %
+     - 0.879
+     - 0.813
+     - +8 %
    * - On time of the synaptic current (ns)
-     - 1.421
-     - 1.340
-     - +6 %
+     - 1.410
+     - 1.341
+     - +5 %
    * - Leak at the trip point (Q_th per ns)
-     - 0.287
-     - 0.300
-     - -4 %
+     - 0.278
+     - 0.292
+     - -5 %
 
-The edge misses the tolerance. In the model the edge moves 4.4 times
-faster than r, so the 10 % error in r alone accounts for about half of the
-gap. The model also leaves out the coupling from son back into syn through
+The edge misses the tolerance. In the model the edge moves 4.8 times
+faster than r (section 7), so the 8 % error in r alone accounts for about
+half of the gap. The model also leaves out the coupling from son back into syn through
 Mcn and Mcp, which slows the comparator's decision. The test keeps the
 edge as an expected failure with this reason. Note that extraction
 lengthens the edge again (1.655 ns at tt in section 8), because the wiring
@@ -990,8 +991,9 @@ one bench and corner a run, at 50794bb (a4ed3d4 for the static bench).
    * - B13
      - ``build/gds/NAME.spice`` was a second, unfingered netlist view that
        nothing read.
-     - It is no longer written. ``cells/NAME.spice`` is the one netlist view
-       and the LVS reference.
+     - The block build no longer writes it, so ``cells/NAME.spice`` is a
+       block's one netlist view and the LVS reference. A primitive still
+       writes its subcircuit beside its GDS, as its only netlist.
      - ``tests/test_build.py``
    * - B14
      - The crossings were described as kernel, single and ratio, while far

@@ -21,11 +21,7 @@ def build(out, cells=None):
     for name, block in SCHEMATICS.items():
         if name in CELLS:
             drawn = block.layout()
-            stem = drawn.write(os.path.join(out, "gds", name))
-
-            # Older builds wrote the drawn devices here as a second netlist.
-            if os.path.exists(stem + ".spice"):
-                os.remove(stem + ".spice")
+            drawn.write(os.path.join(out, "gds", name), netlist=False)
         for folder in folders:
             with open(os.path.join(folder, f"{name}.spice"), "w") as handle:
                 handle.write(HEADER.format(name=name))

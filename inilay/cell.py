@@ -85,14 +85,22 @@ class Cell:
             rows.append(f"{net:<10} {layer:<6} " + " ".join(f"{v:9.3f}" for v in box))
         return "\n".join(rows) + "\n"
 
-    def write(self, stem):
-        """Write STEM.gds and STEM.pins; a block's one netlist is cells/NAME.spice."""
+    def write(self, stem, netlist=True):
+        """Write STEM.gds, STEM.pins and, unless netlist is False, STEM.spice.
+
+        A block's netlist is cells/NAME.spice, one instance a finger, so the
+        block build writes none here.
+        """
         folder = os.path.dirname(stem)
         if folder:
             os.makedirs(folder, exist_ok=True)
         library = gdstk.Library(unit=1e-6, precision=5e-9)
         library.add(self.gds, *self.gds.dependencies(True))
         library.write_gds(stem + ".gds")
+        if netlist:
+            with open(stem + ".spice", "w") as handle:
+                handle.write(f"* {self.name}: written by inilay, do not edit\n")
+                handle.write(self.subckt())
         with open(stem + ".pins", "w") as handle:
             handle.write(f"# {self.name}: net layer x0 y0 x1 y1 (um), written by inilay\n")
             handle.write(self.pin_table())

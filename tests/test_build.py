@@ -30,14 +30,6 @@ def test_one_netlist_per_cell(built):
         assert (built / "cells" / f"{name}.spice").read_text() == (ROOT / "cells" / f"{name}.spice").read_text()
 
 
-def test_older_netlist_in_the_layout_folder_is_removed(tmp_path):
-    (tmp_path / "gds").mkdir()
-    stale = tmp_path / "gds" / "lif_neuron.spice"
-    stale.write_text("* lif_neuron: written by inilay, do not edit\n")
-    build.build(str(tmp_path))
-    assert not stale.exists()
-
-
 @pytest.mark.parametrize("config", ["coincidence.toml", "crossings.toml"])
 def test_lvs_reads_the_committed_netlist(config):
     settings = tomllib.loads((ROOT / "signoff" / config).read_text())

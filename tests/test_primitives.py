@@ -89,7 +89,8 @@ def overlap(a, b):
 def test_views(tmp_path, name):
     cell = CASES[name]()
     stem = cell.write(str(tmp_path / name))
-    spice = cell.subckt()
+    spice = open(stem + ".spice").read()
+    assert spice.endswith(cell.subckt())
     assert f".subckt {name} {PORTS[name[0]]}\n" in spice
     for line in LINES.get(name, []):
         assert line in spice.splitlines()
@@ -116,7 +117,7 @@ def test_views(tmp_path, name):
     pins = open(stem + ".pins").read()
     for port in PORTS[name[0]].split():
         assert re.search(rf"^{port}\s+met[134]", pins, re.M)
-    assert sorted(path.name for path in tmp_path.iterdir()) == [f"{name}.gds", f"{name}.pins"]
+    assert sorted(path.name for path in tmp_path.iterdir()) == [f"{name}.gds", f"{name}.pins", f"{name}.spice"]
 
 
 def test_mos_terminals():

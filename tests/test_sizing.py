@@ -167,7 +167,7 @@ def test_pair_peak_exceeds_single(figures):
 # 8 % error in r and its missing coupling from son into syn give an edge
 # well past the schematic's. It stays a listed miss at the one tolerance.
 LISTED_MISSES = {
-    "edge_ns": "model edge 1.50 ns, 1.7 times the schematic's 0.90 ns (design review log, section 5)",
+    "edge_ns": "model edge 1.497 ns, 1.67 times the schematic's 0.897 ns (design review log, section 6)",
 }
 
 

@@ -8,7 +8,7 @@ The parts that exist now are listed below.
 
 | Part                          | Views                                          |
 |-------------------------------|------------------------------------------------|
-| primitives `mos`, `ring` (with tap strips), `capmim` | GDS and pins |
+| primitives `mos`, `ring` (with tap strips), `capmim` | GDS, SPICE subcircuit, pins |
 | blocks `dpi_synapse`, `lif_neuron`, `pulse_gen`, `bias_slice` | GDS and pins in `build/gds/`, SPICE subcircuit in `cells/` (the one netlist, which LVS reads); clean in DRC, LVS and extraction |
 | detector `coincidence`        | SPICE subcircuit in `cells/` from the four blocks; no layout yet |
 | hand sizing (`inilay/sizing.py`)   | working point, window of r, edge sensitivities, matching budget, the synapse alone at three corners (`--corners`) |
