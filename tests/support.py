@@ -3,6 +3,8 @@
 # ==============================================================================
 
 import importlib.util
+import re
+import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -29,3 +31,14 @@ def trace(*pulses, end=2e-9):
         corners = [start, start + SLEW, start + SLEW + plateau, start + 2 * SLEW + plateau]
         v = np.maximum(v, np.interp(t, corners, [0.0, peak, peak, 0.0], left=0.0, right=0.0))
     return t, v
+
+
+def deck_counts(folder, deck):
+    """count and fired that a small spike-count deck prints; any ngspice error or warning fails."""
+    path = Path(folder) / "count.sp"
+    path.write_text("\n".join(deck) + "\n")
+    done = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, cwd=folder, timeout=60)
+    found = re.findall(r"(?m)^(count|fired) = (\S+)$", done.stdout)
+    failed = re.search(r"(?m)^(Error|Warning)", done.stdout + done.stderr)
+    assert done.returncode == 0 and not failed and len(found) == 2, done.stdout[-2000:] + done.stderr[-2000:]
+    return {name: float(value) for name, value in found}

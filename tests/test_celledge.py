@@ -4,14 +4,13 @@
 
 import re
 import statistics
-import subprocess
 
 import numpy as np
 import pytest
 
 from inilay import waves
 from inilay.waves import WaveError
-from support import CASES, ROOT, SLEW, STEP, bench_module, trace
+from support import CASES, ROOT, SLEW, STEP, bench_module, deck_counts, trace
 
 celledge = bench_module("celledge")
 
@@ -73,13 +72,7 @@ def deck_count(tmp_path, corners):
             *[line for line in settings if line.startswith("let")], "let count = -1", "let fired = -1",
             "tran 2p 3n 0 5p", f".include {ROOT / 'benches' / 'spike_count.ctl'}", "destroy all",
             "print count", "print fired", ".endc", ".end"]
-    path = tmp_path / "count.sp"
-    path.write_text("\n".join(deck) + "\n")
-    done = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, cwd=tmp_path, timeout=60)
-    found = re.findall(r"(?m)^(count|fired) = (\S+)$", done.stdout)
-    failed = re.search(r"(?m)^(Error|Warning)", done.stdout + done.stderr)
-    assert done.returncode == 0 and not failed and len(found) == 2, done.stdout[-2000:] + done.stderr[-2000:]
-    return {name: float(value) for name, value in found}
+    return deck_counts(tmp_path, deck)
 
 
 @pytest.mark.ngspice

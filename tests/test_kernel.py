@@ -11,7 +11,7 @@ import pytest
 
 from inilay import waves
 from inilay.waves import Probe, WaveError
-from support import CASES, ROOT, SLEW, bench_module, trace
+from support import CASES, ROOT, SLEW, bench_module, deck_counts, trace
 
 kernel = bench_module("kernel")
 
@@ -293,13 +293,7 @@ def deck_count(tmp_path, pulses, vdd=VDD):
     deck = ["spike count", f".csparam vsupply = {vdd}", f"vout out 0 pwl({' '.join(text)})", "rout out 0 1k",
             ".control", "set num_threads=1", *settings, "let count = -1", "let fired = -1", "tran 2p 3n 0 5p",
             *counting, "print count", "print fired", ".endc", ".end"]
-    path = tmp_path / "count.sp"
-    path.write_text("\n".join(deck) + "\n")
-    done = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, cwd=tmp_path, timeout=60)
-    found = re.findall(r"(?m)^(count|fired) = (\S+)$", done.stdout)
-    failed = re.search(r"(?m)^(Error|Warning)", done.stdout + done.stderr)
-    assert done.returncode == 0 and not failed and len(found) == 2, done.stdout[-2000:] + done.stderr[-2000:]
-    return {name: float(value) for name, value in found}
+    return deck_counts(tmp_path, deck)
 
 
 # The deck counts on its 2 ps grid, so the width cases stand 2.5 ps past the limit.
