@@ -3,8 +3,10 @@
 * ==============================================================================
 
 * Input spikes rise at t_a and t_b and stay high t_wa and t_wb. A lone spike
-* parks the other input's edge past the end of its run (t_b = 1 s).
-.param t_rst=1n t_first=7n t_a={t_first} t_b={t_first} t_w=1n t_wa={t_w} t_wb={t_w} t_s=30p
+* parks the other input's edge past the end of its run (t_b = 1 s). rst is
+* low from the start, so a run starts from the operating point at rest; a
+* bench that needs rst sets rst_held = 1 and releases it at t_rst.
+.param t_rst=1n rst_held=0 t_first=0.5n t_a={t_first} t_b={t_first} t_w=1n t_wa={t_w} t_wb={t_w} t_s=30p
 .param dvtau=0 vtau_lo=-0.12 vtau_hi=0.04
 .csparam vsupply = {vdd}
 
@@ -12,7 +14,7 @@
 vdd   vdd   0     {vdd}
 iref  vdd   iref  1u
 vtau  vtau  0     {vdd/2 + dvtau}
-vrst  rst   0     pwl(0 {vdd} {t_rst} {vdd} {t_rst+t_s} 0)
+vrst  rst   0     pwl(0 {vdd*rst_held} {t_rst} {vdd*rst_held} {t_rst+t_s} 0)
 
 * ------------------------------------------------------------------ detector
 va    ina   0     pwl(0 0 {t_a} 0 {t_a+t_s} {vdd} {t_a+t_wa} {vdd} {t_a+t_wa+t_s} 0)

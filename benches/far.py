@@ -7,7 +7,7 @@ from pathlib import Path
 
 from inilay import cases, waves
 
-T_FIRST = 7e-9
+T_FIRST = 0.5e-9
 T_WIDTH = 1e-9
 T_TAIL  = 8e-9
 FIELDS  = ["t_a", "t_b", "t_wa", "t_wb", "t_stop"]

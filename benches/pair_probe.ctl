@@ -18,7 +18,7 @@ alterparam t_b  = $&t_b
 alterparam t_wa = $&width_a
 alterparam t_wb = $&width_b
 reset
-tran 2p $&t_stop 0 5p
+tran $&t_grid $&t_stop 0 $&t_max
 wrdata wave_{$&probes}.txt v(out) v(ina) v(inb) v(xdut.mem) v(vtau)
 
 * ------------------------------------------------------------------ spikes

@@ -6,8 +6,13 @@ set wr_singlescale
 set wr_vecnames
 
 * ------------------------------------------------------------------ settings
-* The window counts steps of the 2 ps grid, so 50 of them span 100 ps.
-let t_tail     = 12n
+* The window counts steps of the 2 ps grid, so 50 of them span 100 ps. A
+* probe stops 5 ns after its later input, once the membrane is past its peak,
+* and the step is held to 10 ps, the largest that leaves the edges unchanged
+* within the 10 ps resolution.
+let t_tail     = 5n
+let t_grid     = 2p
+let t_max      = 10p
 let level_high = 0.9 * vsupply
 let level_low  = 0.1 * vsupply
 let window     = 50

@@ -7,7 +7,7 @@ from pathlib import Path
 
 from inilay import cases, waves
 
-T_FIRST = 7e-9
+T_FIRST = 0.5e-9
 T_WIDTH = 1e-9
 T_RUNT  = 50e-12
 T_PARK  = 1.0

@@ -25,6 +25,7 @@ let t_end   = 250n
 let k = 0
 alterparam t_a = 1
 alterparam t_b = 1
+alterparam rst_held = 1
 
 shell rm -f charge.txt wave_*.txt
 shell sh -c "date +%s.%N > clock.txt"

@@ -194,8 +194,10 @@ SPIKE_HIGH    = 0.9
 SPIKE_LOW     = 0.1
 SPIKE_WIDTH   = 100e-12
 EXCURSION     = 0.2
-PROBE_FIRST   = 7e-9
-PROBE_TAIL    = 12e-9
+PROBE_FIRST   = 0.5e-9
+PROBE_TAIL    = 5e-9
+MEM_SETTLED   = 1e-9
+MEM_RECOVERY  = 0.5
 RESOLUTION    = 0.010
 BOUND         = 16.0
 VTAU_TOL      = 1e-6
@@ -373,4 +375,25 @@ def check_probe(folder, probe, vdd):
     if not least <= probe.count <= most:
         recount = least if least == most else f"{least} to {most}"
         raise WaveError(f"{name}: the deck counted {probe.count} spikes, the recount {recount}")
+    check_settled(name, wave["time"], wave["v(xdut.mem)"], PROBE_FIRST + abs(probe.separation) * 1e-9)
     return wave
+
+
+def check_settled(name, t, mem, later):
+    """The membrane past its lowest point at least 1 ns before the end, and half-way back to rest.
+
+    A probe stops a fixed time after its later input, so a circuit that
+    integrates more slowly than the benches expect must fail rather than be
+    judged on a cut wave.
+    """
+    after = t >= later
+    if not after.any():
+        raise WaveError(f"{name}: the run ends before the later input at {later * 1e9:.3f} ns")
+    low = int(np.argmax(after)) + int(np.argmin(mem[after]))
+    if t[-1] - t[low] < MEM_SETTLED:
+        raise WaveError(f"{name}: the membrane is lowest {(t[-1] - t[low]) * 1e9:.3f} ns before the end, "
+                        f"not {MEM_SETTLED * 1e9:g} ns or more")
+    rest = mem[0]
+    if rest - mem[low] > 0 and (mem[-1] - mem[low]) < MEM_RECOVERY * (rest - mem[low]):
+        raise WaveError(f"{name}: the membrane is back {(mem[-1] - mem[low]) / (rest - mem[low]):.0%} of the way "
+                        f"to rest at the end, not {MEM_RECOVERY:.0%}")

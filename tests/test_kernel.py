@@ -19,9 +19,9 @@ kernel = bench_module("kernel")
 ngspice = pytest.mark.ngspice
 
 VDD     = 1.8
-T_FIRST = 7e-9
+T_FIRST = waves.PROBE_FIRST
 T_S     = 30e-12
-TAIL    = 12e-9
+TAIL    = waves.PROBE_TAIL
 GRID    = 20e-12
 V_TRIP  = 0.85
 
@@ -338,7 +338,7 @@ def test_probe_wave_passes(tmp_path, separation):
 
 
 @pytest.mark.parametrize("recorded, message", [
-    (probe(1.26762),                   "runs from 0.0000 to 20.2656 ns, not from 0 to 20.2676 ns"),
+    (probe(1.26762),                   "runs from 0.0000 to 6.7656 ns, not from 0 to 6.7676 ns"),
     (probe(-1.26562),                  "B rose 1.2656 ns after A"),
     (probe(1.26562, width=0.998),      "A pulse 1000.0 ps wide, not 998 ps"),
     (probe(1.26562, dvtau=0.1),        "vtau is not 1 V"),
@@ -360,7 +360,7 @@ def test_narrow_input_off_its_width_fails(tmp_path):
 
 def test_second_input_pulse_fails():
     wave = pair_wave(probe(0.5))
-    wave["v(inb)"] = np.maximum(wave["v(inb)"], corners(wave["time"], input_points(12e-9, 1e-9)))
+    wave["v(inb)"] = np.maximum(wave["v(inb)"], corners(wave["time"], input_points(3.5e-9, 1e-9)))
     with pytest.raises(WaveError, match="1 pulses on A and 2 on B"):
         waves.check_inputs("case", wave, 0.5, VDD, 1.0, 1.0)
 
@@ -623,7 +623,11 @@ def test_deck_and_post_scripts_agree():
     assert deck_value("pair_setup.ctl", "bound") == pytest.approx(waves.BOUND * 1e-9)
     assert deck_value("kernel.sp", "width_a") == pytest.approx(kernel.NARROW_WIDTH * 1e-9)
     assert deck_value("latency.sp", "inside") == pytest.approx(bench_module("latency").INSIDE * 1e-9)
-    assert "tran 2p $&t_stop 0 5p" in (ROOT / "benches" / "pair_probe.ctl").read_text()
+    assert "tran $&t_grid $&t_stop 0 $&t_max" in (ROOT / "benches" / "pair_probe.ctl").read_text()
+    assert deck_value("pair_setup.ctl", "t_grid") == pytest.approx(2e-12)
+    assert deck_value("pair_setup.ctl", "t_tail") == pytest.approx(waves.PROBE_TAIL)
+    assert re.search(r"(?m)^\.param .*\brst_held=0 t_first=(\S+) ", (ROOT / "benches" / "detector.spice").read_text())[1] \
+        == f"{waves.PROBE_FIRST * 1e9:g}n"
 
 
 # A stretch within 4 ps of 100 ps may go either way on the deck's 2 ps grid;
@@ -649,3 +653,49 @@ def test_recount_allows_the_deck_grid(tmp_path, stretch, recorded, passes):
     else:
         with pytest.raises(WaveError, match=f"the deck counted {recorded} spikes, the recount {1 - recorded}"):
             waves.check_probe(tmp_path, probe(0.0, recorded), VDD)
+
+
+# ------------------------------------------------------------------------------
+# Probe stop after the membrane's peak
+# ------------------------------------------------------------------------------
+
+def settling(low_at, back, end=6e-9, later=1e-9, rest=1.8, low=0.6):
+    """mem falling from rest after later to its lowest at low_at, then back by a fraction of the fall."""
+    t = np.linspace(0.0, end, 6001)
+    points = [(0.0, rest), (later, rest), (low_at, low), (end, low + back * (rest - low))]
+    return t, corners(t, points)
+
+
+@pytest.mark.parametrize("low_at, passes", [(4.99e-9, True), (5.01e-9, False)])
+def test_membrane_lowest_just_inside_the_settling_time(low_at, passes):
+    t, mem = settling(low_at, 0.9)
+    if passes:
+        waves.check_settled("case", t, mem, 1e-9)
+    else:
+        with pytest.raises(WaveError, match="membrane is lowest 0.990 ns before the end"):
+            waves.check_settled("case", t, mem, 1e-9)
+
+
+@pytest.mark.parametrize("back, passes", [(0.51, True), (0.49, False)])
+def test_membrane_just_past_half_way_back(back, passes):
+    t, mem = settling(3e-9, back)
+    if passes:
+        waves.check_settled("case", t, mem, 1e-9)
+    else:
+        with pytest.raises(WaveError, match="back 49% of the way to rest"):
+            waves.check_settled("case", t, mem, 1e-9)
+
+
+def test_membrane_cut_before_the_later_input_fails():
+    t, mem = settling(3e-9, 0.9)
+    with pytest.raises(WaveError, match="ends before the later input"):
+        waves.check_settled("case", t, mem, 7e-9)
+
+
+def test_probe_cut_at_the_membrane_peak_fails(tmp_path):
+    wave = pair_wave(probe(0.5, 0))
+    t = wave["time"]
+    wave["v(xdut.mem)"] = corners(t, [(0.0, VDD), (T_FIRST + 0.5e-9, VDD), (t[-1], 1.0)])
+    write_wave(tmp_path / "wave_1.txt", wave)
+    with pytest.raises(WaveError, match="membrane is lowest 0.000 ns before the end"):
+        waves.check_probe(tmp_path, probe(0.5, 0), VDD)

@@ -125,7 +125,7 @@ def test_threshold_latency_from_the_last_crossing():
 def test_threshold_latency_passes_a_runt(stretch, measured):
     """A runt of out 0.5 ns before the spike counts only from 100 ps above 0.9 VDD."""
     wave = pair_wave(probe(0.0), latency=0.7e-9)
-    start = 8.0e-9 - 0.5e-9 + SLEW * 0.9 / VDD - SLEW * 0.5
+    start = waves.PROBE_FIRST + 1e-9 - 0.5e-9 + SLEW * 0.9 / VDD - SLEW * 0.5
     points = [(start, 0.0), (start + SLEW, VDD), (start + SLEW + above(stretch), VDD),
               (start + 2 * SLEW + above(stretch), 0.0)]
     t = np.union1d(wave["time"], [time for time, _ in points])
