@@ -115,33 +115,33 @@ def test_excursion_of_any_length_counts(peak, count):
 
 @pytest.mark.parametrize("shift, passes", [(0.9e-12, True), (1.1e-12, False)])
 def test_input_edge_just_past_the_tolerance(shift, passes):
-    t = np.arange(0.0, 20e-9, STEP)
-    wave = {"time": t, "v(ina)": input_pulse(t, 7e-9, 1e-9), "v(inb)": input_pulse(t, 11e-9 + shift, 50e-12)}
+    t = np.arange(0.0, 13.5e-9, STEP)
+    wave = {"time": t, "v(ina)": input_pulse(t, 0.5e-9, 1e-9), "v(inb)": input_pulse(t, 4.5e-9 + shift, 50e-12)}
     if passes:
-        cases.check_inputs("p4", wave, [(7e-9, 1e-9)], [(11e-9, 50e-12)], VDD)
+        cases.check_inputs("p4", wave, [(0.5e-9, 1e-9)], [(4.5e-9, 50e-12)], VDD)
     else:
-        with pytest.raises(WaveError, match="B pulse 1 rose at 11.0161 ns, not 11.0150 ns"):
-            cases.check_inputs("p4", wave, [(7e-9, 1e-9)], [(11e-9, 50e-12)], VDD)
+        with pytest.raises(WaveError, match="B pulse 1 rose at 4.5161 ns, not 4.5150 ns"):
+            cases.check_inputs("p4", wave, [(0.5e-9, 1e-9)], [(4.5e-9, 50e-12)], VDD)
 
 
 @pytest.mark.parametrize("start_b, width_b, asked_b, message", [
-    (11.002e-9, 1e-9,      [(11e-9, 1e-9)],                 "B pulse 1 rose at 11.0170 ns, not 11.0150 ns"),
-    (11e-9,     1.002e-9,  [(11e-9, 1e-9)],                 "B pulse 1 1002.0 ps wide, not 1000.0 ps"),
-    (11e-9,     1e-9,      [],                              "1 pulses on B, 0 expected"),
-    (11e-9,     1e-9,      [(11e-9, 1e-9), (15e-9, 1e-9)],  "1 pulses on B, 2 expected"),
+    (4.502e-9, 1e-9,      [(4.5e-9, 1e-9)],                  "B pulse 1 rose at 4.5170 ns, not 4.5150 ns"),
+    (4.5e-9,   1.002e-9,  [(4.5e-9, 1e-9)],                  "B pulse 1 1002.0 ps wide, not 1000.0 ps"),
+    (4.5e-9,   1e-9,      [],                                "1 pulses on B, 0 expected"),
+    (4.5e-9,   1e-9,      [(4.5e-9, 1e-9), (8.5e-9, 1e-9)],  "1 pulses on B, 2 expected"),
 ])
 def test_inputs_off_the_case_fail(start_b, width_b, asked_b, message):
-    t = np.arange(0.0, 20e-9, STEP)
-    wave = {"time": t, "v(ina)": input_pulse(t, 7e-9, 1e-9), "v(inb)": input_pulse(t, start_b, width_b)}
+    t = np.arange(0.0, 13.5e-9, STEP)
+    wave = {"time": t, "v(ina)": input_pulse(t, 0.5e-9, 1e-9), "v(inb)": input_pulse(t, start_b, width_b)}
     with pytest.raises(WaveError, match=message):
-        cases.check_inputs("p4", wave, [(7e-9, 1e-9)], asked_b, VDD)
+        cases.check_inputs("p4", wave, [(0.5e-9, 1e-9)], asked_b, VDD)
 
 
 def test_input_cut_by_the_end_of_the_run_fails():
-    t = np.arange(0.0, 11.5e-9, STEP)
-    wave = {"time": t, "v(ina)": input_pulse(t, 7e-9, 1e-9), "v(inb)": input_pulse(t, 11e-9, 1e-9)}
+    t = np.arange(0.0, 5e-9, STEP)
+    wave = {"time": t, "v(ina)": input_pulse(t, 0.5e-9, 1e-9), "v(inb)": input_pulse(t, 4.5e-9, 1e-9)}
     with pytest.raises(WaveError, match="B pulse 1 .* wide"):
-        cases.check_inputs("p4", wave, [(7e-9, 1e-9)], [(11e-9, 1e-9)], VDD)
+        cases.check_inputs("p4", wave, [(0.5e-9, 1e-9)], [(4.5e-9, 1e-9)], VDD)
 
 
 # ------------------------------------------------------------------------------
@@ -168,12 +168,12 @@ def test_empty_record_fails(tmp_path):
 def test_record_of_the_deck_is_read():
     record = cases.read_record(CASES / "far_cases.txt", far.FIELDS)
     cases.check_record("far_cases.txt", record, far.expected())
-    assert record["m20"]["t_a"] == 2.7e-8
+    assert record["m20"]["t_a"] == 2.05e-8
 
 
 @pytest.mark.parametrize("old, new, message", [
-    ("p10 7E-09 1.7E-08", "p10 7E-09 1.7001E-08", "p10 t_b is 1.7001e-08, not 1.7e-08"),
-    ("p10 ",              "p12 ",                 "cases p4 p6 p12"),
+    ("p10 5E-10 1.05E-08", "p10 5E-10 1.0501E-08", "p10 t_b is 1.0501e-08, not 1.05e-08"),
+    ("p10 ",               "p12 ",                 "cases p4 p6 p12"),
 ])
 def test_record_off_the_table_fails(tmp_path, old, new, message):
     path = tmp_path / "cases.txt"
@@ -184,7 +184,7 @@ def test_record_off_the_table_fails(tmp_path, old, new, message):
 
 def test_record_within_echo_precision_passes(tmp_path):
     path = tmp_path / "cases.txt"
-    path.write_text((CASES / "far_cases.txt").read_text().replace("p10 7E-09 1.7E-08", "p10 7E-09 1.700001E-08"))
+    path.write_text((CASES / "far_cases.txt").read_text().replace("p10 5E-10 1.05E-08", "p10 5E-10 1.050001E-08"))
     cases.check_record(path, cases.read_record(path, far.FIELDS), far.expected())
 
 
@@ -209,13 +209,13 @@ def test_silent_pairs(tmp_path, monkeypatch, capsys):
     (2e-12,   VDD,   "1", "0"),
 ])
 def test_any_excursion_of_a_far_pair_counts(tmp_path, monkeypatch, capsys, width, peak, count, full):
-    folder = pair_folder(tmp_path, spikes={"m6": [(16e-9, width, peak)]})
+    folder = pair_folder(tmp_path, spikes={"m6": [(9.5e-9, width, peak)]})
     printed = run_post(folder, monkeypatch, capsys)
     assert (printed["spikes_m6"], printed["spikes"], printed["full_spikes"]) == (count, count, full)
 
 
 def test_spikes_add_up_over_pairs(tmp_path, monkeypatch, capsys):
-    spikes = {"p4": [(12e-9, 300e-12)], "p20": [(28e-9, 300e-12), (31e-9, 300e-12)]}
+    spikes = {"p4": [(5.5e-9, 300e-12)], "p20": [(21.5e-9, 300e-12), (24.5e-9, 300e-12)]}
     printed = run_post(pair_folder(tmp_path, spikes=spikes), monkeypatch, capsys)
     assert (printed["spikes_p4"], printed["spikes_p20"], printed["spikes"]) == ("1", "2", "3")
 
@@ -240,7 +240,7 @@ def test_greatest_peak_in_either_order(tmp_path, monkeypatch, capsys, peaks):
 
 
 def test_late_input_fails(tmp_path, monkeypatch, capsys):
-    with pytest.raises(WaveError, match="p4: B pulse 1 rose at 11.0170 ns"):
+    with pytest.raises(WaveError, match="p4: B pulse 1 rose at 4.5170 ns"):
         run_post(pair_folder(tmp_path, shift_b=2e-12), monkeypatch, capsys)
 
 
@@ -280,11 +280,11 @@ def truncate(path, end):
     np.savetxt(path, data[data[:, 0] <= end], fmt="%.10e", header=path.read_text().splitlines()[0], comments="")
 
 
-# B of p20 is due at 27 ns and the run stops at 35 ns; cut at 20 ns, the
-# wave holds no B pulse, which parking by the wave's own end would accept.
-@pytest.mark.parametrize("end", [20e-9, 34.99e-9])
+# B of p20 is due at 20.5 ns and the run stops at 28.5 ns; cut at 13.5 ns,
+# the wave holds no B pulse, which parking by the wave's own end would accept.
+@pytest.mark.parametrize("end", [13.5e-9, 28.49e-9])
 def test_wave_cut_before_its_stop_time_fails(tmp_path, monkeypatch, capsys, end):
     folder = pair_folder(tmp_path)
     truncate(folder / "wave_p20.txt", end)
-    with pytest.raises(WaveError, match="p20: the wave runs from 0.0000 to .* ns, not from 0 to 35.0000 ns"):
+    with pytest.raises(WaveError, match="p20: the wave runs from 0.0000 to .* ns, not from 0 to 28.5000 ns"):
         run_post(folder, monkeypatch, capsys)

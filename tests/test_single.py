@@ -50,7 +50,7 @@ def test_cases_of_the_deck():
     table = single.expected()
     assert list(table) == ["a", "b", "runt_a", "runt_b"]
     assert (table["runt_a"]["t_wa"], table["runt_a"]["t_wb"]) == (50e-12, 1e-9)
-    assert table["a"]["t_b"] == 1.0 + 7e-9
+    assert table["a"]["t_b"] == 1.0 + 0.5e-9
 
 
 def test_silent_cases(tmp_path, monkeypatch, capsys):
@@ -64,14 +64,14 @@ def test_silent_cases(tmp_path, monkeypatch, capsys):
 @pytest.mark.parametrize("case", ["runt_a", "runt_b"])
 @pytest.mark.parametrize("width, peak, full", [(99e-12, 1.8, "0"), (101e-12, 1.8, "1"), (1e-9, 0.361, "0")])
 def test_output_beside_a_runt_counts(tmp_path, monkeypatch, capsys, case, width, peak, full):
-    folder = single_folder(tmp_path, spikes={case: [(8e-9, width, peak)]})
+    folder = single_folder(tmp_path, spikes={case: [(1.5e-9, width, peak)]})
     printed = run_post(folder, monkeypatch, capsys)
     assert (printed[f"spikes_{case}"], printed["spikes"], printed["full_spikes"]) == ("1", "1", full)
 
 
 @pytest.mark.parametrize("case", ["a", "b"])
 def test_output_below_a_fifth_of_the_supply_is_silent(tmp_path, monkeypatch, capsys, case):
-    folder = single_folder(tmp_path, spikes={case: [(8e-9, 1e-9, 0.359)]})
+    folder = single_folder(tmp_path, spikes={case: [(1.5e-9, 1e-9, 0.359)]})
     assert run_post(folder, monkeypatch, capsys)["spikes"] == "0"
 
 
