@@ -16,6 +16,12 @@ iref  vdd   iref  1u
 vtau  vtau  0     {vdd/2 + dvtau}
 vrst  rst   0     pwl(0 {vdd*rst_held} {t_rst} {vdd*rst_held} {t_rst+t_s} 0)
 
+* With rst low the operating point may put a pulse generator's latch at its
+* metastable balance (q and qb near 0.85 V, seen in one mismatch sample at
+* tt), where a transient leaves it, so the latches are guided to their state
+* after rst. Every probe checks that pa, pb and out start low.
+.nodeset v(xdut.xpa.q)=0 v(xdut.xpb.q)=0 v(xdut.xpa.qb)={vdd} v(xdut.xpb.qb)={vdd}
+
 * ------------------------------------------------------------------ detector
 va    ina   0     pwl(0 0 {t_a} 0 {t_a+t_s} {vdd} {t_a+t_wa} {vdd} {t_a+t_wa+t_s} 0)
 vb    inb   0     pwl(0 0 {t_b} 0 {t_b+t_s} {vdd} {t_b+t_wb} {vdd} {t_b+t_wb+t_s} 0)

@@ -19,7 +19,7 @@ alterparam t_wa = $&width_a
 alterparam t_wb = $&width_b
 reset
 tran $&t_grid $&t_stop 0 $&t_max
-wrdata wave_{$&probes}.txt v(out) v(ina) v(inb) v(xdut.mem) v(vtau)
+wrdata wave_{$&probes}.txt v(out) v(ina) v(inb) v(xdut.mem) v(vtau) v(xdut.pa) v(xdut.pb)
 
 * ------------------------------------------------------------------ spikes
 .include spike_count.ctl
