@@ -19,7 +19,7 @@ vrst  rst   0     pwl(0 {vdd*rst_held} {t_rst} {vdd*rst_held} {t_rst+t_s} 0)
 * With rst low the operating point may put a pulse generator's latch at its
 * metastable balance (q and qb near 0.85 V, seen in one mismatch sample at
 * tt), where a transient leaves it, so the latches are guided to their state
-* after rst. Every probe checks that pa, pb and out start low.
+* after rst. Every probe checks that pa and pb start high and out low.
 .nodeset v(xdut.xpa.q)=0 v(xdut.xpb.q)=0 v(xdut.xpa.qb)={vdd} v(xdut.xpb.qb)={vdd}
 
 * ------------------------------------------------------------------ detector

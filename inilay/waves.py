@@ -202,8 +202,8 @@ RESOLUTION    = 0.010
 BOUND         = 16.0
 VTAU_TOL      = 1e-6
 PAIR_COLUMNS  = ["v(out)", "v(ina)", "v(inb)", "v(xdut.mem)", "v(vtau)", "v(xdut.pa)", "v(xdut.pb)"]
-REST_COLUMNS  = ["v(out)", "v(xdut.pa)", "v(xdut.pb)"]
-REST_LOW      = 0.1
+# out rests low and the active-low pulses pa and pb rest high
+REST_LEVELS   = {"v(out)": (None, 0.1), "v(xdut.pa)": (0.9, None), "v(xdut.pb)": (0.9, None)}
 SIDES         = {"pos": 1, "neg": -1}
 
 Probe = namedtuple("Probe", "index role separation width_a width_b dvtau count")
@@ -370,10 +370,12 @@ def check_probe(folder, probe, vdd):
     wave = read(Path(folder) / name, PAIR_COLUMNS)
     check_span(name, wave["time"], PROBE_FIRST + abs(probe.separation) * 1e-9 + PROBE_TAIL)
     check_inputs(name, wave, probe.separation, vdd, probe.width_a, probe.width_b)
-    for column in REST_COLUMNS:
-        if wave[column][0] > REST_LOW * vdd:
-            raise WaveError(f"{name}: {column} starts at {wave[column][0]:.4f} V, not at rest below "
-                            f"{REST_LOW * vdd:.4f} V")
+    for column, (least, most) in REST_LEVELS.items():
+        start = wave[column][0]
+        if least is not None and start < least * vdd:
+            raise WaveError(f"{name}: {column} starts at {start:.4f} V, not at rest above {least * vdd:.4f} V")
+        if most is not None and start > most * vdd:
+            raise WaveError(f"{name}: {column} starts at {start:.4f} V, not at rest below {most * vdd:.4f} V")
     vtau = vdd / 2 + probe.dvtau
     if np.max(np.abs(wave["v(vtau)"] - vtau)) > VTAU_TOL:
         raise WaveError(f"{name}: vtau is not {vtau:g} V throughout")

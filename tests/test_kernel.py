@@ -84,8 +84,8 @@ def pair_wave(probe, vdd=VDD, spikes=None, latency=0.2e-9, v_trip=V_TRIP, vtau=N
         "v(inb)":      corners(t, [(0.0, 0.0), *input_points(t_b, probe.width_b * 1e-9, vdd), (end, 0.0)]),
         "v(xdut.mem)": corners(t, [(0.0, vdd), *mem, (end, vdd)]),
         "v(vtau)":     np.full(t.size, vdd / 2 + probe.dvtau if vtau is None else vtau),
-        "v(xdut.pa)":  np.zeros(t.size),
-        "v(xdut.pb)":  np.zeros(t.size),
+        "v(xdut.pa)":  np.full(t.size, vdd),
+        "v(xdut.pb)":  np.full(t.size, vdd),
     }
 
 
@@ -703,9 +703,14 @@ def test_probe_cut_at_the_membrane_peak_fails(tmp_path):
         waves.check_probe(tmp_path, probe(0.5, 0), VDD)
 
 
-@pytest.mark.parametrize("column", waves.REST_COLUMNS)
-@pytest.mark.parametrize("start, passes", [(0.179, True), (0.181, False), (1.245, False)])
-def test_probe_must_start_at_rest(tmp_path, column, start, passes):
+@pytest.mark.parametrize("column, start, passes, message", [
+    ("v(out)",     0.179, True,  None),
+    ("v(out)",     0.181, False, "v(out) starts at 0.1810 V, not at rest below 0.1800 V"),
+    ("v(xdut.pa)", 1.621, True,  None),
+    ("v(xdut.pa)", 1.619, False, r"v\(xdut.pa\) starts at 1.6190 V, not at rest above 1.6200 V"),
+    ("v(xdut.pb)", 1.245, False, r"v\(xdut.pb\) starts at 1.2450 V, not at rest above 1.6200 V"),
+])
+def test_probe_must_start_at_rest(tmp_path, column, start, passes, message):
     """A latch left at its balance by the operating point drives pa or pb from the start."""
     wave = pair_wave(probe(0.5))
     wave[column] = np.where(wave["time"] < 0.2e-9, start, wave[column])
@@ -713,5 +718,5 @@ def test_probe_must_start_at_rest(tmp_path, column, start, passes):
     if passes:
         waves.check_probe(tmp_path, probe(0.5), VDD)
     else:
-        with pytest.raises(WaveError, match=rf"{re.escape(column)} starts at {start:.4f} V, not at rest below 0.1800 V"):
+        with pytest.raises(WaveError, match=message.replace("(", r"\(").replace(")", r"\)") if column == "v(out)" else message):
             waves.check_probe(tmp_path, probe(0.5), VDD)
