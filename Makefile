@@ -5,7 +5,7 @@
 PYTHON ?= python3
 BUILD  ?= build
 
-.PHONY: all install build cells check test signoff cellbench cellbench-first corners clean
+.PHONY: all install build cells check test signoff cellbench cellbench-first corners mc clean
 
 all: install build
 
@@ -141,6 +141,35 @@ $(addprefix crossings-,$(CROSSING_BENCHES)): crossings-%:
 # the vtau range ends at the three corners
 $(addprefix ends-,$(END_BENCHES)): ends-%:
 	$(call timed,$(BUILD)/corners/ends_$*,$* --corner tt$(comma)ss_hot$(comma)ff_cold --at dvtau=$(VTAU_ENDS) --schematic -j $(CORNER_JOBS))
+
+# ==============================================================================
+# Monte Carlo outside CI
+# ==============================================================================
+
+# N samples at tt in ranges of MC_RANGE, each range its own signoff sim with
+# --seed K, so that its samples are seeds K * 10000 + 1 and on.
+N         ?= 200
+MC_RANGE  ?= 25
+MC_JOBS   ?= 6
+MC_RANGES  = $(shell seq 0 $$(( $(N) / $(MC_RANGE) - 1 )))
+
+.PHONY: $(addprefix mc-range-,$(MC_RANGES))
+
+mc: build
+	@test $$(( $(N) % $(MC_RANGE) )) -eq 0 || { echo "mc: N=$(N) is not a multiple of MC_RANGE=$(MC_RANGE)" >&2; exit 1; }
+	$(MAKE) --no-print-directory -f $(firstword $(MAKEFILE_LIST)) -j$(MC_JOBS) $(addprefix mc-range-,$(MC_RANGES))
+	PYTHONPATH=$(INILAY_ROOT) $(PYTHON) benches/mc.py --summary --samples $(N) $(addprefix $(BUILD)/mc/range_,$(MC_RANGES)) \
+	    | tee $(BUILD)/mc/summary.txt
+
+# A range whose samples miss a row still ends the sim with status 1, so the
+# status is kept in the record and the summary checks every sample's figures.
+$(addprefix mc-range-,$(MC_RANGES)): mc-range-%:
+	@mkdir -p $(BUILD)/mc
+	@PYTHONPATH=$(INILAY_ROOT) /usr/bin/time -f "cpu_s = %U wall_s = %e" -o $(BUILD)/mc/range_$*.time \
+	    signoff sim signoff/coincidence.toml mc --corner tt --schematic --samples $(MC_RANGE) --seed $* -j 1 \
+	    --out $(BUILD)/mc/range_$* > $(BUILD)/mc/range_$*.txt 2>&1; echo "status = $$?" >> $(BUILD)/mc/range_$*.txt
+	@cat $(BUILD)/mc/range_$*.time >> $(BUILD)/mc/range_$*.txt
+	@head -1 $(BUILD)/mc/range_$*.txt
 
 clean:
 	rm -rf $(BUILD)

@@ -2,6 +2,9 @@
 # benches/mc.py   checks and figures of one mismatch sample
 # ==============================================================================
 
+import argparse
+import re
+import statistics
 import sys
 from pathlib import Path
 
@@ -132,8 +135,81 @@ def main():
     print(f"sim_s = {end - start:.2f}")
 
 
+# ------------------------------------------------------------------------------
+# Summary of a run in seed ranges
+# ------------------------------------------------------------------------------
+
+FIGURES = ["kernel_centre_ps", "kernel_centre_abs_ps", "edge_min_ns", "edge_max_ns", "kernel_width_ns"]
+
+
+def sample_figures(path):
+    """The figures that one sample's post script printed, each exactly once."""
+    path = Path(path)
+    if not path.is_file():
+        raise waves.WaveError(f"{path}: no such log")
+    found = {name: [] for name in FIGURES}
+    for line in path.read_text(errors="replace").splitlines():
+        match = re.fullmatch(r"\s*(\w+)\s*=\s*(.*?)\s*", line)
+        if match and match[1] in found:
+            found[match[1]].append(match[2])
+    values = {}
+    for name, texts in found.items():
+        if len(texts) != 1:
+            raise waves.WaveError(f"{path}: {name} printed {len(texts)} times, once expected")
+        values[name] = waves.number(texts[0], f"{path}: {name}")
+    return values
+
+
+def collect(folders):
+    """Figures of every sample under the run folders, keyed by (folder, sample number)."""
+    samples = {}
+    for folder in map(Path, folders):
+        runs = sorted(folder.glob("spec/mc/*_sample_*"))
+        if not runs:
+            raise waves.WaveError(f"{folder}: no sample of the mc bench")
+        for run in runs:
+            match = re.fullmatch(r"tt_sample_(\d+)", run.name)
+            if not match:
+                raise waves.WaveError(f"{run}: not a sample of the mc bench at tt")
+            samples[folder.name, int(match[1])] = sample_figures(run / "post.log")
+    return samples
+
+
+def summary(samples):
+    """The figures that the mismatch rows read, over all samples."""
+    if len(samples) < 2:
+        raise waves.WaveError(f"{len(samples)} samples, two or more needed")
+    column = {name: [figures[name] for figures in samples.values()] for name in FIGURES}
+    width = column["kernel_width_ns"]
+    return {
+        "samples":                  len(samples),
+        "kernel_centre_sigma_ps":   statistics.stdev(column["kernel_centre_ps"]),
+        "kernel_centre_mean_ps":    statistics.fmean(column["kernel_centre_ps"]),
+        "kernel_centre_abs_max_ps": max(column["kernel_centre_abs_ps"]),
+        "edge_min_ns":              min(column["edge_min_ns"]),
+        "edge_max_ns":              max(column["edge_max_ns"]),
+        "kernel_width_mean_ns":     statistics.fmean(width),
+        "kernel_width_spread":      statistics.stdev(width) / statistics.fmean(width),
+    }
+
+
+def table(argv):
+    parser = argparse.ArgumentParser(prog="benches/mc.py --summary")
+    parser.add_argument("--samples", type=int, required=True, help="samples expected over all folders")
+    parser.add_argument("folders", nargs="+", help="signoff sim --out folders of the mc bench")
+    arguments = parser.parse_args(argv)
+    samples = collect(arguments.folders)
+    if len(samples) != arguments.samples:
+        raise waves.WaveError(f"{len(samples)} samples in the folders, {arguments.samples} expected")
+    for name, value in summary(samples).items():
+        print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
+
+
 if __name__ == "__main__":
     try:
-        main()
+        if sys.argv[1:2] == ["--summary"]:
+            table(sys.argv[2:])
+        else:
+            main()
     except waves.WaveError as error:
         sys.exit(f"mc: {error}")

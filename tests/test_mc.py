@@ -150,3 +150,64 @@ def test_bench_is_judged_by_the_mismatch_rows():
     text = (CASES.parent.parent / "signoff" / "coincidence.limits.toml").read_text()
     for figure in ("kernel_centre_ps", "kernel_centre_abs_ps", "edge_min_ns", "edge_max_ns", "kernel_width_ns"):
         assert f'"mc.{figure}"' in text
+
+
+# ------------------------------------------------------------------------------
+# Summary of a run in seed ranges
+# ------------------------------------------------------------------------------
+
+def sample_log(folder, name, centre, low, high):
+    run = folder / "spec" / "mc" / name
+    run.mkdir(parents=True)
+    (run / "post.log").write_text(
+        f"kernel_centre_ps = {centre}\nkernel_centre_abs_ps = {abs(centre)}\nedge_min_ns = {low}\n"
+        f"edge_max_ns = {high}\nkernel_width_ns = {low + high}\nrepeat_mv = 0.0000\nsim_s = 30.00\n")
+
+
+@pytest.mark.parametrize("first, second", [((10.0, 0.9, 1.0), (-20.0, 1.1, 1.3)), ((-20.0, 1.1, 1.3), (10.0, 0.9, 1.0))])
+def test_summary_in_both_orders(tmp_path, first, second):
+    sample_log(tmp_path / "range_0", "tt_sample_1", *first)
+    sample_log(tmp_path / "range_1", "tt_sample_10001", *second)
+    found = mc.summary(mc.collect([tmp_path / "range_0", tmp_path / "range_1"]))
+    assert found["samples"] == 2
+    assert found["kernel_centre_sigma_ps"] == pytest.approx(np.std([10.0, -20.0], ddof=1))
+    assert found["kernel_centre_abs_max_ps"] == 20.0
+    assert found["edge_min_ns"] == 0.9
+    assert found["edge_max_ns"] == 1.3
+    assert found["kernel_width_spread"] == pytest.approx(np.std([1.9, 2.4], ddof=1) / 2.15)
+
+
+def test_summary_of_a_sample_without_figures_fails(tmp_path):
+    sample_log(tmp_path / "range_0", "tt_sample_1", 10.0, 0.9, 1.0)
+    (tmp_path / "range_0" / "spec" / "mc" / "tt_sample_2").mkdir()
+    with pytest.raises(WaveError, match="tt_sample_2/post.log: no such log"):
+        mc.collect([tmp_path / "range_0"])
+
+
+@pytest.mark.parametrize("text, message", [
+    ("edge_min_ns = 0.9\n", "kernel_centre_ps printed 0 times"),
+    ("kernel_centre_ps = 1\nkernel_centre_ps = 2\n", "kernel_centre_ps printed 2 times"),
+])
+def test_summary_of_a_garbled_log_fails(tmp_path, text, message):
+    run = tmp_path / "spec" / "mc" / "tt_sample_1"
+    run.mkdir(parents=True)
+    (run / "post.log").write_text(text)
+    with pytest.raises(WaveError, match=message):
+        mc.collect([tmp_path])
+
+
+def test_summary_of_an_empty_or_foreign_folder_fails(tmp_path):
+    with pytest.raises(WaveError, match="no sample of the mc bench"):
+        mc.collect([tmp_path])
+    sample_log(tmp_path, "ss_hot_sample_1", 10.0, 0.9, 1.0)
+    with pytest.raises(WaveError, match="not a sample of the mc bench at tt"):
+        mc.collect([tmp_path])
+
+
+def test_summary_counts_the_samples(tmp_path, capsys):
+    sample_log(tmp_path, "tt_sample_1", 10.0, 0.9, 1.0)
+    sample_log(tmp_path, "tt_sample_2", -10.0, 0.9, 1.0)
+    mc.table(["--samples", "2", str(tmp_path)])
+    assert "samples = 2" in capsys.readouterr().out
+    with pytest.raises(WaveError, match="2 samples in the folders, 3 expected"):
+        mc.table(["--samples", "3", str(tmp_path)])
