@@ -28,11 +28,15 @@ set num_threads=1
 .include pair_setup.ctl
 
 * ------------------------------------------------------------------ trip point
-* Each point solves the whole detector too, with gmin stepping at ff_cold, so
-* the sweep steps 5 mV; the post script interpolates between points.
+* Each point solves the whole detector too, so the sweep steps 5 mV and the
+* post script interpolates between points. rst is held through the sweep,
+* because at ff_cold the detector at rest needs gmin stepping at every point.
+alterparam rst_held = 1
+reset
 dc vtrip 0 $&vdd_v 5m
 wrdata trip.txt v(trip_in) v(xtrip.n1)
 destroy all
+alterparam rst_held = 0
 
 * ------------------------------------------------------------------ edges
 set role = edge
