@@ -10,7 +10,7 @@ import numpy as np
 from inilay import cases, waves
 
 T_RAMP    = 100e-9
-T_RST_MIN = 500e-9
+T_RST_MIN = 2e-6
 T_READY   = 6e-9
 T_WIDTH   = 1e-9
 T_PARK    = 1.0

@@ -5,7 +5,7 @@
 
 * rst is held from the start of the ramp to t_rst_min after its end. The
 * first input comes t_ready after rst falls; A may pulse a second time at t_a2.
-.param t_ramp=100n t_rst_min=500n t_ready=6n t_w=1n t_s=30p dvtau=0
+.param t_ramp=100n t_rst_min=2u t_ready=6n t_w=1n t_s=30p dvtau=0
 .param t_rst={t_ramp+t_rst_min} t_first={t_rst+t_ready} t_fine={t_rst-2n}
 .param t_a={t_first} t_a2=1 t_b={t_first}
 .csparam t_ramp    = {t_ramp}

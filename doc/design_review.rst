@@ -260,14 +260,14 @@ Its cases are listed below with their status.
      - Listed in
    * - 1
      - Monte Carlo bisection gives each probe a new die, so sigma reads low.
-     - not built yet
+     - built (M1 in section 11)
      - Every probe of one sample must see the same devices. The mc bench
-       repeats one probe per sample and fails when the waveform or a printed
-       threshold differs.
+       repeats the zero-separation probe at the end of each sample and the
+       bias levels at rest, and fails when the waveform or a level differs.
      - ``coincidence:spec:kernel_centre_sigma``
    * - 2
      - A sample that never fires, or always fires, reads as centred.
-     - not built yet
+     - built (M2 in section 11)
      - Probe both bracket ends first and widen until the inner one fires and
        the outer one is silent. A sample silent at zero separation or firing
        at 4 ns prints a centre that fails both rows.

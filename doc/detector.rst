@@ -175,8 +175,9 @@ the ones the datasheet will state.
        three CI corners and needs 0.453 ns at ss_hot (``doc/corners.rst``,
        section 5)
    * - rst after the supply and iref have risen, least
-     - 500 ns
-     - the startup bench, with a 100 ns ramp, at the three corners
+     - 2 us
+     - the startup bench, with a 100 ns ramp, at the three corners; the
+       bias lines of the resized bias slice settle within 1 us
    * - vtau, default
      - VDD / 2
      - the replica level, where k is 1

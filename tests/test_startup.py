@@ -60,21 +60,21 @@ def run_post(folder, monkeypatch, capsys):
 
 
 NEAR  = ["near_0", "near_pos", "near_neg"]
-FIRED = {name: [(608e-9, 300e-12)] for name in NEAR}
+FIRED = {name: [(2108e-9, 300e-12)] for name in NEAR}
 
 
 def test_cases_of_the_deck():
     table = startup.expected()
     assert list(table) == ["quiet", *NEAR]
-    assert table["quiet"]["t_rst"] == pytest.approx(600e-9)
-    assert table["quiet"]["t_a"] == pytest.approx(606e-9)
-    assert (table["quiet"]["t_a2"], table["quiet"]["t_b"]) == pytest.approx((626e-9, 630e-9))
-    assert table["quiet"]["t_stop"] == pytest.approx(639e-9)
+    assert table["quiet"]["t_rst"] == pytest.approx(2.1e-6)
+    assert table["quiet"]["t_a"] == pytest.approx(2106e-9)
+    assert (table["quiet"]["t_a2"], table["quiet"]["t_b"]) == pytest.approx((2126e-9, 2130e-9))
+    assert table["quiet"]["t_stop"] == pytest.approx(2139e-9)
     assert (table["near_0"]["t_a"], table["near_0"]["t_b"], table["near_0"]["t_stop"]) == \
-        pytest.approx((606e-9, 606e-9, 615e-9))
-    assert (table["near_pos"]["t_a"], table["near_pos"]["t_b"]) == pytest.approx((606e-9, 606.5e-9))
-    assert (table["near_neg"]["t_a"], table["near_neg"]["t_b"]) == pytest.approx((606.5e-9, 606e-9))
-    assert table["near_neg"]["t_stop"] == table["near_pos"]["t_stop"] == pytest.approx(615.5e-9)
+        pytest.approx((2106e-9, 2106e-9, 2115e-9))
+    assert (table["near_pos"]["t_a"], table["near_pos"]["t_b"]) == pytest.approx((2106e-9, 2106.5e-9))
+    assert (table["near_neg"]["t_a"], table["near_neg"]["t_b"]) == pytest.approx((2106.5e-9, 2106e-9))
+    assert table["near_neg"]["t_stop"] == table["near_pos"]["t_stop"] == pytest.approx(2115.5e-9)
     assert all(case["t_a2"] > 1 for name, case in table.items() if name != "quiet")
 
 
@@ -82,7 +82,7 @@ def test_silent_start_and_one_spike_for_each_near_pair(tmp_path, monkeypatch, ca
     printed = run_post(startup_folder(tmp_path), monkeypatch, capsys)
     assert (printed["spikes"], printed["quiet_spikes"], printed["near_misses"]) == ("0", "0", "0")
     assert [printed[f"full_spikes_{name}"] for name in NEAR] == ["1", "1", "1"]
-    assert (printed["rst_excursions"], printed["t_rst_min_ns"]) == ("0", "500")
+    assert (printed["rst_excursions"], printed["t_rst_min_ns"]) == ("0", "2000")
 
 
 # A detector that cannot fire after power-up must fail the silent row.
@@ -95,19 +95,19 @@ def test_near_pair_that_does_not_fire_counts(tmp_path, monkeypatch, capsys, sile
 
 @pytest.mark.parametrize("width, count", [(99e-12, "1"), (101e-12, "0")])
 def test_near_spike_just_past_the_width(tmp_path, monkeypatch, capsys, width, count):
-    folder = startup_folder(tmp_path, {"near_pos": [(608e-9, width)]})
+    folder = startup_folder(tmp_path, {"near_pos": [(2108e-9, width)]})
     assert run_post(folder, monkeypatch, capsys)["spikes"] == count
 
 
 @pytest.mark.parametrize("peak, count", [(1.619, "1"), (1.621, "0")])
 def test_near_spike_just_past_the_level(tmp_path, monkeypatch, capsys, peak, count):
-    folder = startup_folder(tmp_path, {"near_0": [(608e-9, 300e-12, peak)]})
+    folder = startup_folder(tmp_path, {"near_0": [(2108e-9, 300e-12, peak)]})
     assert run_post(folder, monkeypatch, capsys)["spikes"] == count
 
 
-@pytest.mark.parametrize("extra", [(610e-9, 300e-12), (610e-9, 20e-12, 0.5)])
+@pytest.mark.parametrize("extra", [(2110e-9, 300e-12), (2110e-9, 20e-12, 0.5)])
 def test_near_pair_with_a_second_pulse_counts(tmp_path, monkeypatch, capsys, extra):
-    folder = startup_folder(tmp_path, {"near_0": [(608e-9, 300e-12), extra]})
+    folder = startup_folder(tmp_path, {"near_0": [(2108e-9, 300e-12), extra]})
     printed = run_post(folder, monkeypatch, capsys)
     assert (printed["spikes"], printed["near_misses"]) == ("1", "1")
 
@@ -119,7 +119,7 @@ def test_near_pair_with_a_second_pulse_counts(tmp_path, monkeypatch, capsys, ext
     (1e-9,    0.359, "0"),
 ])
 def test_any_quiet_excursion_counts(tmp_path, monkeypatch, capsys, width, peak, count):
-    folder = startup_folder(tmp_path, {"quiet": [(631e-9, width, peak)]})
+    folder = startup_folder(tmp_path, {"quiet": [(2131e-9, width, peak)]})
     printed = run_post(folder, monkeypatch, capsys)
     assert (printed["spikes"], printed["quiet_spikes"]) == (count, count)
 
@@ -140,8 +140,8 @@ def test_membrane_low_of_the_quiet_case(tmp_path, monkeypatch, capsys, lows):
 
 
 def test_early_release_fails(tmp_path, monkeypatch, capsys):
-    folder = startup_folder(tmp_path, release=599.99e-9)
-    with pytest.raises(WaveError, match=r"quiet: rst high from 50.0000 to 600.0050 ns, not 50.0000 to 600.0150 ns"):
+    folder = startup_folder(tmp_path, release=2099.99e-9)
+    with pytest.raises(WaveError, match=r"quiet: rst high from 50.0000 to 2100.0050 ns, not 50.0000 to 2100.0150 ns"):
         run_post(folder, monkeypatch, capsys)
 
 
@@ -157,7 +157,7 @@ def test_record_of_a_shorter_rst_fails(tmp_path, monkeypatch, capsys):
             case[field] -= 100e-9
         case["t_a2"] -= 100e-9 * (case["t_a2"] < 1)
     folder = startup_folder(tmp_path, table=table)
-    with pytest.raises(WaveError, match="quiet t_rst is 5e-07, not 6e-07"):
+    with pytest.raises(WaveError, match="quiet t_rst is 2e-06, not 2.1e-06"):
         run_post(folder, monkeypatch, capsys)
 
 
@@ -165,7 +165,7 @@ def test_second_pulse_on_a_missing_fails(tmp_path, monkeypatch, capsys):
     folder = startup_folder(tmp_path)
     path = folder / "wave_quiet.txt"
     data = np.loadtxt(path, skiprows=1)
-    data[data[:, 0] > 620e-9, 2] = 0.0
+    data[data[:, 0] > 2120e-9, 2] = 0.0
     np.savetxt(path, data, fmt="%.10e", header=path.read_text().splitlines()[0], comments="")
     with pytest.raises(WaveError, match="quiet: 1 pulses on A, 2 expected"):
         run_post(folder, monkeypatch, capsys)
@@ -183,8 +183,8 @@ def test_wave_cut_before_its_stop_time_fails(tmp_path, monkeypatch, capsys):
     folder = startup_folder(tmp_path)
     path = folder / "wave_quiet.txt"
     data = np.loadtxt(path, skiprows=1)
-    np.savetxt(path, data[data[:, 0] <= 628e-9], fmt="%.10e", header=path.read_text().splitlines()[0], comments="")
-    with pytest.raises(WaveError, match="quiet: the wave runs from .* to 628.0000 ns, not from 0 to 639.0000 ns"):
+    np.savetxt(path, data[data[:, 0] <= 2128e-9], fmt="%.10e", header=path.read_text().splitlines()[0], comments="")
+    with pytest.raises(WaveError, match="quiet: the wave runs from .* to 2128.0000 ns, not from 0 to 2139.0000 ns"):
         run_post(folder, monkeypatch, capsys)
 
 
