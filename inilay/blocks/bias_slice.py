@@ -25,9 +25,11 @@ DEVICES = [
     ("Mnl",  "nfet_01v8",    ("vleak", "iref",  "vss",  "vss"), 5.0,  4.0),
     ("Mbl1", "pfet_01v8",    ("vleak", "vleak", "bl",   "vdd"), 1.0,  1.8),
     ("Mbl2", "pfet_01v8",    ("bl",    "vleak", "vdd",  "vdd"), 1.0,  1.8),
-    ("Mnf",  "nfet_01v8",    ("vrfr",  "iref",  "vss",  "vss"), 8.0,  4.0),
+    ("Mnf1", "nfet_01v8",    ("vrfr",  "iref",  "vss",  "vss"), 4.0,  4.0),
+    ("Mnf2", "nfet_01v8",    ("vrfr",  "iref",  "vss",  "vss"), 4.0,  4.0),
     ("Mbf",  "pfet_01v8",    ("vrfr",  "vrfr",  "vdd",  "vdd"), 0.42, 2.0),
-    ("Mnp",  "nfet_01v8",    ("vp",    "iref",  "vss",  "vss"), 12.0, 4.0),
+    ("Mnp1", "nfet_01v8",    ("vp",    "iref",  "vss",  "vss"), 6.0,  4.0),
+    ("Mnp2", "nfet_01v8",    ("vp",    "iref",  "vss",  "vss"), 6.0,  4.0),
     ("Mbp",  "pfet_01v8",    ("vp",    "vp",    "vdd",  "vdd"), 0.5,  0.5),
 
     # replica level: half the supply from two stacked nfet diodes
@@ -59,7 +61,7 @@ DEVICES = [
 # ------------------------------------------------------------------ fingers
 # drawn and simulated one instance a finger
 FINGERS = {"Mref": 4, "Mnm": 4, "Mpm": 4, "Mpw": 7, "Mbw1": 2, "Mbw2": 2, "Mnl": 5, "Mbl1": 2, "Mbl2": 2,
-           "Mnf": 8, "Mnp": 12, "Mt1": 4, "Mt2": 4, "Mpt": 4, "Mpu": 6}
+           "Mnf1": 4, "Mnf2": 4, "Mnp1": 6, "Mnp2": 6, "Mt1": 4, "Mt2": 4, "Mpt": 4, "Mpu": 6}
 
 
 def schematic():
@@ -72,18 +74,22 @@ ROWS = [
     [
         ("Cdr Mref",                "Mbf Cdf"),
         ("Mnm",                     "Mpm"),
-        ("Mbw1 Mbw2",               "Mbl1 Mbl2"),
     ],
     [
-        ("Mnl",                     "Mpw"),
-        ("Mnf",                     "Mpt"),
+        ("Mbw1 Mbw2 Mnl",           "Mpw"),
     ],
     [
-        ("Mnp",                     "Mbp Cdp Mpu"),
+        ("Mnp1 Mnf1",               "Mbl1 Mbl2 Mbp Cdp"),
     ],
     [
-        ("Mt1 Mda Mg1",             "Mv1 Mv2 Mg2"),
+        ("Mnp2 Mnf2",               "Mpt Mpu"),
+    ],
+    [
+        ("Mt1 Mda",                 "Mv1 Mv2"),
         ("Mdb Mt2",                 "Cdv Mbt1 Mbt2"),
+    ],
+    [
+        ("Mg1 Mg2",                 None),
     ],
 ]
 
