@@ -11,9 +11,11 @@ three CI corners and at both ends of the vtau range, and with the kernel,
 single, far, ratio and static benches at six crossings. Each bench and
 corner was run alone by ``signoff sim signoff/coincidence.toml BENCH
 --corner C --schematic -j 1`` (the ends with ``--at dvtau=...``), the
-commands that the targets of ``make corners`` call, on the cells of
-50794bb, with the low vtau end at 554f628 and the static bench at a4ed3d4.
-The crossings ran through ``signoff/crossings.toml`` at 50794bb. A firing
+commands that the targets of ``make corners`` call. The CI corners and the
+vtau ends were run on the cells of d4ad10f, whose bias slice was resized for
+the kernel width spread (section 6). The crossings ran through
+``signoff/crossings.toml`` at 50794bb, on the cells before that resizing,
+and were not run again. A firing
 spike holds ``out`` above 0.9 VDD for at least 100 ps and then falls below
 0.1 VDD, and a silent row counts every excursion of ``out`` above 0.2 VDD.
 The figures are those of the schematic. Extraction lengthened the cells'
@@ -82,29 +84,29 @@ except the stretch row tuning at ss_hot. The figures are given below.
      - 1
      - at least 1
    * - kernel.edge_pos_ns, edge_neg_ns
-     - 1.040
-     - 1.450
-     - 0.835
+     - 1.006
+     - 1.437
+     - 0.801
      - 0.5 to 4
    * - kernel.io_latency_ns (input to out at 0.9 VDD)
-     - 1.267
-     - 1.352
-     - 1.180
+     - 1.234
+     - 1.299
+     - 1.160
      - none
    * - latency.threshold_to_spike_ns
-     - 0.240
-     - 0.367
-     - 0.135
+     - 0.227
+     - 0.369
+     - 0.163
      - at most 2
    * - far.spikes (lowest membrane, V)
-     - 0 (1.374)
-     - 0 (1.160)
-     - 0 (1.526)
+     - 0 (1.377)
+     - 0 (1.157)
+     - 0 (1.531)
      - at most 0
    * - single.spikes (lowest membrane, V)
-     - 0 (1.401)
-     - 0 (1.207)
-     - 0 (1.542)
+     - 0 (1.399)
+     - 0 (1.198)
+     - 0 (1.543)
      - at most 0
    * - startup.spikes (spikes of the three near pairs)
      - 0 (1, 1, 1)
@@ -114,29 +116,30 @@ except the stretch row tuning at ss_hot. The figures are given below.
    * - rate.max_rate_mhz
      - 400
      - 400
-     - 400
+     - 500
      - at least 50
    * - static.current_ua (rst held, released)
-     - 13.815 (13.814, 13.815)
-     - 13.327 (13.327, 13.325)
-     - 14.558 (14.558, 14.558)
+     - 14.004 (14.004, 14.004)
+     - 13.653 (13.653, 13.652)
+     - 14.634 (14.634, 14.634)
      - at most 20
    * - energy.per_spike_pj (stretch)
-     - 0.816
-     - 0.670
-     - 0.985
+     - 0.815
+     - 0.671
+     - 0.982
      - at most 2
    * - tuning.width_ratio (stretch)
-     - 2.24
-     - **1.53**
-     - 4.23
+     - 2.11
+     - **1.48**
+     - 3.99
      - at least 2
 
 The neuron's output stage was changed for the firing rule. Before, a
 zero-separation pair held ``out`` above 0.9 VDD for only 101 to 103 ps at
 ff_cold, and now for 175 ps (265 and 466 ps at tt and ss_hot). The longer
 spike lowered the highest rate at ff_cold from 500 to 400 MHz, because at
-500 MHz one pair in 20 gives no spike.
+500 MHz one pair in 20 gave no spike. With the resized bias slice every
+pair at 500 MHz fires again at ff_cold.
 
 At ss_hot the startup bench records one excursion of ``out`` to 0.75 V in
 each of its four runs, during the supply ramp while rst is held and VDD is
@@ -163,41 +166,42 @@ met. The figures at the ends are given below.
      - 1, 1
      - 1, 1
    * - kernel edge (ns)
-     - 1.915, 0.856
-     - 2.038, 1.334
-     - 2.435, 0.575
+     - 1.778, 0.842
+     - 1.970, 1.334
+     - 2.243, 0.562
    * - latency.threshold_to_spike_ns
-     - 0.242, 0.232
-     - 0.364, 0.364
-     - 0.148, 0.162
+     - 0.231, 0.228
+     - 0.362, 0.367
+     - 0.145, 0.167
    * - far.spikes (lowest membrane, V)
-     - 0 (1.268), 0 (1.393)
-     - 0 (1.096), 0 (1.172)
-     - 0 (1.300), 0 (1.553)
+     - 0 (1.285), 0 (1.394)
+     - 0 (1.098), 0 (1.167)
+     - 0 (1.336), 0 (1.556)
    * - single.spikes (lowest membrane, V)
-     - 0 (1.325), 0 (1.416)
-     - 0 (1.165), 0 (1.215)
-     - 0 (1.381), 0 (1.566)
+     - 0 (1.330), 0 (1.413)
+     - 0 (1.157), 0 (1.206)
+     - 0 (1.394), 0 (1.566)
    * - startup.spikes (lowest quiet membrane, V)
-     - 0 (1.256), 0 (1.392)
-     - 0 (1.080), 0 (1.169)
-     - 0 (1.269), 0 (1.554)
+     - 0 (1.283), 0 (1.393)
+     - 0 (1.095), 0 (1.167)
+     - 0 (1.331), 0 (1.555)
    * - rate.max_rate_mhz
      - 400, 400
      - 400, 400
      - 400, 500
    * - static.current_ua
-     - 13.304, 13.975
-     - 12.896, 13.433
-     - 13.837, 14.797
+     - 13.509, 14.159
+     - 13.220, 13.754
+     - 13.922, 14.870
 
-Both ends are set by ff_cold. A high end of +0.06 V closes the kernel there
-to 0.375 ns, and +0.04 V leaves 0.575 ns. At a low end of -0.15 V the far
+Both ends are set by ff_cold. On the cells of 50794bb a high end of +0.06 V
+closed the kernel there to 0.375 ns, and +0.04 V left 0.575 ns (0.562 ns on
+the resized cells). On the cells of 554f628, at a low end of -0.15 V the far
 pair of the startup bench fires at ff_cold (the membrane reaches 0.108 V),
 although the far bench alone is silent there. At -0.14, -0.13 and -0.12 V
 the lowest membrane is 1.049, 1.188 and 1.269 V. The rate at ff_cold also
 fell to 100 MHz at -0.15 V. The widths at the ends of the tuning bench are
-3.83 and 1.71 ns at tt, 4.08 and 2.67 ns at ss_hot and 4.87 and 1.15 ns at
+3.56 and 1.68 ns at tt, 3.94 and 2.67 ns at ss_hot and 4.49 and 1.12 ns at
 ff_cold. The ratio misses 2.0 at ss_hot, where the vtau pair's slope is
 lowest, because the pair is degenerated by triode nfets, whose resistance
 rises hot and at the low supply.

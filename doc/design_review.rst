@@ -1012,6 +1012,148 @@ one bench and corner a run, at 50794bb (a4ed3d4 for the static bench).
        14.56 uA at tt, ss_hot and ff_cold.
      - ``tests/test_static.py``, ``static.current_ua``
 
+11 Monte Carlo bench and CI budget
+==================================
+
+The mc bench was built on the detector's schematic for the issue "Monte
+Carlo bench and the kernel width over mismatch", together with the probe
+changes of design-review finding 21. M1 to M7 record what it found and
+changed. The 30-sample figures come from ``signoff sim
+signoff/coincidence.toml mc --corner tt --schematic``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 36 30
+
+   * - No.
+     - Case
+     - Fix
+     - Covered by
+   * - M1
+     - Second-review case 1: a bisection whose probes saw new devices
+       would read a low sigma.
+     - Each sample repeats its zero-separation probe at the end of the
+       search and records the bias levels at rest (vw, gtau, vleak, vrfr,
+       vp, mem) before and after it. The post script fails when the repeat
+       differs by more than 1 mV or a level by more than 1 uV. In all 30
+       samples at ad80d00 the repeat was the same wave (``repeat_mv = 0``),
+       so one sample keeps one draw across ``alterparam`` and ``reset``.
+     - ``tests/test_mc.py::test_repeat_just_inside_the_tolerance``,
+       ``test_level_at_rest_moved_during_the_search``
+   * - M2
+     - Second-review case 2: a sample that never fires, or fires at 4 ns,
+       would read as centred.
+     - Each sample is probed at 0, +-0.5 and +-4 ns before it bisects, the
+       bracket doubles from 4 ns up to 16 ns while the pair fires, and an
+       edge outside 0.5 to 4 ns prints the limit it crossed. A sample silent
+       at zero separation or with an edge beyond 4 ns prints a centre of
+       1e5 ps, which fails both centre rows.
+     - ``tests/test_mc.py::test_dead_or_always_firing_sample_has_no_centre``,
+       ``test_silent_zero_pair_fails_every_row``
+   * - M3
+     - Started from the operating point with rst low, sample 11 fired at
+       every separation up to 16 ns with A leading. The operating point had
+       put pulse generator B's latch at its metastable balance (q 0.806 V,
+       qb 0.883 V, pb 1.245 V), where the transient left it.
+     - ``benches/detector.spice`` guides both latches to their state after
+       rst with ``.nodeset``, and every probe fails unless pa and pb start
+       above 0.9 VDD and out below 0.1 VDD. Sample 11 then gives edges of
+       0.951 and 0.958 ns, against 0.951 and 0.951 ns when it starts from
+       rst held and released.
+     - ``tests/test_kernel.py::test_probe_must_start_at_rest``
+   * - M4
+     - Finding 21: one kernel probe took 4.3 to 4.6 CPU-seconds here, and
+       the benches of one corner about 600 CPU-seconds.
+     - Pair probes start from the operating point at rest with the inputs at
+       0.5 ns, stop 5 ns after the later input and hold the step to 10 ps.
+       At 20 ps the ff_cold edge moved by 14 ps, more than the 10 ps
+       resolution, and at 10 ps the edges were 1.040, 1.450 and 0.828 ns
+       against 1.040, 1.450 and 0.835 ns. Each probe checks that the
+       membrane is past its lowest point 1 ns before the end and half-way
+       back to rest; the least margins seen were 2.7 ns and 88 %. The far
+       and single benches also start from rest.
+     - ``tests/test_kernel.py::test_membrane_lowest_just_inside_the_settling_time``,
+       the CPU table below
+   * - M5
+     - Width spread of 0.245 over 30 samples at ad80d00 against the sizing
+       model's 0.104. A one-sigma shift of each device alone (``make
+       shares``) put 19.5 % of the width on the bias slice's mirrors, which
+       the model leaves out, and 8.5 % on its one-finger replicas of vw and
+       vleak.
+     - The bias slice's nfet mirrors and the tau pfet mirror are drawn at
+       1.0 / 4 um a finger, the pfet master of the weight line at
+       1.5 / 6 um, and the vw and vleak replicas as two parallel pairs in
+       series. The width spread is 0.0986 over the same 30 seeds.
+     - ``doc/shares.rst``, the mc bench in ``signoff run``
+   * - M6
+     - With the larger mirrors the bias lines need about 1 us after the
+       supply ramp, so near pairs after the 500 ns rst of the start-up
+       bench did not fire at any corner.
+     - The least rst after power-up is now 2 us. The bias lines settle
+       within 1 us at the three corners, and the start-up bench holds rst
+       for 2 us.
+     - ``startup.spikes`` at three corners, ``doc/detector.rst``
+   * - M7
+     - With rst low, the latency bench's trip-point sweep needed gmin
+       stepping at every point at ff_cold and ran for minutes.
+     - rst is held through the sweep, which solves the trip copy alone.
+     - ``latency.v_trip_v`` at ff_cold, unchanged at 0.8946 V
+
+The CPU seconds of each bench at each corner are given below, each a
+``signoff sim signoff/coincidence.toml BENCH --corner C --schematic -j 1``
+under ``/usr/bin/time``, user plus system time, three or four runs at once
+on an 8-core machine. The first column of each corner is efdc31f, the
+second 8ded4f9 (latency at 7ccd785) with the same cells, and the third
+d4ad10f with the resized bias slice.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 28 28 28
+
+   * - Bench
+     - tt
+     - ss_hot
+     - ff_cold
+   * - kernel
+     - 116, 37, 38
+     - 113, 41, 38
+     - 120, 56, 46
+   * - latency
+     - 122, 39, 46
+     - 135, 62, 45
+     - 163, 99, 95
+   * - tuning
+     - 215, 62, 68
+     - 208, 63, 69
+     - 228, 91, 91
+   * - far
+     - 27, 24, 24
+     - 26, 21, 22
+     - 28, 26, 28
+   * - single
+     - 10, 7, 8
+     - 10, 7, 8
+     - 10, 10, 9
+   * - startup
+     - 16, 16, 31
+     - 16, 16, 28
+     - 16, 16, 26
+   * - rate
+     - 63, 64, 73
+     - 59, 58, 67
+     - 70, 71, 91
+   * - static
+     - 3, 3, 3
+     - 3, 3, 3
+     - 4, 5, 3
+   * - energy
+     - 31, 32, 51
+     - 29, 29, 32
+     - 31, 29, 35
+
+The mc bench took 878 CPU-seconds for 30 samples at ad80d00 (24 probes a
+sample) and 1020 at 6f6c0b2.
+
 10 Runs behind the figures
 ==========================
 
