@@ -5,7 +5,7 @@
 PYTHON ?= python3
 BUILD  ?= build
 
-.PHONY: all install build cells check test signoff cellbench cellbench-first corners clean
+.PHONY: all install build cells check test signoff cellbench cellbench-first corners shares clean
 
 all: install build
 
@@ -141,6 +141,16 @@ $(addprefix crossings-,$(CROSSING_BENCHES)): crossings-%:
 # the vtau range ends at the three corners
 $(addprefix ends-,$(END_BENCHES)): ends-%:
 	$(call timed,$(BUILD)/corners/ends_$*,$* --corner tt$(comma)ss_hot$(comma)ff_cold --at dvtau=$(VTAU_ENDS) --schematic -j $(CORNER_JOBS))
+
+# ==============================================================================
+# Mismatch shares of the kernel
+# ==============================================================================
+
+SHARES_JOBS ?= 4
+
+shares: build
+	PYTHONPATH=$(INILAY_ROOT) $(PYTHON) -m inilay.shares --corner tt --jobs $(SHARES_JOBS) --out $(BUILD)/shares \
+	    --csv doc/shares.csv --table doc/shares.rst --command "make shares"
 
 clean:
 	rm -rf $(BUILD)

@@ -35,6 +35,7 @@ command `signoff`.
 | `make cellbench` | runs the cell bench at the three corners, at two vtau settings, with M_tau doubled and over 30 mismatch samples, outside CI |
 | `make cellbench-first` | runs the same bench on the first cells (7a6128f) in a worktree under `build/first`, outside CI |
 | `make corners`   | runs the corner study of the detector's schematic (every bench at the three corners, and the kernel, single, far, ratio and static benches at the crossings), outside CI |
+| `make shares`    | shifts each device of each block instance by its one-sigma threshold offset and writes its share of the kernel width and centre to `doc/shares.rst` and `doc/shares.csv`, outside CI |
 
 ## 2 Sign-off
 
