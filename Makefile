@@ -5,7 +5,7 @@
 PYTHON ?= python3
 BUILD  ?= build
 
-.PHONY: all install build cells check test signoff cellbench cellbench-first corners mc clean
+.PHONY: all install build cells check test signoff cellbench cellbench-first corners mc shares clean
 
 all: install build
 
@@ -144,6 +144,7 @@ $(addprefix ends-,$(END_BENCHES)): ends-%:
 
 # ==============================================================================
 # Monte Carlo outside CI
+# =======================================================================
 # ==============================================================================
 
 # N samples at tt in ranges of MC_RANGE, each range its own signoff sim with
@@ -170,6 +171,15 @@ $(addprefix mc-range-,$(MC_RANGES)): mc-range-%:
 	    --out $(BUILD)/mc/range_$* > $(BUILD)/mc/range_$*.txt 2>&1; echo "status = $$?" >> $(BUILD)/mc/range_$*.txt
 	@cat $(BUILD)/mc/range_$*.time >> $(BUILD)/mc/range_$*.txt
 	@head -1 $(BUILD)/mc/range_$*.txt
+=======
+# Mismatch shares of the kernel
+# ==============================================================================
+
+SHARES_JOBS ?= 4
+
+shares: build
+	PYTHONPATH=$(INILAY_ROOT) $(PYTHON) -m inilay.shares --corner tt --jobs $(SHARES_JOBS) --out $(BUILD)/shares \
+	    --csv doc/shares.csv --table doc/shares.rst --command "make shares"
 
 clean:
 	rm -rf $(BUILD)
