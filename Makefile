@@ -144,7 +144,6 @@ $(addprefix ends-,$(END_BENCHES)): ends-%:
 
 # ==============================================================================
 # Monte Carlo outside CI
-# =======================================================================
 # ==============================================================================
 
 # N samples at tt in ranges of MC_RANGE, each range its own signoff sim with
@@ -171,7 +170,8 @@ $(addprefix mc-range-,$(MC_RANGES)): mc-range-%:
 	    --out $(BUILD)/mc/range_$* > $(BUILD)/mc/range_$*.txt 2>&1; echo "status = $$?" >> $(BUILD)/mc/range_$*.txt
 	@cat $(BUILD)/mc/range_$*.time >> $(BUILD)/mc/range_$*.txt
 	@head -1 $(BUILD)/mc/range_$*.txt
-=======
+
+# ==============================================================================
 # Mismatch shares of the kernel
 # ==============================================================================
 

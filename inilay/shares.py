@@ -546,13 +546,8 @@ def nominal(out, corner):
     for path in (run / "run.sp", run / "cells.spice", folder / "spice" / ".spiceinit", run / "edges.txt"):
         if not path.is_file():
             raise ShareError(f"signoff left no {path}:\n{(done.stdout + done.stderr)[-2000:]}")
-    note = None
     if done.returncode != 0:
-        # The deck ran, so a failure of the bench's own post is reported, not fatal.
-        text = (done.stdout + done.stderr).strip()
-        if f"the post of bench {BENCH} exited" not in text:
-            raise ShareError(f"signoff failed:\n{text[-2000:]}")
-        note = text.splitlines()[0]
+        raise ShareError(f"signoff failed:\n{(done.stdout + done.stderr).strip()[-2000:]}")
     try:
         edges = waves.read_edges(run / "edges.txt", ["mc"])
     except waves.WaveError as error:
@@ -566,7 +561,6 @@ def nominal(out, corner):
         "userinit": folder / "spice",
         "edges":    {side: round(edges["mc", side] * 1e3) for side in waves.SIDES},
         "vdd":      float(vdd.group(1)),
-        "note":     note,
     }
 
 
@@ -894,8 +888,6 @@ def run(args):
                                   stdout=subprocess.PIPE, stderr=subprocess.PIPE)
 
     base = nominal(out, args.corner)
-    if base["note"]:
-        print(f"shares: signoff's own post failed, its deck is used: {base['note']}", file=sys.stderr)
     reference, count, cpu = simulate(out / "runs" / "nominal", base["deck"], base["cells"],
                                      around(base["edges"], 12), base, args.keep_waves)
     print(f"nominal            edges {reference['pos']} and {reference['neg']} ps ({count} probes)", flush=True)
