@@ -2,18 +2,20 @@
 # inilay/sizing.py   hand sizing of the coincidence detector
 # ==============================================================================
 
+import importlib.util
 import math
 import os
 import subprocess
 import sys
 import tempfile
+from collections import namedtuple
 from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 from scipy.integrate import solve_ivp
 from scipy.optimize import brentq, least_squares
 
-from inilay.blocks import dpi_synapse, lif_neuron
+from inilay.blocks import bias_slice, dpi_synapse, lif_neuron, pulse_gen
 from inilay import waves
 from inilay.rules import is_number
 
@@ -73,6 +75,8 @@ EKV = {
     "Mleak": dict(i_sq=1.3525e-07, vt0=0.8861, n=1.4388, sigma=-0.0138, lam=+0.3205),  # rms ln error 0.044
     "Mi1n":  dict(i_sq=1.4190e-06, vt0=0.6776, n=1.4079, sigma=-0.0266, lam=-0.5000),  # rms ln error 0.007
     "Mi1p":  dict(i_sq=4.0221e-07, vt0=0.6786, n=1.6001, sigma=-0.0554, lam=-0.3302),  # rms ln error 0.009
+    "Mtn":   dict(i_sq=3.4610e-07, vt0=0.6941, n=1.4507, sigma=+0.0361, lam=+0.2021),  # rms ln error 0.112
+    "Mtp":   dict(i_sq=1.7126e-07, vt0=0.7516, n=2.3270, sigma=+0.0966, lam=+0.6798),  # rms ln error 0.166
 }
 
 NODE_CAPS = {
@@ -103,7 +107,7 @@ TABLES = {
 # Cell facts
 # ------------------------------------------------------------------------------
 
-CELLS = {"dpi_synapse": dpi_synapse, "lif_neuron": lif_neuron}
+CELLS = {"dpi_synapse": dpi_synapse, "lif_neuron": lif_neuron, "pulse_gen": pulse_gen}
 OWNER = {
     "Mpre":  "dpi_synapse",
     "Mtau":  "dpi_synapse",
@@ -117,13 +121,15 @@ OWNER = {
     "Mleak": "lif_neuron",
     "Mi1n":  "lif_neuron",
     "Mi1p":  "lif_neuron",
+    "Mtn":   "pulse_gen",
+    "Mtp":   "pulse_gen",
 }
 
-# where each modelled device sits: one per synapse, once in the neuron, and
-# the bias replicas that set vw, vtau and vleak
+# where each modelled device sits: one per synapse, once in the neuron and
+# once in each pulse generator; the bias slice is read from its block
 SYNAPSE_DEVICES = ["Mpre", "Mtau", "Mcn", "Mcp", "Mhys", "Mdn", "Mdp", "Msyn", "Mw"]
 NEURON_DEVICES  = ["Mleak", "Mi1n", "Mi1p"]
-REPLICAS        = ["Mw", "Mtau", "Mleak"]
+TRIP_DEVICES    = ["Mtn", "Mtp"]
 NODES           = ["syn", "son", "sw", "x", "mem"]
 
 
@@ -203,8 +209,7 @@ def _softplus_sq(x):
     return s * s
 
 
-def _ekv(name, p, vg, vs, vd, vb, softplus_sq, absolute, shift=0.0):
-    kind, w, l = geometry(OWNER[name], name)
+def _ekv(kind, ratio, p, vg, vs, vd, vb, softplus_sq, absolute, shift=0.0):
     if kind.startswith("pfet"):
         vg, vs, vd = vb - vg, vb - vs, vb - vd
     else:
@@ -213,7 +218,7 @@ def _ekv(name, p, vg, vs, vd, vb, softplus_sq, absolute, shift=0.0):
     vp = (vg - p["vt0"] - shift + p["sigma"] * absolute(vds)) / p["n"]
     forward = softplus_sq((vp - vs) / (2 * U_T))
     reverse = softplus_sq((vp - vd) / (2 * U_T))
-    return p["i_sq"] * (w / l) * (forward - reverse) * (1 + p["lam"] * absolute(vds))
+    return p["i_sq"] * ratio * (forward - reverse) * (1 + p["lam"] * absolute(vds))
 
 
 def current(name, vg, vs, vd, vb, params=None, shift=0.0):
@@ -222,11 +227,17 @@ def current(name, vg, vs, vd, vb, params=None, shift=0.0):
     shift raises the magnitude of the threshold, so a positive shift weakens
     either kind of device.
     """
-    return _ekv(name, (params or EKV)[name], vg, vs, vd, vb, _softplus_sq, abs, shift)
+    kind, w, l = geometry(OWNER[name], name)
+    return _ekv(kind, w / l, (params or EKV)[name], vg, vs, vd, vb, _softplus_sq, abs, shift)
 
 
-def current_array(name, params, vg, vs, vd, vb):
-    return _ekv(name, params, vg, vs, vd, vb, lambda x: np.logaddexp(0, x) ** 2, np.abs)
+def finger_current(kind, w, l, params, vg, vs, vd, vb, shift=0.0):
+    """Channel current of one finger of w / l, with the constants of a fitted size."""
+    return _ekv(kind, w / l, params, vg, vs, vd, vb, _softplus_sq, abs, shift)
+
+
+def current_array(kind, ratio, params, vg, vs, vd, vb):
+    return _ekv(kind, ratio, params, vg, vs, vd, vb, lambda x: np.logaddexp(0, x) ** 2, np.abs)
 
 
 # ------------------------------------------------------------------------------
@@ -253,6 +264,25 @@ def kit_matching(path=None):
         if not (kind in found and found[kind] > 0):
             raise SizingError(f"{path}: no threshold matching constant for {kind}")
     return found
+
+
+def kit_mim_matching(path=None):
+    """Relative area matching constant of cap_mim_m3_1 in um."""
+    path = path or os.path.join(kit_root(), "libs.tech", "combined", "continuous",
+                                "models_global.spice")
+    if not os.path.isfile(path):
+        raise SizingError(f"{path}: no kit matching file")
+    found = []
+    for line in open(path):
+        fields = line.replace("+", " ").replace("=", " ").split()
+        if fields[:1] == ["sw_mm_cmim"]:
+            try:
+                found.append(float(fields[1]))
+            except (IndexError, ValueError):
+                raise SizingError(f"{path}: unparsed matching line {line.strip()!r}") from None
+    if len(found) != 1 or not found[0] > 0:
+        raise SizingError(f"{path}: {len(found)} MiM matching constants sw_mm_cmim, one positive expected")
+    return found[0]
 
 
 def sigma_vt(kind, w, l, matching):
@@ -552,7 +582,7 @@ def scaled(point, **factors):
     return out
 
 
-def report(point=None):
+def report(point=None, block=None):
     point = dict(WORKING if point is None else point)
     detector = Detector(point)
     q1, on = detector.single_spike()
@@ -624,37 +654,378 @@ def report(point=None):
     doubled = Detector(point, widths={"Mtau": 2.0})
     lines["tau_doubled_pair_fires"] = int(doubled.fires(0.0))
     lines["tau_doubled_edge_ns"] = doubled.edge() * 1e9
-    lines.update(matching_report(point, detector, edge, lines["dln_edge_dln_r"]))
+    lines.update(matching_report(point, detector, edge, lines["dln_edge_dln_r"], block))
     return lines
+
+
+# ------------------------------------------------------------------------------
+# Bias slice
+# ------------------------------------------------------------------------------
+
+# the benches' iref
+I_REF = 1e-6
+
+# EKV constants of one finger of each mirror size that the bias slice draws
+# or drew (ee9a125), and of the ramp source; refit with --fit.
+FINGER_EKV = {
+    ("nfet_01v8", 0.5, 2.0): dict(i_sq=2.6707e-07, vt0=0.5508, n=1.0220, sigma=+0.0107, lam=-0.0106),  # rms ln error 0.036
+    ("nfet_01v8", 1.0, 4.0): dict(i_sq=2.8924e-07, vt0=0.5450, n=1.0453, sigma=+0.0054, lam=-0.0227),  # rms ln error 0.028
+    ("pfet_01v8", 0.5, 0.5): dict(i_sq=1.2160e-07, vt0=0.8366, n=1.4266, sigma=-0.0056, lam=+0.2186),  # rms ln error 0.046
+    ("pfet_01v8", 0.5, 2.0): dict(i_sq=1.2504e-07, vt0=0.8930, n=1.2697, sigma=-0.0043, lam=+0.0753),  # rms ln error 0.020
+    ("pfet_01v8", 1.0, 4.0): dict(i_sq=1.2149e-07, vt0=0.9337, n=1.2801, sigma=-0.0030, lam=+0.0491),  # rms ln error 0.017
+    ("pfet_01v8", 1.5, 6.0): dict(i_sq=1.2007e-07, vt0=0.9640, n=1.2596, sigma=-0.0023, lam=+0.0362),  # rms ln error 0.014
+}
+
+# The vtau pair at vtau = VDD/2: d ln I_A / d ln I_tail for the tail on each
+# source, and I_A over the sa tail. The triode link Mg1, Mg2 passes a small
+# part of one tail's change to the other side.
+PAIR = {"sa": 0.8879, "sb": 0.1268, "share": 0.9864}
+
+# d ln t_p / d ln (C V_sw / I_p), the share of the pulse width set by the ramp;
+# the rest is the delay of the set and output gates. Refit with --fit.
+RAMP_SHARE = 0.633
+
+# Master diodes and their mirror outputs, found by net: iref feeds pm (the
+# weight line's pfet master), the leak, refractory and ramp lines and the
+# two tails of the vtau pair, whose A side feeds tp (the tau line's master).
+# The ramp line vp has its outputs in the pulse generators.
+MASTERS    = ("iref", "pm", "tp", "vp")
+PAIR_TAILS = ("sa", "sb")
+PAIR_DRAIN = "tp"
+PAIR_NETS  = ("sa", "sb", "sg", "vref", "tp")
+LINES      = {"vw": "i_w", "gtau": "i_tau", "vleak": "i_leak", "ramp": "i_p"}
+REPLICA_OF = {"vw": "Mw", "gtau": "Mtau", "vleak": "Mleak"}
+# the refractory line sets no charge
+OFF_PATH   = ("vrfr",)
+RAMP       = ("pulse_gen", "Mps")
+
+BiasDevice = namedtuple("BiasDevice", "name kind nets w l count")
+
+
+def bias_devices(block=None):
+    """The bias slice's MOS devices by name, as its block draws them, without decoupling."""
+    block = bias_slice if block is None else block
+    table = getattr(block, "DEVICES", None)
+    if not isinstance(table, (list, tuple)) or not table:
+        raise SizingError(f"bias slice {getattr(block, '__name__', block)!r} has no device table")
+    counts = getattr(block, "FINGERS", {})
+    found, names = {}, set()
+    for row in table:
+        if not (isinstance(row, (list, tuple)) and len(row) == 5):
+            raise SizingError(f"bias slice row {row!r} is not (name, kind, nets, w, l)")
+        name, kind, nets, w, l = row
+        if name in names:
+            raise SizingError(f"bias slice {name} is listed twice")
+        names.add(name)
+        if kind not in ("nfet_01v8", "pfet_01v8"):
+            raise SizingError(f"bias slice {name}: unknown kind {kind!r}")
+        if not (isinstance(nets, (list, tuple)) and len(nets) == 4 and all(isinstance(n, str) for n in nets)):
+            raise SizingError(f"bias slice {name}: nets {nets!r} are not drain, gate, source and bulk")
+        if not (is_number(w) and is_number(l) and w > 0 and l > 0):
+            raise SizingError(f"bias slice {name}: {w!r} / {l!r} um is not a device")
+        count = counts.get(name, 1)
+        if not (isinstance(count, int) and not isinstance(count, bool) and count >= 1):
+            raise SizingError(f"bias slice {name}: finger count {count!r} is not a whole number")
+        if nets[0] != nets[2]:
+            found[name] = BiasDevice(name, kind, tuple(nets), round(w / count, 3), l, count)
+    stray = sorted(set(counts) - names)
+    if stray:
+        raise SizingError(f"bias slice fingers name {', '.join(stray)}, which the device table lacks")
+    return found
+
+
+def load_block(path):
+    """A bias slice block module read from a file, such as an earlier commit's."""
+    if not os.path.isfile(path):
+        raise SizingError(f"{path}: no block file")
+    spec = importlib.util.spec_from_file_location(f"bias_slice_at_{abs(hash(os.path.abspath(path)))}", path)
+    module = importlib.util.module_from_spec(spec)
+    try:
+        spec.loader.exec_module(module)
+    except Exception as error:
+        raise SizingError(f"{path}: {type(error).__name__}: {error}") from None
+    return module
+
+
+def finger_params(kind, w, l, params=None):
+    params = FINGER_EKV if params is None else params
+    key = (kind, w, l)
+    if key not in params:
+        raise SizingError(f"no EKV constants for a {kind} finger of {w:g} / {l:g} um; run --fit")
+    return params[key]
+
+
+class BiasSlice:
+    """Mirrors and replicas of the bias slice at the currents that iref sets.
+
+    gain holds each mirror device's gm / I at its own current, and line_gains
+    a device's d ln I of every line per volt of threshold rise.
+    """
+
+    def __init__(self, block=None, i_ref=I_REF, params=None, pair=None):
+        if not (is_number(i_ref) and i_ref > 0):
+            raise SizingError(f"iref {i_ref!r} is not a positive number")
+        self.devices = bias_devices(block)
+        self.params = FINGER_EKV if params is None else params
+        self.pair = PAIR if pair is None else pair
+        for net in PAIR_TAILS:
+            if not is_number(self.pair.get(net)):
+                raise SizingError(f"no pair gain for the tail at {net}; run --fit")
+        if not (is_number(self.pair.get("share")) and self.pair["share"] > 0):
+            raise SizingError("no share of the vtau pair; run --fit")
+
+        self.masters, self.outputs, self.replicas = {}, {}, {}
+        for device in self.devices.values():
+            drain, gate = device.nets[:2]
+            if gate in MASTERS and drain == gate:
+                if gate in self.masters:
+                    raise SizingError(f"bias slice: {gate} has two diodes, {self.masters[gate].name} and {device.name}")
+                self.masters[gate] = device
+            elif gate in MASTERS:
+                self.outputs.setdefault(gate, []).append(device)
+            elif gate in REPLICA_OF:
+                self.replicas.setdefault(gate, []).append(device)
+        kind, _, l = geometry(*RAMP)
+        count, width = fingers(*RAMP)
+        self.ramp = BiasDevice(RAMP[1], kind, ("ramp", "vp", "vdd", "vdd"), width, l, count)
+        self.outputs.setdefault("vp", []).append(self.ramp)
+        for outputs in self.outputs.values():
+            outputs.sort(key=lambda d: d.name)
+
+        self.current, self.gain, self.rise = {}, {}, {}
+        self._solve("iref", i_ref)
+        unfed = sorted(net for net in self.masters if self.masters[net].name not in self.current)
+        if unfed:
+            raise SizingError(f"bias slice: no mirror feeds {', '.join(unfed)}")
+
+    # --------------------------------------------------------------- currents
+
+    def _rail(self, device):
+        return VDD if device.kind.startswith("pfet") else 0.0
+
+    def _gate(self, device, u):
+        return self._rail(device) + (-u if device.kind.startswith("pfet") else u)
+
+    def finger(self, device, u, shift=0.0):
+        """One finger's current with its gate and drain u from its rail."""
+        rail = self._rail(device)
+        v = self._gate(device, u)
+        return finger_current(device.kind, device.w, device.l,
+                              finger_params(device.kind, device.w, device.l, self.params),
+                              v, rail, v, rail, shift)
+
+    def diode(self, device, total, shift=0.0):
+        """Gate of a diode device carrying total, as its distance from the rail."""
+        return brentq(lambda u: device.count * self.finger(device, u, shift) - total, 0.0, VDD, xtol=1e-12)
+
+    def _solve(self, net, total):
+        if net not in self.masters:
+            raise SizingError(f"bias slice: no diode sets {net}")
+        master = self.masters[net]
+        if master.name in self.current:
+            raise SizingError(f"bias slice: {net} is fed twice, or through a loop")
+        u = self.diode(master, total)
+        self.current[master.name] = total
+        self.gain[master.name] = self._gm(master, u)
+        rise = self.diode(master, total, VT_STEP) - self.diode(master, total, -VT_STEP)
+        self.rise[master.name] = rise / (2 * VT_STEP)
+        for device in self.outputs.get(net, []):
+            if device.kind != master.kind:
+                raise SizingError(f"bias slice: {device.name} and its master {master.name} differ in kind")
+            self.current[device.name] = device.count * self.finger(device, u)
+            self.gain[device.name] = self._gm(device, u)
+        for drain in sorted({d.nets[0] for d in self.outputs.get(net, [])}):
+            if drain in self.masters:
+                self._solve(drain, self.node(drain))
+            elif drain == PAIR_TAILS[0]:
+                self._solve(PAIR_DRAIN, self.pair["share"] * self.node(drain))
+
+    def _gm(self, device, u):
+        up = self.finger(device, u, -VT_STEP)
+        down = self.finger(device, u, VT_STEP)
+        return math.log(up / down) / (2 * VT_STEP)
+
+    def node(self, net):
+        """Current that the mirror outputs drive into net."""
+        return sum(self.current[d.name] for outputs in self.outputs.values() for d in outputs if d.nets[0] == net)
+
+    # --------------------------------------------------------------- gains
+
+    def transfer(self, net):
+        """d ln of each line's current per d ln of the current into net."""
+        if net in LINES:
+            return {LINES[net]: 1.0}
+        if net in OFF_PATH:
+            return {}
+        if net in PAIR_TAILS:
+            return {line: self.pair[net] * value for line, value in self.transfer(PAIR_DRAIN).items()}
+        if net in self.masters:
+            master = self.masters[net]
+            total = {}
+            for device in self.outputs.get(net, []):
+                for line, value in self.output_transfer(device).items():
+                    total[line] = total.get(line, 0.0) + value * self.gain[device.name] / self.gain[master.name]
+            return total
+        raise SizingError(f"bias slice: net {net} leads to no bias line")
+
+    def output_transfer(self, device):
+        drain = device.nets[0]
+        share = self.current[device.name] / self.node(drain)
+        return {line: share * value for line, value in self.transfer(drain).items()}
+
+    def role(self, name):
+        if name not in self.devices:
+            raise SizingError(f"no device {name!r} in the bias slice")
+        device = self.devices[name]
+        if self.masters.get(device.nets[1]) is device:
+            return "master"
+        if device in self.outputs.get(device.nets[1], []):
+            return "output"
+        if device.nets[1] in self.replicas:
+            return "replica"
+        return "other"
+
+    def line_gains(self, name):
+        """d ln I of each line per volt of threshold rise on one mirror device."""
+        role = self.role(name)
+        device = self.devices[name]
+        if role == "output":
+            return {line: -self.gain[name] * value for line, value in self.output_transfer(device).items()}
+        if role == "master":
+            total = {}
+            for output in self.outputs.get(device.nets[1], []):
+                for line, value in self.output_transfer(output).items():
+                    total[line] = total.get(line, 0.0) + self.rise[name] * self.gain[output.name] * value
+            return total
+        raise SizingError(f"bias slice {name} is no mirror device")
+
+    def mirrors(self):
+        """Names of the mirror devices that move a line on the charge path."""
+        names = [name for name in self.devices if self.role(name) in ("master", "output")]
+        return [name for name in names if any(abs(v) > 0 for v in self.line_gains(name).values())]
+
+    # --------------------------------------------------------------- replicas
+
+    def stack(self, line):
+        """Levels of a line's replica from the line down to the rail."""
+        devices = self.replicas.get(line, [])
+        if not devices:
+            raise SizingError(f"bias slice: no replica on {line}")
+        by_drain = {}
+        for device in devices:
+            if device.nets[0] in by_drain:
+                raise SizingError(f"bias slice: {by_drain[device.nets[0]].name} and {device.name} "
+                                  f"of the {line} replica share a drain")
+            by_drain[device.nets[0]] = device
+        levels, net = [], line
+        while net in by_drain:
+            levels.append(by_drain.pop(net))
+            net = levels[-1].nets[2]
+        rail = "vdd" if levels and levels[0].kind.startswith("pfet") else "vss"
+        if by_drain or net != rail or len({d.kind for d in levels}) != 1:
+            raise SizingError(f"bias slice: the {line} replica is not one chain of "
+                              f"{', '.join(d.name for d in devices)} from {line} to {rail}")
+        return levels
+
+    def stack_gate(self, levels, params, total, shifts):
+        """Gate of a series replica carrying total, as its distance from the rail."""
+        ordered = list(zip(levels, shifts))[::-1]
+        first = levels[0]
+        rail = self._rail(first)
+
+        def volt(u):
+            return self._gate(first, u)
+
+        def level_current(device, u_gate, u_source, u_drain, shift):
+            return device.count * finger_current(device.kind, device.w, device.l, params,
+                                                 volt(u_gate), volt(u_source), volt(u_drain), rail, shift)
+
+        def excess(u_gate):
+            # drains from the rail up; the top one must sit at the gate
+            u_source = 0.0
+            for device, shift in ordered:
+                top = 2 * VDD
+                if level_current(device, u_gate, u_source, top, shift) < total:
+                    return top - u_gate
+                u_source = brentq(lambda x: level_current(device, u_gate, u_source, x, shift) - total,
+                                  u_source, top, xtol=1e-13)
+            return u_source - u_gate
+
+        return brentq(excess, 1e-3, VDD, xtol=1e-12)
+
+    def replica_rows(self, matching):
+        """Each replica device with the device it copies, its sigma and its weight in the line's level."""
+        rows = []
+        for line, name in REPLICA_OF.items():
+            levels = self.stack(line)
+            if levels[0].kind != geometry(OWNER[name], name)[0]:
+                raise SizingError(f"bias slice: the {line} replica is {levels[0].kind}, its {name} is not")
+            params = EKV[name]
+            total = self.node(line)
+            weights = []
+            for k in range(len(levels)):
+                up = [VT_STEP if j == k else 0.0 for j in range(len(levels))]
+                down = [-v for v in up]
+                weights.append((self.stack_gate(levels, params, total, up)
+                                - self.stack_gate(levels, params, total, down)) / (2 * VT_STEP))
+            for device, weight in zip(levels, weights):
+                sigma = sigma_vt(device.kind, device.w, device.l, matching) / math.sqrt(device.count)
+                rows.append((device.name, name, sigma, weight))
+        return rows
+
+    def sigma(self, name, matching):
+        device = self.ramp if name == self.ramp.name else self.devices.get(name)
+        if device is None:
+            raise SizingError(f"no device {name!r} in the bias slice")
+        return sigma_vt(device.kind, device.w, device.l, matching) / math.sqrt(device.count)
+
+
+def line_factors(gains, shift):
+    """Working point factors for the line gains of a threshold rise of shift V.
+
+    The pulse width goes as the inverse of the ramp current, over the share
+    of it that the ramp sets.
+    """
+    factors = {}
+    for line, gain in gains.items():
+        if line == "i_p":
+            factors["t_p"] = math.exp(-ramp_share() * gain * shift)
+        elif line in WORKING:
+            factors[line] = math.exp(gain * shift)
+        else:
+            raise SizingError(f"unknown bias line {line!r}")
+    return factors
+
+
+def ramp_share():
+    if not (is_number(RAMP_SHARE) and 0 < RAMP_SHARE <= 1):
+        raise SizingError(f"ramp share {RAMP_SHARE!r} is not in (0, 1]; run --fit")
+    return RAMP_SHARE
 
 
 # ------------------------------------------------------------------------------
 # Matching
 # ------------------------------------------------------------------------------
 
-# Each pulse generator's width is C_p * V_sw / I_p. Its ramp current,
-# capacitor and switching level are drawn with the pulse generator, so
-# their spread is a stated budget here, not a sum over devices.
-PULSE_SPREAD = 0.015
-
 TARGETS = {
     "r_share":        0.015,
     "width_spread":   0.10,
     "centre_sigma_s": 75e-12,
 }
+PULSE_STEP = 0.01
 
 
 def matched_devices():
-    """Every (site, device) on the charge path with its kind, finger size and finger count.
+    """Every (site, device) of the synapses and the neuron on the charge path.
 
-    A bias replica is one finger of the device it biases.
+    Each comes with its kind, finger width, length and finger count.
     """
     rows = []
-    for site, names in (("a", SYNAPSE_DEVICES), ("neuron", NEURON_DEVICES), ("bias", REPLICAS)):
+    for site, names in (("a", SYNAPSE_DEVICES), ("neuron", NEURON_DEVICES)):
         for name in names:
             kind, _, l = geometry(OWNER[name], name)
             count, width = fingers(OWNER[name], name)
-            rows.append((site, name, kind, width, l, 1 if site == "bias" else count))
+            rows.append((site, name, kind, width, l, count))
     return rows
 
 
@@ -663,36 +1034,122 @@ def edge_peaks(detector, edge):
     return detector.peak(edge), detector.peak(-edge)
 
 
-def matching_report(point, detector, edge, sensitivity):
-    """Each device's one-sigma share of r, of the width spread and of the centre."""
-    matching = kit_matching()
-    base_pos, base_neg = edge_peaks(detector, edge)
-    step = 20e-12
-    # peak falls as the separation grows; the slope is the same for both signs
-    slope = (detector.peak(edge + step) - detector.peak(edge - step)) / (2 * step)
-    if not slope < 0:
-        raise SizingError(f"peak does not fall with separation at the edge (slope {slope:g} per s)")
-    r0 = detector.single_spike()[0] / detector.q_th
-    width = 2 * edge
+class Shares:
+    """Changes of r, the kernel width and its centre, linear about the nominal edges."""
 
-    def shares(shifts=None, pulses=None, scale=1.0):
-        other = Detector(point, shifts=shifts, pulses=pulses)
-        pos, neg = edge_peaks(other, edge)
-        d_pos = -(pos - base_pos) / slope * scale
-        d_neg = -(neg - base_neg) / slope * scale
-        d_r = (other.single_spike()[0] / other.q_th - r0) / r0 * scale
-        return d_r, (d_pos + d_neg) / width, (d_pos - d_neg) / 2
+    def __init__(self, point=None, detector=None, edge=None):
+        self.point = dict(WORKING if point is None else point)
+        detector = Detector(self.point) if detector is None else detector
+        self.edge = detector.edge() if edge is None else edge
+        if not 0 < self.edge < math.inf:
+            raise SizingError(f"no kernel edge to share ({self.edge:g} s)")
+        self.base = edge_peaks(detector, self.edge)
+        step = 20e-12
+        # peak falls as the separation grows; the slope is the same for both signs
+        self.slope = (detector.peak(self.edge + step) - detector.peak(self.edge - step)) / (2 * step)
+        if not self.slope < 0:
+            raise SizingError(f"peak does not fall with separation at the edge (slope {self.slope:g} per s)")
+        self.r0 = detector.single_spike()[0] / detector.q_th
 
-    # each finger is its own draw, with the kit's small-geometry factors at its width
+    def of(self, shifts=None, pulses=None, factors=None, scale=1.0):
+        """d r / r, d width / width and d centre in s, times scale."""
+        other = Detector(scaled(self.point, **(factors or {})), shifts=shifts, pulses=pulses)
+        pos, neg = edge_peaks(other, self.edge)
+        d_pos = -(pos - self.base[0]) / self.slope * scale
+        d_neg = -(neg - self.base[1]) / self.slope * scale
+        d_r = (other.single_spike()[0] / other.q_th - self.r0) / self.r0 * scale
+        return d_r, (d_pos + d_neg) / (2 * self.edge), (d_pos - d_neg) / 2
+
+
+def mirror_row(shares, slice_, name, sigma):
+    """Budget row of one bias mirror device at a threshold sigma in V."""
+    if not (is_number(sigma) and sigma >= 0):
+        raise SizingError(f"{name}: sigma {sigma!r} is not a number of volts")
+    factors = line_factors(slice_.line_gains(name), VT_STEP)
+    return (f"{name}_bias", 1, sigma, *shares.of(factors=factors, scale=sigma / VT_STEP))
+
+
+def trip_level(shifts=None):
+    """Switching level of the pulse generator's trip inverter."""
+    shifts = shifts or {}
+    n, p = TRIP_DEVICES
+    return brentq(lambda v: current(n, v, 0.0, v, 0.0, shift=shifts.get(n, 0.0))
+                  - current(p, v, VDD, v, VDD, shift=shifts.get(p, 0.0)), 0.2, VDD - 0.2)
+
+
+def pulse_rows(slice_, matching, mim):
+    """Each pulse generator device on its width, with its sigma and d ln t_p per unit of it.
+
+    The ramp runs from ground to the switching level, so the pulse width
+    goes as C_p V_sw / I_p over the ramp share. C_p is taken as the whole
+    ramp node, which makes its row an upper bound.
+    """
+    share = ramp_share()
     rows = []
+    sigma = slice_.sigma(RAMP[1], matching)
+    rows.append((f"{RAMP[1]}_pulse_gen", sigma, sigma, share * slice_.gain[RAMP[1]]))
+    level = trip_level()
+    for name in TRIP_DEVICES:
+        kind, _, l = geometry(OWNER[name], name)
+        count, width = fingers(OWNER[name], name)
+        sigma = sigma_vt(kind, width, l, matching) / math.sqrt(count)
+        slope = (trip_level({name: VT_STEP}) - trip_level({name: -VT_STEP})) / (2 * VT_STEP)
+        rows.append((f"{name}_pulse_gen", sigma, sigma, share * slope / level))
+    w, l = device("pulse_gen", "Cp")[3:]
+    spread = mim / math.sqrt(w * l) * MIM_CA * w * l / mim_cap(w, l)
+    rows.append(("Cp_pulse_gen", None, spread, share))
+    return rows
+
+
+def matching_rows(shares, block=None, matching=None, mim=None):
+    """Budget rows of every modelled device, each with its group."""
+    matching = kit_matching() if matching is None else matching
+    mim = kit_mim_matching() if mim is None else mim
+    rows = []
+
+    # synapse and neuron; each finger is its own draw, with the kit's small-geometry factors at its width
     for site, name, kind, w, l, count in matched_devices():
         sigma = sigma_vt(kind, w, l, matching) / math.sqrt(count)
-        d_r, d_width, d_centre = shares(shifts={(site, name): VT_STEP}, scale=sigma / VT_STEP)
-        label = f"{name}_{'synapse' if site == 'a' else site}"
-        rows.append((label, 2 if site == "a" else 1, sigma, d_r, d_width, d_centre))
-    d_r, d_width, d_centre = shares(pulses={"a": 1 + PULSE_SPREAD})
-    rows.append(("pulse_gen", 2, None, d_r, d_width, d_centre))
-    return budget(rows, sensitivity)
+        group = "synapse" if site == "a" else site
+        row = (f"{name}_{group}", 2 if site == "a" else 1, sigma,
+               *shares.of(shifts={(site, name): VT_STEP}, scale=sigma / VT_STEP))
+        rows.append((group, row))
+
+    # bias replicas, each level as a shift of the one-finger replica
+    slice_ = BiasSlice(block)
+    for name, owner, sigma, weight in slice_.replica_rows(matching):
+        row = (f"{name}_bias", 1, sigma, *shares.of(shifts={("bias", owner): VT_STEP},
+                                                    scale=weight * sigma / VT_STEP))
+        rows.append(("bias_replicas", row))
+
+    # bias mirrors, through the lines they set; the diode that the ramp sources mirror is vp's replica
+    for name in slice_.mirrors():
+        gate = slice_.devices[name].nets[1]
+        group = "bias_replicas" if slice_.ramp in slice_.outputs.get(gate, []) else "bias_mirrors"
+        rows.append((group, mirror_row(shares, slice_, name, slice_.sigma(name, matching))))
+
+    # pulse generators, one at a time
+    for label, sigma, amount, per_unit in pulse_rows(slice_, matching, mim):
+        row = (label, 2, sigma, *shares.of(pulses={"a": math.exp(PULSE_STEP)},
+                                           scale=amount * per_unit / PULSE_STEP))
+        rows.append(("pulse_gen", row))
+    return rows
+
+
+def group_spreads(rows):
+    """Root-sum-square width share of each group, both copies of a per-synapse row counted."""
+    found = {}
+    for group, (_, count, _, _, d_width, _) in rows:
+        found[group] = found.get(group, 0.0) + count * d_width ** 2
+    return {f"mm_group_{group}_width_pct": math.sqrt(value) * 100 for group, value in found.items()}
+
+
+def matching_report(point, detector, edge, sensitivity, block=None):
+    """Each device's one-sigma share of r, of the width spread and of the centre."""
+    rows = matching_rows(Shares(point, detector, edge), block)
+    lines = budget([row for _, row in rows], sensitivity)
+    lines.update(group_spreads(rows))
+    return lines
 
 
 def budget(rows, sensitivity):
@@ -971,6 +1428,10 @@ FIT_CASES = {
                (1.8, 1.5), (1.8, 1.2), (1.8, 0.9)],                       (0.1e-6, 20e-6)),
     "Mi1n":  ([(0.0, "diode")],                                           (1e-6, 300e-6)),
     "Mi1p":  ([(1.8, "diode")],                                           (1e-6, 300e-6)),
+    "Mtn":   ([(0.0, "diode"), (0.0, 0.1), (0.0, 0.4), (0.0, 0.9),
+               (0.0, 1.4), (0.0, 1.8)],                                   (1e-9, 300e-6)),
+    "Mtp":   ([(1.8, "diode"), (1.8, 1.7), (1.8, 1.4), (1.8, 0.9),
+               (1.8, 0.4), (1.8, 0.0)],                                   (1e-9, 300e-6)),
 }
 
 # representative node voltages for the capacitance fit
@@ -981,32 +1442,34 @@ CAP_BIAS = {
 }
 
 
-def fit_deck(name):
-    """The device as drawn, its fingers in parallel, at each fit case."""
-    kind, w, l = geometry(OWNER[name], name)
-    count, _ = fingers(OWNER[name], name)
+def fit_lines(title, kind, cases, instance):
+    """ngspice DC deck of one device per fit case; instance(label, nets) gives its kit lines."""
     bulk = "vdd" if kind.startswith("pfet") else "0"
-    lines = [f"* ekv fit {name} {kind} {w:g}/{l:g} in {count}", f".lib {kit_lib()} {CORNER}",
-             f".temp {TEMP:g}", f"vdd vdd 0 {VDD}", "vg g 0 0.9"]
-    cases = FIT_CASES[name][0]
+    lines = [f"* {title}", f".lib {kit_lib()} {CORNER}", f".temp {TEMP:g}", f"vdd vdd 0 {VDD}", "vg g 0 0.9"]
     for k, (source, drain) in enumerate(cases):
         lines.append(f"vs{k} s{k} 0 {source}")
         if drain == "diode":
             lines.append(f"vd{k} g d{k} 0")
         else:
             lines.append(f"vd{k} d{k} 0 {drain}")
-        lines += instances(f"xm{k}", [f"d{k}", "g", f"s{k}", bulk], OWNER[name], name)
+        lines += instance(f"xm{k}", [f"d{k}", "g", f"s{k}", bulk])
     vectors = " ".join(f"i(vd{k})" for k in range(len(cases)))
     lines += [".control", "set wr_singlescale", "dc vg 0 1.8 0.005",
               f"wrdata {{work}}/fit.txt {vectors}", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def fit_device(name):
-    kind = geometry(OWNER[name], name)[0]
-    cases, (i_low, i_high) = FIT_CASES[name]
-    _, data = ngspice(fit_deck(name), ["fit.txt"])
-    table = data["fit.txt"]
+def fit_deck(name):
+    """The device as drawn, its fingers in parallel, at each fit case."""
+    kind, w, l = geometry(OWNER[name], name)
+    count, _ = fingers(OWNER[name], name)
+    return fit_lines(f"ekv fit {name} {kind} {w:g}/{l:g} in {count}", kind, FIT_CASES[name][0],
+                     lambda label, nets: instances(label, nets, OWNER[name], name))
+
+
+def fit_curves(kind, ratio, cases, limits, table):
+    """EKV constants of a device of w / l = ratio from the table of a fit deck."""
+    i_low, i_high = limits
     vg = table[:, 0]
     columns = []
     for k, (source, drain) in enumerate(cases):
@@ -1021,13 +1484,142 @@ def fit_device(name):
         return dict(i_sq=math.exp(x[0]), vt0=x[1], n=x[2], sigma=x[3], lam=x[4])
 
     def residual(x):
-        model = current_array(name, unpack(x), vg, vs, vd, vb)
+        model = current_array(kind, ratio, unpack(x), vg, vs, vd, vb)
         return np.log(np.maximum(model, 1e-30)) - np.log(i)
 
     start = [math.log(3e-7 if kind.startswith("nfet") else 6e-8), 0.5, 1.3, 0.02, 0.1]
     low, high = [-30, 0.0, 1.0, -0.2, -0.5], [0, 1.2, 3.0, 0.3, 2.0]
     fit = least_squares(residual, start, bounds=(low, high))
     return unpack(fit.x), float(np.sqrt(np.mean(fit.fun ** 2)))
+
+
+def fit_device(name):
+    kind, w, l = geometry(OWNER[name], name)
+    cases, limits = FIT_CASES[name]
+    _, data = ngspice(fit_deck(name), ["fit.txt"])
+    return fit_curves(kind, w / l, cases, limits, data["fit.txt"])
+
+
+# one finger of a bias mirror: diode and saturated cases over its current range
+FINGER_CASES = {
+    "nfet_01v8": ([(0.0, "diode"), (0.0, 0.3), (0.0, 0.9), (0.0, 1.8)], (5e-8, 20e-6)),
+    "pfet_01v8": ([(1.8, "diode"), (1.8, 1.5), (1.8, 0.9), (1.8, 0.0)], (5e-8, 20e-6)),
+}
+FIT_STEP = 0.02
+
+
+def fit_finger(key):
+    kind, w, l = key
+    cases, limits = FINGER_CASES[kind]
+    deck = fit_lines(f"ekv fit {kind} finger {w:g}/{l:g}", kind, cases,
+                     lambda label, nets: [f"{label} {' '.join(nets)} sky130_fd_pr__{kind} w={w:g} l={l:g}"])
+    _, data = ngspice(deck, ["fit.txt"])
+    return fit_curves(kind, w / l, cases, limits, data["fit.txt"])
+
+
+class _AnyParams(dict):
+    """Rough constants for any finger size, to find the devices before a fit."""
+
+    def __contains__(self, key):
+        return True
+
+    def __getitem__(self, key):
+        if key[0].startswith("pfet"):
+            return dict(i_sq=6e-8, vt0=0.75, n=1.4, sigma=0.0, lam=0.0)
+        return dict(i_sq=3e-7, vt0=0.5, n=1.3, sigma=0.0, lam=0.0)
+
+
+def finger_keys(block=None):
+    """Finger sizes of the bias slice's mirrors and of the ramp source, with those already fitted."""
+    slice_ = BiasSlice(block, params=_AnyParams(), pair={"sa": 1.0, "sb": 0.0, "share": 1.0})
+    keys = {(d.kind, d.w, d.l) for d in slice_.devices.values() if slice_.role(d.name) in ("master", "output")}
+    keys.add((slice_.ramp.kind, slice_.ramp.w, slice_.ramp.l))
+    return sorted(keys | set(FINGER_EKV))
+
+
+def bias_lines(device, nets):
+    return [f"x{device.name}_{k + 1} {' '.join(nets)} sky130_fd_pr__{device.kind} w={device.w:g} l={device.l:g}"
+            for k in range(device.count)]
+
+
+def pair_deck(block=None):
+    """The vtau pair and its vref stack from the block, its tails ideal, its A side into tp."""
+    slice_ = BiasSlice(block, params=_AnyParams(), pair={"sa": 1.0, "sb": 0.0, "share": 1.0})
+    tails = {net: slice_.node(net) for net in PAIR_TAILS}
+    lines = ["* vtau pair fit", f".lib {kit_lib()} {CORNER}", f".temp {TEMP:g}",
+             f"vdd vdd 0 {VDD}", f"vtau vtau 0 {VDD / 2:g}", "vss vss 0 0"]
+    for net, total in tails.items():
+        lines.append(f"it_{net} {net} vss {total:.6e}")
+    lines.append(f"vma {PAIR_DRAIN} {PAIR_DRAIN}_a 0")
+    kept = 0
+    for device in slice_.devices.values():
+        drain, gate = device.nets[:2]
+        if gate == "iref" or (gate == PAIR_DRAIN and drain != PAIR_DRAIN):
+            continue
+        if not set(device.nets) & set(PAIR_NETS):
+            continue
+        nets = list(device.nets)
+        if gate == "vtau":
+            nets[0] = f"{PAIR_DRAIN}_a"
+            kept += 1
+        lines += bias_lines(device, nets)
+    if kept != 1:
+        raise SizingError(f"bias slice: {kept} devices take vtau at the gate, 1 expected")
+    lines += [".control", "set wr_singlescale"]
+    for net, total in tails.items():
+        lines += [f"dc it_{net} {total * (1 - FIT_STEP):.6e} {total * (1 + FIT_STEP):.6e} {total * FIT_STEP / 4:.6e}",
+                  f"wrdata {{work}}/{net}.txt i(vma)"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n", tails
+
+
+def fit_pair(block=None):
+    deck, tails = pair_deck(block)
+    _, data = ngspice(deck, [f"{net}.txt" for net in tails])
+    found = {}
+    for net, total in tails.items():
+        table = data[f"{net}.txt"]
+        if table.ndim != 2 or table.shape[0] < 5:
+            raise SizingError(f"pair fit: table of the {net} tail has shape {table.shape}")
+        tail, side = table[:, 0], np.abs(table[:, 1])
+        found[net] = float(np.polyfit(np.log(tail), np.log(side), 1)[0])
+        if net == PAIR_TAILS[0]:
+            found["share"] = float(np.interp(total, tail, side) / total)
+    return found
+
+
+def ramp_deck(block=None):
+    """Both pulse generators on the bias slice's vp, one of them fired, at iref / (1 + step) and iref (1 + step)."""
+    block = bias_slice if block is None else block
+    low, high = I_REF / (1 + FIT_STEP), I_REF * (1 + FIT_STEP)
+    lines = ["* ramp share fit", f".lib {kit_lib()} {CORNER}", f".temp {TEMP:g}",
+             block.schematic(), pulse_gen.schematic(),
+             f".param ir={I_REF:g}", f"vdd vdd 0 {VDD}", f"iref vdd iref {{ir}}", f"vtau vtau 0 {VDD / 2:g}",
+             f"vrst rst 0 pwl(0 {VDD} 1n {VDD} 1.03n 0)",
+             f"vin in 0 pwl(0 0 3n 0 3.03n {VDD} 4n {VDD} 4.03n 0)",
+             "xbs iref vtau vw gtau vleak vrfr vp vdd 0 bias_slice",
+             "xpa in pa rst vp vdd 0 pulse_gen",
+             "xpb 0 pb rst vp vdd 0 pulse_gen",
+             ".control", "set num_threads=1"]
+    for label, value in (("low", low), ("high", high)):
+        lines += [f"alterparam ir = {value:.6e}", "reset", "tran 1p 6n",
+                  f"meas tran fall_{label} when v(pa)={VDD / 2:g} fall=1",
+                  f"meas tran rise_{label} when v(pa)={VDD / 2:g} rise=1",
+                  "destroy all"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n", low, high
+
+
+def fit_ramp(block=None):
+    """Ramp share of the pulse width, from its change with iref, which scales I_p."""
+    deck, low, high = ramp_deck(block)
+    stdout, _ = ngspice(deck)
+    found = measures(stdout, ["fall_low", "rise_low", "fall_high", "rise_high"])
+    t_low = found["rise_low"] - found["fall_low"]
+    t_high = found["rise_high"] - found["fall_high"]
+    if not (t_low > 0 and t_high > 0):
+        raise SizingError(f"ramp fit: pulse widths {t_low:g} s and {t_high:g} s")
+    return -math.log(t_high / t_low) / math.log(high / low), 0.5 * (t_low + t_high)
 
 
 def cap_deck(bias=None, nodes=None):
@@ -1081,13 +1673,17 @@ def fit_caps(bias=None, nodes=None):
     return caps
 
 
-def fit():
+def fit(block=None):
+    keys = finger_keys(block)
     with ThreadPoolExecutor(6) as pool:
         caps = pool.submit(fit_caps)
         kick = pool.submit(fit_kick)
+        pair = pool.submit(fit_pair, block)
+        ramp = pool.submit(fit_ramp, block)
         tables = {node: pool.map(lambda v, n=node: sum(fit_caps({n: v}, [n])[n].values()), levels)
                   for node, levels in LEVELS.items()}
         fits = list(pool.map(fit_device, OWNER))
+        finger_fits = list(pool.map(fit_finger, keys))
         caps = caps.result()
         tables = {node: list(values) for node, values in tables.items()}
     print("EKV = {")
@@ -1110,6 +1706,17 @@ def fit():
     for node, values in tables.items():
         print(f'    "{node}": [' + ", ".join(f"{c:.3e}" for c in values) + "],")
     print("}")
+    print()
+    print("FINGER_EKV = {")
+    for key, (p, rms) in zip(keys, finger_fits):
+        body = (f"dict(i_sq={p['i_sq']:.4e}, vt0={p['vt0']:.4f}, n={p['n']:.4f}, "
+                f"sigma={p['sigma']:+.4f}, lam={p['lam']:+.4f}),")
+        print(f'    ("{key[0]}", {key[1]}, {key[2]}): {body}  # rms ln error {rms:.3f}')
+    print("}")
+    print()
+    print("PAIR = {" + ", ".join(f'"{k}": {v:.4f}' for k, v in pair.result().items()) + "}")
+    print()
+    print(f"RAMP_SHARE = {ramp.result()[0]:.3f}")
 
 
 def working_point(text):
@@ -1131,8 +1738,14 @@ def working_point(text):
 
 
 def main(argv):
+    block = None
+    if "--bias" in argv:
+        index = argv.index("--bias")
+        if index + 1 >= len(argv):
+            raise SizingError("--bias needs the path of a bias slice block")
+        block = load_block(argv[index + 1])
     if "--fit" in argv:
-        fit()
+        fit(block)
         return
     point = None
     if "--point" in argv:
@@ -1140,7 +1753,7 @@ def main(argv):
         if index + 1 >= len(argv):
             raise SizingError("--point needs NAME=VALUE,...")
         point = working_point(argv[index + 1])
-    lines = corner_report(point) if "--corners" in argv else report(point)
+    lines = corner_report(point) if "--corners" in argv else report(point, block)
     for name, value in lines.items():
         if isinstance(value, str):
             print(f"{name} = {value}")

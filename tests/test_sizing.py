@@ -7,12 +7,13 @@ import os
 import string
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
 
 from inilay import sizing, waves
-from inilay.blocks import dpi_synapse, lif_neuron
+from inilay.blocks import bias_slice, dpi_synapse, lif_neuron
 
 BENCH       = Path(__file__).parent / "cases" / "sizing_pair.sp"
 CELL_BENCH  = Path(__file__).parent.parent / "benches" / "cellpair.spice"
@@ -435,3 +436,213 @@ def test_point_option_changes_only_named_entries():
 def test_bad_point_option_raises(text, message):
     with pytest.raises(sizing.SizingError, match=message):
         sizing.working_point(text)
+
+
+# ------------------------------------------------------------------------------
+# Bias slice and pulse generator rows
+# ------------------------------------------------------------------------------
+
+OLD_BIAS = CASES / "bias_slice_ee9a125.py"
+KIT      = {"nfet_01v8": 3.356e-3, "pfet_01v8": 5.856e-3}
+
+
+@pytest.fixture(scope="module")
+def shares():
+    return sizing.Shares()
+
+
+def block_with(change=None, drop=(), fingers=None, devices=None):
+    """The present bias slice with rows changed by name, dropped, or a device table of its own."""
+    rows = []
+    for row in devices if devices is not None else bias_slice.DEVICES:
+        if row[0] in drop:
+            continue
+        rows.append((change or {}).get(row[0], row))
+    counts = bias_slice.FINGERS if fingers is None else fingers
+    return SimpleNamespace(DEVICES=rows, FINGERS={name: count for name, count in counts.items() if name not in drop})
+
+
+def test_bias_slice_reads_either_block():
+    new = sizing.BiasSlice()
+    old = sizing.BiasSlice(sizing.load_block(str(OLD_BIAS)))
+    assert new.devices["Mref"][3:] == (1.0, 4.0, 4)
+    assert old.devices["Mref"][3:] == (0.5, 2.0, 4)
+    assert [d.name for d in new.stack("vw")] == ["Mbw1", "Mbw2"]
+    assert [d.name for d in old.stack("vw")] == ["Mbw"]
+    assert [d.name for d in new.stack("gtau")] == ["Mbt1", "Mbt2"]
+    assert set(new.mirrors()) == {"Mref", "Mnm", "Mpm", "Mpw", "Mnl", "Mnp1", "Mnp2", "Mbp",
+                                  "Mt1", "Mt2", "Mpt", "Mpu"}
+    assert set(old.mirrors()) == {"Mref", "Mnm", "Mpm", "Mpw", "Mnl", "Mnp", "Mbp",
+                                  "Mt1", "Mt2", "Mpt", "Mpu"}
+    # lines from iref at 1 uA: 7/4 into vw, 5/4 into vleak, 3 into vp and 60 uA of ramp current
+    for slice_ in (new, old):
+        assert slice_.node("vw") == pytest.approx(1.75e-6, rel=1e-3)
+        assert slice_.node("vleak") == pytest.approx(1.25e-6, rel=1e-3)
+        assert slice_.node("vp") == pytest.approx(3e-6, rel=1e-3)
+        assert slice_.node("ramp") == pytest.approx(60e-6, rel=1e-3)
+    # the split ramp mirror sets the same line as the old one
+    assert new.line_gains("Mnp1")["i_p"] + new.line_gains("Mnp2")["i_p"] == pytest.approx(
+        old.line_gains("Mnp")["i_p"], rel=0.02)
+
+
+@pytest.mark.parametrize("name, line, sign", [
+    ("Mnm", "i_w", -1), ("Mpm", "i_w", +1), ("Mpw", "i_w", -1), ("Mnl", "i_leak", -1),
+    ("Mnp1", "i_p", -1), ("Mbp", "i_p", +1), ("Mt1", "i_tau", -1), ("Mpt", "i_tau", +1),
+])
+def test_mirror_moves_its_own_line(name, line, sign):
+    gains = sizing.BiasSlice().line_gains(name)
+    assert set(gains) == {line}
+    assert gains[line] * sign > 5
+
+
+def test_master_moves_every_line():
+    gains = sizing.BiasSlice().line_gains("Mref")
+    assert set(gains) == {"i_w", "i_tau", "i_leak", "i_p"}
+    assert all(gain > 5 for gain in gains.values())
+
+
+def test_mirror_share_rises_with_sigma_just_past_the_target(shares):
+    slice_ = sizing.BiasSlice()
+    sigma = slice_.sigma("Mnm", KIT)
+    low = sizing.mirror_row(shares, slice_, "Mnm", sigma)
+    high = sizing.mirror_row(shares, slice_, "Mnm", 2 * sigma)
+    assert abs(high[4]) > abs(low[4]) > 0
+
+    # the sigma at which Mnm alone takes the whole width target
+    limit = sigma * sizing.TARGETS["width_spread"] / abs(low[4])
+    for factor, meets in ((0.999, 1), (1.001, 0)):
+        row = sizing.mirror_row(shares, slice_, "Mnm", factor * limit)
+        assert sizing.budget([row], 1000.0)["mm_meets_width_spread"] == meets
+
+
+def test_mirror_share_by_hand(shares):
+    # Mpw: seven pfet fingers of 1.5 / 6 um, each at 7/4 uA / 7 = 0.25 uA with |V_GS| near 1.15 V
+    p = sizing.FINGER_EKV[("pfet_01v8", 1.5, 6.0)]
+    root = math.sqrt(0.25e-6 / (p["i_sq"] * 0.25 * (1 + p["lam"] * 1.15)))
+    x = math.log(math.expm1(root))
+    gm_over_i = 1 / (1 + math.exp(-x)) / (p["n"] * sizing.U_T * root)
+    assert gm_over_i == pytest.approx(10.2, rel=0.02)
+
+    # 5.856 mV um / sqrt(9 um2) / sqrt(7) = 0.738 mV, and I_w falls as Mpw weakens
+    sigma = 5.856e-3 / 3 / math.sqrt(7)
+    slice_ = sizing.BiasSlice()
+    assert slice_.sigma("Mpw", KIT) == pytest.approx(sigma, rel=1e-3)
+    d_ln_iw = -gm_over_i * sigma
+
+    # the width's own sensitivity to I_w
+    step = 0.01
+    per_ln_iw = shares.of(factors={"i_w": math.exp(step)})[1] / step
+    row = sizing.mirror_row(shares, slice_, "Mpw", sigma)
+    assert row[4] == pytest.approx(per_ln_iw * d_ln_iw, rel=0.05)
+    assert row[4] < 0
+
+
+@pytest.mark.parametrize("flip", [False, True])
+def test_rows_in_either_order_sum_the_same(flip):
+    rows = [row("Mnm_bias", 0.01, d_width=-0.12, count=1), row("Mpm_bias", 0.005, d_width=0.086, count=1),
+            row("Mw_synapse", 0.006, d_width=0.014, d_centre=1e-12)]
+    lines = sizing.budget(rows[::-1] if flip else rows, 4.8)
+    assert lines["mm_width_spread"] == pytest.approx(math.sqrt(0.12 ** 2 + 0.086 ** 2 + 2 * 0.014 ** 2))
+    assert lines["mm_worst_r_device"] == "Mnm_bias"
+
+
+def test_bias_slice_does_not_hang_on_device_order():
+    forward = sizing.BiasSlice()
+    backward = sizing.BiasSlice(block_with(devices=bias_slice.DEVICES[::-1]))
+    assert sorted(forward.mirrors()) == sorted(backward.mirrors())
+    for name in forward.mirrors():
+        assert backward.line_gains(name) == pytest.approx(forward.line_gains(name))
+    rows = {name: (sigma, weight) for name, _, sigma, weight in forward.replica_rows(KIT)}
+    for name, _, sigma, weight in backward.replica_rows(KIT):
+        assert (sigma, weight) == pytest.approx(rows.pop(name))
+    assert not rows
+
+
+def test_series_replica_weights_share_the_line():
+    rows = {name: (sigma, weight) for name, _, sigma, weight in sizing.BiasSlice().replica_rows(KIT)}
+    for top, bottom in (("Mbw1", "Mbw2"), ("Mbt1", "Mbt2"), ("Mbl1", "Mbl2")):
+        # the saturated top level carries more of the line than the triode one below it
+        assert rows[top][1] > rows[bottom][1] > 0
+        assert rows[top][1] + rows[bottom][1] == pytest.approx(1.0, abs=0.05)
+    # two fingers in parallel at each level: sigma of one finger over sqrt(2)
+    assert rows["Mbw1"][0] == pytest.approx(sizing.sigma_vt("nfet_01v8", 0.5, 3.0, KIT) / math.sqrt(2))
+
+
+def test_unknown_bias_device_raises():
+    slice_ = sizing.BiasSlice()
+    with pytest.raises(sizing.SizingError, match="no device 'Mnone' in the bias slice"):
+        slice_.line_gains("Mnone")
+    with pytest.raises(sizing.SizingError, match="Mda is no mirror device"):
+        slice_.line_gains("Mda")
+    with pytest.raises(sizing.SizingError, match="no device 'Mnone' in the bias slice"):
+        slice_.sigma("Mnone", KIT)
+
+
+MREF = bias_slice.DEVICES[0]
+
+
+@pytest.mark.parametrize("block, message", [
+    (block_with({"Mref": ("Mref", "nfet_01v8", ("iref", "iref", "vss", "vss"), -4.0, 4.0)}), "is not a device"),
+    (block_with({"Mref": ("Mref", "nfet_01v8", ("iref", "iref", "vss", "vss"), float("nan"), 4.0)}),
+     "is not a device"),
+    (block_with({"Mref": ("Mref", "nfet_01v8", ("iref", "iref", "vss"), 4.0, 4.0)}), "are not drain"),
+    (block_with({"Mref": ("Mref", "nfet_typo", ("iref", "iref", "vss", "vss"), 4.0, 4.0)}), "unknown kind"),
+    (block_with({"Mref": ("Mref", "nfet_01v8", ("iref", "iref", "vss", "vss"), 4.0)}), "is not \\(name"),
+    (block_with(fingers={**bias_slice.FINGERS, "Mref": 2.5}), "not a whole number"),
+    (block_with(fingers={**bias_slice.FINGERS, "Mnone": 2}), "which the device table lacks"),
+    (block_with(devices=[*bias_slice.DEVICES, MREF]), "listed twice"),
+    (block_with(drop=("Mref",)), "no diode sets iref"),
+    (block_with(drop=("Mnm",)), "no mirror feeds pm"),
+    (block_with({"Mbw2": ("Mbw2", "nfet_01v8", ("bw", "vw", "bx", "vss"), 1.0, 3.0)}), "not one chain"),
+    (block_with({"Mnl": ("Mnl", "nfet_01v8", ("vlk", "iref", "vss", "vss"), 5.0, 4.0)}), "leads to no bias line"),
+    (block_with({"Mpw": ("Mpw", "pfet_01v8", ("vw", "pm", "vdd", "vdd"), 10.5, 5.0)}), "no EKV constants"),
+    (SimpleNamespace(FINGERS={}), "no device table"),
+])
+def test_garbled_bias_slice_raises(block, message):
+    with pytest.raises(sizing.SizingError, match=message):
+        slice_ = sizing.BiasSlice(block)
+        for name in slice_.mirrors():
+            slice_.line_gains(name)
+        slice_.replica_rows(KIT)
+
+
+def test_block_file_must_load(tmp_path):
+    with pytest.raises(sizing.SizingError, match="no block file"):
+        sizing.load_block(str(tmp_path / "none.py"))
+    garbled = tmp_path / "garbled.py"
+    garbled.write_text("DEVICES = [\n")
+    with pytest.raises(sizing.SizingError, match="SyntaxError"):
+        sizing.load_block(str(garbled))
+
+
+def test_missing_fits_raise(monkeypatch):
+    with pytest.raises(sizing.SizingError, match="tail at sb"):
+        sizing.BiasSlice(pair={"sa": 0.9, "share": 1.0})
+    with pytest.raises(sizing.SizingError, match="unknown bias line"):
+        sizing.line_factors({"i_rfr": 10.0}, 1e-3)
+    monkeypatch.setattr(sizing, "RAMP_SHARE", None)
+    with pytest.raises(sizing.SizingError, match="ramp share"):
+        sizing.line_factors({"i_p": 10.0}, 1e-3)
+    monkeypatch.setattr(sizing, "RAMP_SHARE", 1.01)
+    with pytest.raises(sizing.SizingError, match="ramp share"):
+        sizing.ramp_share()
+
+
+def test_pulse_rows_follow_the_ramp():
+    slice_ = sizing.BiasSlice()
+    rows = {label: (sigma, amount, per_unit)
+            for label, sigma, amount, per_unit in sizing.pulse_rows(slice_, KIT, 4.7e-3)}
+    assert set(rows) == {"Mps_pulse_gen", "Mtn_pulse_gen", "Mtp_pulse_gen", "Cp_pulse_gen"}
+    # a weaker source or a higher switching level lengthens the pulse
+    assert rows["Mps_pulse_gen"][2] == pytest.approx(sizing.RAMP_SHARE * slice_.gain["Mps"])
+    assert rows["Mtn_pulse_gen"][2] > 0 > rows["Mtp_pulse_gen"][2]
+    # 4.7e-3 / 1.5 um over the area's part of the 1.5 x 1.5 um plate
+    assert rows["Cp_pulse_gen"][1] == pytest.approx(4.7e-3 / 1.5 * 2.25 / 2.7225, rel=1e-3)
+
+
+def test_kit_mim_matching():
+    assert sizing.kit_mim_matching() == pytest.approx(4.7e-3)
+    with pytest.raises(sizing.SizingError, match="unparsed"):
+        sizing.kit_mim_matching(CASES / "matching_cmim_garbled.spice")
+    with pytest.raises(sizing.SizingError, match="sw_mm_cmim"):
+        sizing.kit_mim_matching(CASES / "matching_no_pfet.spice")
