@@ -721,7 +721,7 @@ with the card's small-geometry factors, 5.856 mV um for pfet_01v8). The
 leak and the trip inverter move the edges without moving r, so they are
 held to the r that would move the edges as far. The largest shares are
 given below. A per-synapse device counts twice in the sums, and each pulse
-generator is given a 1.5 % spread of its width.
+generator is given a 1.5 % spread of its width (until 44546b6, see below).
 
 .. list-table::
    :header-rows: 1
@@ -780,6 +780,123 @@ within a factor of 2. The centre sigma of 30 samples is itself uncertain by
 about 13 % at one sigma, and the run also holds the mismatch of the devices
 that the model leaves out and of the extracted comparator, whose delay
 depends more on Mcn and Mcp.
+
+Since 44546b6 the model reads the bias slice from its block, the present
+one or an earlier one (``--bias PATH``), and gives each mirror and replica
+on the charge path its own row. The threshold of a mirror device moves its
+current by its gm / I at its operating current for 1 uA of iref, from EKV
+constants fitted to one finger of its size. The change goes down its line to
+I_w, I_tau, I_leak or the ramp current, and Mref moves all four. A DC fit
+gives the vtau pair's A side 0.89 of a change of the sa tail and 0.13 of the
+sb tail. The two levels of a series replica share the line's level by
+weights from the EKV stack, 0.68 for the saturated top of the vw replica and
+0.31 for the bottom in triode. The refractory mirrors and their replica set
+no charge and have no row. The stated 1.5 % of each pulse generator is
+replaced by rows for its ramp source Mps, its capacitor Cp and its trip
+inverter Mtn, Mtp. The pulse width is taken as C_p V_sw / I_p over the 0.63
+of it that the ramp sets, from a transient with iref moved by 2 %. Cp is
+taken as the whole ramp node, so its row is an upper bound.
+
+At 44546b6, ``python3 -m inilay.sizing`` gives a width spread of 0.103 and a
+centre sigma of 10.3 ps for the present slice, against 0.0986 in the
+30-sample mismatch run of the resized schematic. With ``--bias
+tests/cases/bias_slice_ee9a125.py``, the slice before 6f6c0b2, it gives
+0.227 against 0.245 in the 30-sample run of those cells. Each command took
+about 135 s of CPU time. The worst share of r is now Mnm's, 1.02 % (2.59 %
+in the earlier slice). The table below gives the model's group shares beside
+the simulated one-sigma shares of the earlier slice (Simulated mismatch
+shares of the kernel, section 2), for one instance of each block, in % of
+the kernel width.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 30 14 14 14
+
+   * - Block
+     - Group
+     - Simulated, earlier slice
+     - Model, earlier slice
+     - Model, present slice
+   * - Pulse generator
+     - ramp source Mps
+     - 0.145
+     - 0.100
+     - 0.100
+   * - Pulse generator
+     - ramp capacitor Cp
+     - 0.000
+     - 0.016
+     - 0.016
+   * - Pulse generator
+     - trip inverter Mtn, Mtp
+     - 0.338
+     - 0.085
+     - 0.085
+   * - Pulse generator
+     - other devices
+     - 0.160
+     - 
+     - 
+   * - Pulse generator
+     - total
+     - 0.401
+     - 0.133
+     - 0.133
+   * - Synapse
+     - total
+     - 1.883
+     - 1.706
+     - 1.706
+   * - Neuron
+     - trip inverter Mi1n, Mi1p
+     - 1.815
+     - 2.208
+     - 2.208
+   * - Neuron
+     - leak Mleak
+     - 2.222
+     - 2.586
+     - 2.586
+   * - Neuron
+     - other devices
+     - 0.703
+     - 
+     - 
+   * - Bias slice
+     - replicas
+     - 8.617
+     - 9.301
+     - 5.230
+   * - Bias slice
+     - mirrors
+     - 19.536
+     - 20.340
+     - 7.858
+   * - Bias slice
+     - vtau pair and vref
+     - 0.952
+     - 
+     - 
+   * - Bias slice
+     - total
+     - 21.373
+     - 22.366
+     - 9.439
+   * - Detector
+     - all devices
+     - 21.748
+     - 22.75
+     - 10.32
+
+The model still underrates the pulse generator, whose trip inverter it
+holds to its static switching level. In a transient of the pulse generator
+on the bias slice (a scratch deck, not in the repository), Mtn one sigma
+weaker lengthens the pulse by 2.3 %, where the model gives 0.8 %. The static
+level leaves out the inverter's delay, which Mtn also sets. The model also leaves
+out the vtau pair and vref, the neuron's other devices and the MiM
+capacitors Csyn and Cmem, together about 1.2 % of the width in the study.
+It overrates the leak line (Mnl 7.3 % against 5.9 %, the vleak replica
+6.0 % against 5.1 %) and the neuron's trip inverter.
 
 8 Cell bench
 ============
