@@ -1714,7 +1714,8 @@ def fit(block=None):
         print(f'    ("{key[0]}", {key[1]}, {key[2]}): {body}  # rms ln error {rms:.3f}')
     print("}")
     print()
-    print("PAIR = {" + ", ".join(f'"{k}": {v:.4f}' for k, v in pair.result().items()) + "}")
+    pair = pair.result()
+    print("PAIR = {" + ", ".join(f'"{k}": {pair[k]:.4f}' for k in (*PAIR_TAILS, "share")) + "}")
     print()
     print(f"RAMP_SHARE = {ramp.result()[0]:.3f}")
 

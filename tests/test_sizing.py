@@ -546,7 +546,7 @@ def test_rows_in_either_order_sum_the_same(flip):
     assert lines["mm_worst_r_device"] == "Mnm_bias"
 
 
-def test_bias_slice_does_not_hang_on_device_order():
+def test_bias_slice_is_the_same_in_either_device_order():
     forward = sizing.BiasSlice()
     backward = sizing.BiasSlice(block_with(devices=bias_slice.DEVICES[::-1]))
     assert sorted(forward.mirrors()) == sorted(backward.mirrors())
