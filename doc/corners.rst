@@ -386,6 +386,11 @@ load (the pulsegen bench, in ``make corners``).
 The pulse width does not follow the input's width, and the 50 ps runts of
 the single bench are ignored at every corner.
 
+The bench was run again on the resized bias slice of d4ad10f (``signoff sim
+signoff/coincidence.toml pulsegen --corner tt,ss_hot,ff_cold --schematic
+-j 2`` at 4c13e1c), and every row above came out within 1 ps of the figures
+given, so the table stands.
+
 The last two rows come from a rerun of the bench with its low-time search in
 ``benches/low_time.ctl``, made by ``signoff sim signoff/coincidence.toml
 pulsegen --corner tt,ss_hot,ff_cold --schematic -j 3`` at de5a466 in 3 min
@@ -403,3 +408,67 @@ therefore start a short second pulse.
 The datasheet's least low time of 0.5 ns gives a full second pulse at the
 three corners. The margin is least at ss_hot, where the least low time is
 0.453 ns and the pulse after 0.5 ns is 5.5 % shorter than T_p.
+
+6 Monte Carlo
+=============
+
+The mc bench finds both kernel edges of each fixed-seed mismatch sample at
+tt to 10 ps, with the kit's mismatch models. Signoff runs 30 samples, and
+``make mc N=200`` runs 200 in eight seed ranges of 25. Each sample keeps one
+draw for all its probes (``doc/design_review.rst``, section 11). The figures
+below come from the schematic.
+
+.. list-table:: Kernel over mismatch at tt
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Figure
+     - 30 samples, ad80d00
+     - 30 samples, 6f6c0b2
+     - 200 samples, d4ad10f
+   * - centre sigma (ps)
+     - 11.1
+     - 9.8
+     - 11.0
+   * - greatest absolute centre (ps)
+     - 30.8
+     - 23.9
+     - 30.8
+   * - least edge (ns)
+     - 0.568
+     - 0.780
+     - 0.719
+   * - greatest edge (ns)
+     - 1.689
+     - 1.184
+     - 1.334
+   * - mean width (ns)
+     - 2.099
+     - 1.961
+     - 2.025
+   * - width spread (sigma over mean)
+     - **0.245**
+     - 0.0986
+     - **0.102**
+
+The first column is the bias slice as it was, the others the resized one
+(mirror fingers of 1.0 / 4 um, the weight line's pfet master of 1.5 / 6 um,
+and the vw and vleak replicas as two parallel pairs in series). The 30 and
+200-sample runs of the resized slice share seeds 1 to 25. Every row of the
+specification is met in each run. The width spread meets the stretch row's
+0.15, and the 0.10 target over the 30 samples that signoff runs, but over
+200 samples it is 0.102, 2 % above the target. ``make mc N=200`` took
+7451 CPU-seconds and 35 minutes on five cores.
+
+The device shares behind the resizing were simulated by ``make shares``,
+which shifts each device of each block instance alone by its one-sigma
+threshold offset and finds both edges again to 1 ps. Before the resizing
+the bias slice's mirrors took 19.5 % of the width and its one-finger
+replicas 8.6 %, against 2.95 % for the neuron, 1.9 % for each synapse and
+0.4 % for each pulse generator, a sum of 0.2175. The tables are in
+``doc/shares_before.rst`` and ``doc/shares.rst``. The sizing model now has
+rows for every mirror and replica of the bias slice and for the pulse
+generator's ramp, and sums to 0.2275 before the resizing and 0.1032 after it
+(``python3 -m inilay.sizing`` at 44546b6), against the Monte Carlo runs'
+0.245 and 0.0986.
+

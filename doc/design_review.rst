@@ -1200,8 +1200,14 @@ signoff/coincidence.toml mc --corner tt --schematic``.
      - The bias slice's nfet mirrors and the tau pfet mirror are drawn at
        1.0 / 4 um a finger, the pfet master of the weight line at
        1.5 / 6 um, and the vw and vleak replicas as two parallel pairs in
-       series. The width spread is 0.0986 over the same 30 seeds.
-     - ``doc/shares.rst``, the mc bench in ``signoff run``
+       series. The width spread is 0.0986 over the same 30 seeds and 0.102
+       over 200 samples (``make mc N=200`` on the cells of d4ad10f), 2 %
+       above the 0.10 target. The sizing model has rows for every mirror
+       and replica of the bias slice and for the pulse generator's ramp,
+       and sums to 0.2275 and 0.1032 before and after the resizing
+       (44546b6), against the runs' 0.245 and 0.0986.
+     - ``doc/shares_before.rst``, ``doc/shares.rst``, the mc bench in
+       ``signoff run``, ``tests/test_sizing.py``
    * - M6
      - With the larger mirrors the bias lines need about 1 us after the
        supply ramp, so near pairs after the 500 ns rst of the start-up
