@@ -61,8 +61,9 @@ BLOCKS = {
 # degeneration and the vref stack set k. Decoupling devices are found by
 # their shorted channel, not by name.
 BIAS_GROUPS = {
-    "replicas":           ["Mbw", "Mbt1", "Mbt2", "Mbl", "Mbf", "Mbp"],
-    "mirrors":            ["Mref", "Mnm", "Mpm", "Mpw", "Mnl", "Mnf", "Mnp", "Mt1", "Mt2", "Mpt", "Mpu"],
+    "replicas":           ["Mbw", "Mbw1", "Mbw2", "Mbt1", "Mbt2", "Mbl", "Mbl1", "Mbl2", "Mbf", "Mbp"],
+    "mirrors":            ["Mref", "Mnm", "Mpm", "Mpw", "Mnl", "Mnf", "Mnf1", "Mnf2", "Mnp", "Mnp1", "Mnp2",
+                           "Mt1", "Mt2", "Mpt", "Mpu"],
     "vtau pair and vref": ["Mda", "Mdb", "Mg1", "Mg2", "Mv1", "Mv2"],
 }
 PULSE_GROUPS = {
@@ -79,32 +80,30 @@ REST       = "rest"
 
 GROUP_ORDER = [*BIAS_GROUPS, *PULSE_GROUPS, *NEURON_GROUPS, REST, DECOUPLING]
 
-# The sizing model's rows for one instance, each (model label, copies that
-# the model sums over); a group's model share is their root-sum-square.
-MODEL_DEVICES = {
-    **{("XSA", name): [(f"{name}_synapse", 2)] for name in sizing.SYNAPSE_DEVICES},
-    **{("XSB", name): [(f"{name}_synapse", 2)] for name in sizing.SYNAPSE_DEVICES},
-    **{("XN", name): [(f"{name}_neuron", 1)] for name in sizing.NEURON_DEVICES},
-    ("XBS", "Mbw"): [("Mw_bias", 1)],
-    ("XBS", "Mbl"): [("Mleak_bias", 1)],
-}
-GTAU_REPLICA = "gtau replica Mbt1, Mbt2"
-MODEL_SET    = "replicas of vw, gtau, vleak"
-SUBGROUPS    = {("XBS", "replicas"): {GTAU_REPLICA: ["Mbt1", "Mbt2"], MODEL_SET: ["Mbw", "Mbt1", "Mbt2", "Mbl"]}}
-REPLICAS     = [("Mw_bias", 1), ("Mtau_bias", 1), ("Mleak_bias", 1)]
-MODEL_GROUPS = {
-    ("XPA", "total"):                    [("pulse_gen", 2)],
-    ("XPB", "total"):                    [("pulse_gen", 2)],
-    ("XSA", "total"):                    [(f"{name}_synapse", 2) for name in sizing.SYNAPSE_DEVICES],
-    ("XSB", "total"):                    [(f"{name}_synapse", 2) for name in sizing.SYNAPSE_DEVICES],
-    ("XN", "trip inverter Mi1n, Mi1p"):  [("Mi1n_neuron", 1), ("Mi1p_neuron", 1)],
-    ("XN", "leak Mleak"):                [("Mleak_neuron", 1)],
-    ("XN", "total"):                     [(f"{name}_neuron", 1) for name in sizing.NEURON_DEVICES],
-    ("XBS", "replicas"):                 REPLICAS,
-    ("XBS", GTAU_REPLICA):               [("Mtau_bias", 1)],
-    ("XBS", MODEL_SET):                  REPLICAS,
-    ("XBS", "total"):                    REPLICAS,
-}
+# The sizing model's row of one device, as (model label, copies that the
+# model sums over): per synapse and per pulse generator it sums both copies,
+# and it labels the bias slice's devices by their own names. A group's model
+# share is the root-sum-square of its devices' rows.
+PULSE_MODELLED = ["Mps", "Mtn", "Mtp", "Cp"]
+GTAU_REPLICA   = "gtau replica Mbt1, Mbt2"
+VW_VLEAK       = "replicas of vw and vleak"
+SUBGROUPS      = {("XBS", "replicas"): {GTAU_REPLICA: ["Mbt1", "Mbt2"],
+                                        VW_VLEAK: ["Mbw", "Mbw1", "Mbw2", "Mbl", "Mbl1", "Mbl2"]}}
+
+
+def model_rows(model, instance, name):
+    """The model's rows for one device of one instance, None where the model has none."""
+    if instance in ("XSA", "XSB") and name in sizing.SYNAPSE_DEVICES:
+        label, copies = f"{name}_synapse", 2
+    elif instance == "XN" and name in sizing.NEURON_DEVICES:
+        label, copies = f"{name}_neuron", 1
+    elif instance in ("XPA", "XPB") and name in PULSE_MODELLED:
+        label, copies = f"{name}_pulse_gen", 2
+    elif instance == "XBS":
+        label, copies = f"{name}_bias", 1
+    else:
+        return None
+    return [(label, copies)] if f"mm_{label}_width_pct" in model else None
 
 
 class ShareError(ValueError):
@@ -622,7 +621,7 @@ def read_model(text):
             found[name] = float(value)
         except ValueError:
             raise ShareError(f"sizing output line {number}: {value!r} is not a number") from None
-    for name in ("mm_width_spread", "mm_centre_sigma_ps", "mm_pulse_gen_width_pct"):
+    for name in ("mm_width_spread", "mm_centre_sigma_ps"):
         if name not in found:
             raise ShareError(f"sizing output has no {name}")
     return found
@@ -685,20 +684,20 @@ def summarize(results, rows, nominal_edges, model):
             "d_neg_ps":    d_neg,
             "d_width_pct": (d_pos + d_neg) / width * 100,
             "d_centre_ps": (d_pos - d_neg) / 2,
-            "model":       model_share(model, MODEL_DEVICES.get((instance, name))),
+            "model":       model_share(model, model_rows(model, instance, name)),
         })
 
     groups_out = []
 
     def add(instance, label, members):
+        rows = [row for member in members for row in model_rows(model, instance, member["device"]) or []]
         groups_out.append({
             "instance":  instance,
             "group":     label,
             "devices":   len(members),
             "width_pct": rss(row["d_width_pct"] for row in members),
             "centre_ps": rss(row["d_centre_ps"] for row in members),
-            "model":     model_share(model, MODEL_GROUPS.get((instance, label))
-                                     or (MODEL_DEVICES.get((instance, label)) if len(members) == 1 else None)),
+            "model":     model_share(model, rows),
         })
 
     def order(group):
@@ -718,9 +717,7 @@ def summarize(results, rows, nominal_edges, model):
                     add(instance, label, part)
         add(instance, "total", members)
 
-    modelled = [row for row in devices_out
-                if row["model"] or row["instance"] in ("XPA", "XPB")
-                or row["instance"] == "XBS" and row["device"] in ("Mbt1", "Mbt2")]
+    modelled = [row for row in devices_out if row["model"]]
     totals = {
         "width_spread":       rss(row["d_width_pct"] for row in devices_out) / 100,
         "centre_sigma_ps":    rss(row["d_centre_ps"] for row in devices_out),
@@ -827,10 +824,9 @@ def write_rst(path, command, corner, nominal_edges, devices_out, groups_out, tot
         "of edge_pos less edge_neg.",
         "",
         "The sizing model's shares stand beside the simulated ones where the model has the device. The "
-        "model sums a synapse device over both synapses, and the pulse generator's stated 1.5 % over both "
-        "generators, so its figure is divided by sqrt(2) for one instance. Its only bias devices are the "
-        "replicas of vw, gtau and vleak, and its gtau replica is one 0.5 / 4 device where the bias slice "
-        "stacks two.",
+        "model sums a synapse or pulse generator device over both copies, so its figure is divided by "
+        "sqrt(2) for one instance. It has every mirror and replica of the bias slice but the refractory "
+        "line's, and of the pulse generator only the ramp current source, capacitor and trip inverter.",
         "",
         f"The ngspice runs took {cpu:.0f} s of CPU time.",
         "",
