@@ -465,7 +465,8 @@ which shifts each device of each block instance alone by its one-sigma
 threshold offset and finds both edges again to 1 ps. Before the resizing
 the bias slice's mirrors took 19.5 % of the width and its one-finger
 replicas 8.6 %, against 2.95 % for the neuron, 1.9 % for each synapse and
-0.4 % for each pulse generator, a sum of 0.2175. The tables are in
+0.4 % for each pulse generator, a sum of 0.2175. After it the mirrors
+take 7.5 % and the replicas 4.9 %, a sum of 0.0982. The tables are in
 ``doc/shares_before.rst`` and ``doc/shares.rst``. The sizing model now has
 rows for every mirror and replica of the bias slice and for the pulse
 generator's ramp, and sums to 0.2275 before the resizing and 0.1032 after it

@@ -898,6 +898,14 @@ capacitors Csyn and Cmem, together about 1.2 % of the width in the study.
 It overrates the leak line (Mnl 7.3 % against 5.9 %, the vleak replica
 6.0 % against 5.1 %) and the neuron's trip inverter.
 
+The same simulation of the present slice (``make shares`` at 090e467 on the
+cells of d4ad10f, the tables of ``doc/shares.rst``) gives 0.398 % for each
+pulse generator, 1.789 % for each synapse, 2.813 % for the neuron, and
+4.937 %, 7.522 % and 0.944 % for the bias slice's replicas, mirrors and
+vtau pair, 9.822 % in all against the model's 10.32 %. The mirrors and the
+replicas are still the largest groups, and the model's split agrees with
+the simulated one within 10 % for both.
+
 8 Cell bench
 ============
 
