@@ -388,7 +388,7 @@ the single bench are ignored at every corner.
 
 The bench was run again on the resized bias slice of d4ad10f (``signoff sim
 signoff/coincidence.toml pulsegen --corner tt,ss_hot,ff_cold --schematic
--j 2`` at 4c13e1c), and every row above came out within 1 ps of the figures
+-j 2`` at beb5507), and every row above came out within 1 ps of the figures
 given, so the table stands.
 
 The last two rows come from a rerun of the bench with its low-time search in
