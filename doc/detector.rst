@@ -95,13 +95,17 @@ because the ramp starts at the set and the pulse at the latch.
 3 Bias slice
 ============
 
-The bias slice sinks ``iref`` in a four-finger nfet diode (Mref, 2 / 2). The
-pfet master (Mpm) is four pfet fingers fed one ``iref``. Every finger of a
-feeder mirror is a 0.5 / 2 unit of its master, so every feeder current is a
-whole number of quarters of ``iref``. Each
-line ends in a diode that is one finger of the mirror it biases in the other
+The bias slice sinks ``iref`` in a four-finger nfet diode (Mref, 1.0 / 4 a
+finger). The pfet master (Mpm) is four pfet fingers of 1.5 / 6 fed one
+``iref``. Every finger of a feeder mirror is a unit of its master, so every
+feeder current is a whole number of quarters of ``iref``. Each line ends in
+a diode with the W / L of one finger of the device it biases in the other
 cells, so the cell's device carries the feeder current times its finger
-count at the same current density.
+count at the same current density. The vw and vleak diodes are two parallel
+pairs of such fingers in series, which keeps the W / L and halves the
+threshold spread. The mirrors and these diodes were drawn this large for
+the kernel width spread (``doc/corners.rst``, section 6); the bias lines
+then settle within 1 us of the supply ramp.
 
 .. list-table:: Bias lines
    :header-rows: 1
@@ -114,7 +118,7 @@ count at the same current density.
      - Current in the cell
    * - vw
      - Mw, 6 x 0.5 / 3
-     - Mbw, 0.5 / 3
+     - Mbw1, Mbw2 in series, 2 x 0.5 / 3 each
      - 7 pfet units, 7/4 iref
      - I_w = 10.5 iref
    * - gtau
@@ -124,7 +128,7 @@ count at the same current density.
      - I_tau = 12 k iref
    * - vleak
      - Mleak, 6 x 0.5 / 1.8
-     - Mbl, 0.5 / 1.8
+     - Mbl1, Mbl2 in series, 2 x 0.5 / 1.8 each
      - 5 nfet units, 5/4 iref
      - I_leak = 7.5 iref
    * - vrfr
@@ -138,7 +142,7 @@ count at the same current density.
      - 12 nfet units, 3 iref
      - I_p = 60 iref
 
-The vtau pair (Mda, Mdb, 4 / 2 each) has a tail of ``iref`` at each source,
+The vtau pair (Mda, Mdb, 4 / 2 each) has a tail of ``iref`` at each source (Mt1, Mt2),
 and two triode nfets in series (Mg1, Mg2, 0.42 / 10 each, gates at VDD)
 degenerate it. Mda's gate is ``vtau`` and Mdb's is the replica level
 ``vref``, half the supply from two stacked nfet diodes (Mv1 0.42 / 8 below,
