@@ -151,28 +151,10 @@ DECK_FIGURES = ["edge_pos_ns", "edge_neg_ns", "probes"]
 POST_FIGURES = ["centre_ps", "width_ns", "sim_s_per_probe"]
 
 
-def logged(path, names):
-    """Each name printed exactly once in a log as 'name = number'."""
-    path = Path(path)
-    if not path.is_file():
-        raise waves.WaveError(f"{path}: no such log")
-    found = {name: [] for name in names}
-    for line in path.read_text(errors="replace").splitlines():
-        match = re.fullmatch(r"\s*(\w+)\s*=\s*(.*?)\s*", line)
-        if match and match[1] in found:
-            found[match[1]].append(match[2])
-    values = {}
-    for name, texts in found.items():
-        if len(texts) != 1:
-            raise waves.WaveError(f"{path}: {name} printed {len(texts)} times, once expected")
-        values[name] = waves.number(texts[0], f"{path}: {name}")
-    return values
-
-
 def run_figures(folder):
     """Figures of one run of the deck, from its own log and its post script's."""
     folder = Path(folder)
-    return logged(folder / "run.log", DECK_FIGURES) | logged(folder / "post.log", POST_FIGURES)
+    return waves.logged(folder / "run.log", DECK_FIGURES) | waves.logged(folder / "post.log", POST_FIGURES)
 
 
 def run_record(path):

@@ -142,24 +142,6 @@ def main():
 FIGURES = ["kernel_centre_ps", "kernel_centre_abs_ps", "edge_min_ns", "edge_max_ns", "kernel_width_ns"]
 
 
-def sample_figures(path):
-    """The figures that one sample's post script printed, each exactly once."""
-    path = Path(path)
-    if not path.is_file():
-        raise waves.WaveError(f"{path}: no such log")
-    found = {name: [] for name in FIGURES}
-    for line in path.read_text(errors="replace").splitlines():
-        match = re.fullmatch(r"\s*(\w+)\s*=\s*(.*?)\s*", line)
-        if match and match[1] in found:
-            found[match[1]].append(match[2])
-    values = {}
-    for name, texts in found.items():
-        if len(texts) != 1:
-            raise waves.WaveError(f"{path}: {name} printed {len(texts)} times, once expected")
-        values[name] = waves.number(texts[0], f"{path}: {name}")
-    return values
-
-
 def collect(folders):
     """Figures of every sample under the run folders, keyed by (folder, sample number)."""
     samples = {}
@@ -171,7 +153,7 @@ def collect(folders):
             match = re.fullmatch(r"tt_sample_(\d+)", run.name)
             if not match:
                 raise waves.WaveError(f"{run}: not a sample of the mc bench at tt")
-            samples[folder.name, int(match[1])] = sample_figures(run / "post.log")
+            samples[folder.name, int(match[1])] = waves.logged(run / "post.log", FIGURES)
     return samples
 
 

@@ -99,6 +99,24 @@ def stamps(path, count):
         raise WaveError(f"{path}: unparsed stamp in {' '.join(fields)!r}") from None
 
 
+def logged(path, names):
+    """Each name printed exactly once in a log as 'name = number'."""
+    path = Path(path)
+    if not path.is_file():
+        raise WaveError(f"{path}: no such log")
+    found = {name: [] for name in names}
+    for line in path.read_text(errors="replace").splitlines():
+        match = re.fullmatch(r"\s*(\w+)\s*=\s*(.*?)\s*", line)
+        if match and match[1] in found:
+            found[match[1]].append(match[2])
+    values = {}
+    for name, texts in found.items():
+        if len(texts) != 1:
+            raise WaveError(f"{path}: {name} printed {len(texts)} times, once expected")
+        values[name] = number(texts[0], f"{path}: {name}")
+    return values
+
+
 # ------------------------------------------------------------------------------
 # Pulses
 # ------------------------------------------------------------------------------

@@ -367,7 +367,7 @@ def write_run(folder, edge_pos, edge_neg, probes=23):
 
 
 def test_log_figures_are_read():
-    found = celledge.logged(CASES / "celledge_run_log.txt", ["edge_pos_ns", "probes"])
+    found = waves.logged(CASES / "celledge_run_log.txt", ["edge_pos_ns", "probes"])
     assert found == {"edge_pos_ns": 1.4912109375, "probes": 23.0}
 
 
@@ -382,7 +382,7 @@ def test_bad_log_fails(tmp_path, old, new, message):
     assert old in text
     (tmp_path / "run.log").write_text(text.replace(old, new, 1))
     with pytest.raises(WaveError, match=message):
-        celledge.logged(tmp_path / "run.log", ["edge_pos_ns", "edge_neg_ns", "probes"])
+        waves.logged(tmp_path / "run.log", ["edge_pos_ns", "edge_neg_ns", "probes"])
 
 
 def test_missing_log_fails(tmp_path):
