@@ -12,8 +12,6 @@ from pathlib import Path
 from inilay import waves
 
 SIDES    = waves.SIDES
-EDGE_MIN = 0.5
-EDGE_MAX = 4.0
 COLUMNS  = ["v(out)", "v(pa)", "v(pb)"]
 
 # the fields of waves.Probe that waves.bracket reads
@@ -88,15 +86,6 @@ def wave_name(side, separation, fired):
 # Figures
 # ------------------------------------------------------------------------------
 
-def limits(side, value):
-    """The limit that one edge crosses, as a figure name, or None inside 0.5 to 4 ns."""
-    if value < EDGE_MIN:
-        return f"edge_{side}_below_min"
-    if value > EDGE_MAX:
-        return f"edge_{side}_above_max"
-    return None
-
-
 def figures(edge_pos, edge_neg):
     return {
         "centre_ps":   (edge_pos - edge_neg) / 2 * 1e3,
@@ -134,7 +123,7 @@ def main():
     for name, value in figures(edges["pos"], edges["neg"]).items():
         print(f"{name} = {value:.4f}")
     for side, value in edges.items():
-        if crossed := limits(side, value):
+        if crossed := waves.crossed_limit(side, value):
             print(f"{crossed} = 1")
 
     # simulation time
@@ -205,7 +194,7 @@ def spread(values):
 
 
 def outside(runs):
-    return sum(limits(side, values[f"edge_{side}_ns"]) is not None for values in runs.values() for side in SIDES)
+    return sum(waves.crossed_limit(side, values[f"edge_{side}_ns"]) is not None for values in runs.values() for side in SIDES)
 
 
 def mismatch(runs):

@@ -14,8 +14,6 @@ from inilay import waves
 
 ROLE        = "mc"
 REPEAT      = "repeat"
-EDGE_MIN    = 0.5
-EDGE_MAX    = 4.0
 LEVELS      = ["vw", "gtau", "vleak", "vrfr", "vp", "mem"]
 LEVEL_TOL   = 1e-6
 REPEAT_TOL  = 1e-3
@@ -86,19 +84,10 @@ def check_same_die(first_wave, repeat_wave, levels):
 # Figures
 # ------------------------------------------------------------------------------
 
-def crossed(side, edge):
-    """The limit that one edge crosses, as a figure name, or None inside 0.5 to 4 ns."""
-    if edge < EDGE_MIN:
-        return f"edge_{side}_below_min"
-    if edge > EDGE_MAX:
-        return f"edge_{side}_above_max"
-    return None
-
-
 def figures(edge_pos, edge_neg, fires_at_zero):
     """Centre in ps (positive when the edge with A leading is the wider), edges and width in ns."""
     centre = (edge_pos - edge_neg) / 2 * 1e3
-    if not fires_at_zero or max(edge_pos, edge_neg) > EDGE_MAX:
+    if not fires_at_zero or max(edge_pos, edge_neg) > waves.EDGE_MAX:
         centre = NO_CENTRE_PS
     return {
         "kernel_centre_ps":     centre,
@@ -127,7 +116,7 @@ def main():
     for name, value in figures(edges["pos"], edges["neg"], first.count > 0).items():
         print(f"{name} = {value:.4f}")
     for side in waves.SIDES:
-        if limit := crossed(side, edges[side]):
+        if limit := waves.crossed_limit(side, edges[side]):
             print(f"{limit} = 1")
     print(f"repeat_mv = {worst * 1e3:.4f}")
 

@@ -29,8 +29,6 @@ STEP_PS    = 1
 MARGIN_PS  = 8
 BOUND_PS   = 16000
 JOBS       = 4
-REST_LOW   = 0.1
-REST_HIGH  = 0.9
 
 KINDS = {
     "sky130_fd_pr__nfet_01v8":    "nfet_01v8",
@@ -331,26 +329,19 @@ def patch(text, instance, name, amount, top=TOP):
 def kit_mim_matching(root=None):
     """Relative MiM matching constant (per um) if the kit's cap_mim_m3_1 draws a mismatch, else None."""
     folder = Path(root or os.path.join(sizing.kit_root(), "libs.tech", "combined", "continuous"))
-    models, constants = folder / "models_capacitors.spice", folder / "models_global.spice"
-    for path in (models, constants):
-        if not path.is_file():
-            raise ShareError(f"{path}: no kit file")
+    models = folder / "models_capacitors.spice"
+    if not models.is_file():
+        raise ShareError(f"{models}: no kit file")
     card = re.search(r"(?ms)^\.subckt\s+sky130_fd_pr__cap_mim_m3_1\b(.*?)^\.ends", models.read_text())
     if not card:
         raise ShareError(f"{models}: no cap_mim_m3_1 card")
     if not re.search(r"MC_MM_SWITCH\s*\*\s*AGAUSS\([^)]*\)\s*\*\s*sw_mm_cmim\s*/\s*sqrt\(wc\*lc\*mult\)",
                      card.group(1)):
         return None
-    found = re.findall(r"(?m)^\+?\s*sw_mm_cmim\s*=\s*(\S+)", constants.read_text())
-    if len(found) != 1:
-        raise ShareError(f"{constants}: {len(found)} values of sw_mm_cmim, 1 expected")
     try:
-        value = float(found[0])
-    except ValueError:
-        raise ShareError(f"{constants}: unparsed sw_mm_cmim {found[0]!r}") from None
-    if not value > 0:
-        raise ShareError(f"{constants}: sw_mm_cmim {value} is not positive")
-    return value
+        return sizing.kit_mim_matching(str(folder / "models_global.spice"))
+    except sizing.SizingError as error:
+        raise ShareError(str(error)) from None
 
 
 # ------------------------------------------------------------------------------
@@ -475,25 +466,6 @@ def read_brackets(path, step=STEP_PS):
     return found
 
 
-def check_wave(folder, probe, vdd):
-    """One probe's wave: span, inputs, a rest start, a recount of its spikes and a settled membrane."""
-    name = f"wave_{probe.index}.txt"
-    wave = waves.read(Path(folder) / name, waves.PAIR_COLUMNS)
-    t = wave["time"]
-    waves.check_span(name, t, waves.PROBE_FIRST + abs(probe.separation) * 1e-9 + waves.PROBE_TAIL)
-    waves.check_inputs(name, wave, probe.separation, vdd, probe.width_a, probe.width_b)
-    # pa and pb are active low, so they rest high
-    for column, level, low in (("v(out)", REST_LOW, True), ("v(xdut.pa)", REST_HIGH, False),
-                               ("v(xdut.pb)", REST_HIGH, False)):
-        start = wave[column][0]
-        if (start > level * vdd) if low else (start < level * vdd):
-            raise waves.WaveError(f"{name}: {column} starts at {start:.4f} V, not at rest")
-    least, most = waves.spike_count_range(t, wave["v(out)"], vdd)
-    if not least <= probe.count <= most:
-        raise waves.WaveError(f"{name}: the deck counted {probe.count} spikes, the recount {least} to {most}")
-    waves.check_settled(name, t, wave["v(xdut.mem)"], waves.PROBE_FIRST + abs(probe.separation) * 1e-9)
-
-
 def read_run(folder, vdd, step=STEP_PS, keep_waves=False):
     """Both edges of one run in whole ps, held against its probe record, then against its waves."""
     folder = Path(folder)
@@ -517,7 +489,7 @@ def read_run(folder, vdd, step=STEP_PS, keep_waves=False):
                                  f"the deck wrote {brackets[side][0]} to {brackets[side][1]} ps")
             edges[side] = brackets[side][1]
         for probe in probes:
-            check_wave(folder, probe, vdd)
+            waves.check_probe(folder, probe, vdd)
     except (waves.WaveError, ShareError) as error:
         raise ShareError(f"{folder}: {error}") from None
     if not keep_waves:

@@ -217,6 +217,8 @@ PROBE_TAIL    = 5e-9
 MEM_SETTLED   = 1e-9
 MEM_RECOVERY  = 0.5
 RESOLUTION    = 0.010
+EDGE_MIN      = 0.5
+EDGE_MAX      = 4.0
 BOUND         = 16.0
 VTAU_TOL      = 1e-6
 PAIR_COLUMNS  = ["v(out)", "v(ina)", "v(inb)", "v(xdut.mem)", "v(vtau)", "v(xdut.pa)", "v(xdut.pb)"]
@@ -319,6 +321,15 @@ def bracket(probes, sign):
     if low is not None and high is not None and low > high:
         raise WaveError(f"fires at {low:g} ns beyond a silent probe at {high:g} ns")
     return low, high
+
+
+def crossed_limit(side, edge):
+    """The edge row's limit that one edge (ns) crosses, as a figure name, or None inside 0.5 to 4 ns."""
+    if edge < EDGE_MIN:
+        return f"edge_{side}_below_min"
+    if edge > EDGE_MAX:
+        return f"edge_{side}_above_max"
+    return None
 
 
 def kernel_edge(low, high):

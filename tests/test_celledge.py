@@ -340,7 +340,7 @@ def test_bad_pulse_record_fails(tmp_path, text, message):
     (4.001, "edge_pos_above_max"),
 ])
 def test_limit_labels(value, crossed):
-    assert celledge.limits("pos", value) == crossed
+    assert waves.crossed_limit("pos", value) == crossed
 
 
 @pytest.mark.parametrize("edge_pos, edge_neg, centre", [(1.6, 1.4, 100.0), (1.4, 1.6, -100.0)])

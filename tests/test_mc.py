@@ -43,7 +43,7 @@ def test_edges_in_both_orders(pos, neg):
 @pytest.mark.parametrize("edge, limit", [
     (0.49, "edge_pos_below_min"), (0.51, None), (3.99, None), (4.01, "edge_pos_above_max")])
 def test_limit_crossed_just_past_each_end(edge, limit):
-    assert mc.crossed("pos", edge) == limit
+    assert waves.crossed_limit("pos", edge) == limit
 
 
 @pytest.mark.parametrize("pos, fires_at_zero, centred", [
