@@ -10,12 +10,14 @@ The parts that exist now are listed below.
 |-------------------------------|------------------------------------------------|
 | primitives `mos`, `ring` (with tap strips), `capmim` | GDS, SPICE subcircuit, pins |
 | blocks `dpi_synapse`, `lif_neuron`, `pulse_gen`, `bias_slice` | GDS and pins in `build/gds/`, SPICE subcircuit in `cells/` (the one netlist, which LVS reads); clean in DRC, LVS and extraction |
+| block `delay_tap`             | SPICE subcircuit in `cells/`; its layout waits for the dense block builder |
 | detector `coincidence`        | SPICE subcircuit in `cells/` from the four blocks; no layout yet |
 | hand sizing (`inilay/sizing.py`)   | working point, window of r, edge sensitivities, matching budget, the synapse alone at three corners (`--corners`) |
 | cell bench (`benches/cellbench.sp`, `benches/celledge.sp`) | pair probes and bisected kernel edges of both blocks with ideal bias, and a 30-sample mismatch run |
 | detector benches (`benches/kernel.sp` and the rest) | one bench for each row of the specification but the Monte Carlo rows and area, run by `signoff run` on the schematic until the detector is laid out |
+| delay tap bench (`benches/delaytap.sp`) | delay of both edges, output width and edges of one tap inside a line, run by `signoff sim` only, as no row reads it |
 
-The delay tap, the detector's layout and its Monte Carlo bench, the
+The delay tap's layout, the detector's layout and its Monte Carlo bench, the
 primitives `mirror`, `pair`, `rpoly` and `pnp`, LEF abstracts and the command
 line are not written yet. `signoff/pending` lists every open item. The
 pulse generator and bias slice are described in `doc/detector.rst`, and
