@@ -51,16 +51,20 @@ DEVICES = [
     ("Mbt2", "nfet_01v8",    ("bt",    "gtau",  "vss",  "vss"), 0.5,  4.0),
 
     # decoupling
-    ("Cdr",  "nfet_01v8",    ("vss",   "iref",  "vss",  "vss"), 3.0,  3.0),
-    ("Cdv",  "nfet_01v8",    ("vss",   "vref",  "vss",  "vss"), 3.0,  3.0),
-    ("Cdf",  "pfet_01v8",    ("vdd",   "vrfr",  "vdd",  "vdd"), 3.0,  3.0),
-    ("Cdp",  "pfet_01v8",    ("vdd",   "vp",    "vdd",  "vdd"), 3.0,  3.0),
+    ("Cdr",  "cap_mim_m3_1", ("iref",  "vss"),                  3.0,  3.0),
+    ("Cdv",  "cap_mim_m3_1", ("vref",  "vss"),                  3.0,  3.0),
+    ("Cdf",  "cap_mim_m3_1", ("vrfr",  "vss"),                  3.0,  3.0),
+    ("Cdp",  "cap_mim_m3_1", ("vp",    "vss"),                  3.0,  3.0),
+
+    # end dummies where an odd array ends on its output rather than the rail
+    ("Mdl",  "nfet_01v8",    ("vleak", "vss",   "vss",  "vss"), 1.0,  4.0),
+    ("Mdw",  "pfet_01v8",    ("vw",    "vdd",   "vdd",  "vdd"), 1.5,  6.0),
 ]
 
 
 # ------------------------------------------------------------------ fingers
 # drawn and simulated one instance a finger
-FINGERS = {"Mref": 4, "Mnm": 4, "Mpm": 4, "Mpw": 7, "Mbw1": 2, "Mbw2": 2, "Mnl": 5, "Mbl1": 2, "Mbl2": 2,
+FINGERS = {"Mda": 2, "Mdb": 2, "Mref": 4, "Mnm": 4, "Mpm": 4, "Mpw": 7, "Mbw1": 2, "Mbw2": 2, "Mnl": 5, "Mbl1": 2, "Mbl2": 2,
            "Mnf1": 4, "Mnf2": 4, "Mnp1": 6, "Mnp2": 6, "Mt1": 4, "Mt2": 4, "Mpt": 4, "Mpu": 6}
 
 
@@ -69,32 +73,21 @@ def schematic():
 
 
 # ------------------------------------------------------------------ layout
-#         bottom, facing up          top, facing down
+# bands from the bottom; each a list of (nfet run, pfet run) columns, "nn"
+# first for two nfet rows, "free" after runs that need not line up
 ROWS = [
-    [
-        ("Cdr Mref",                "Mbf Cdf"),
-        ("Mnm",                     "Mpm"),
-    ],
-    [
-        ("Mbw1 Mbw2 Mnl",           "Mpw"),
-    ],
-    [
-        ("Mnp1 Mnf1",               "Mbl1 Mbl2 Mbp Cdp"),
-    ],
-    [
-        ("Mnp2 Mnf2",               "Mpt Mpu"),
-    ],
-    [
-        ("Mt1 Mda",                 "Mv1 Mv2"),
-        ("Mdb Mt2",                 "Cdv Mbt1 Mbt2"),
-    ],
-    [
-        ("Mg1 Mg2",                 None),
-    ],
+    ["nn", ("- Mref Mnm:2 -",     "- Mnm:2 Mt1 -")],
+    ["nn", ("- Mt2 Mnf1:2 -",     "- Mnf1:2 Mnf2 -")],
+    [("- Mnp1 - Cdr",             "- Mpm -",            "free")],
+    [("- Mnp2 - Cdp",             "- Mpw:4 -",          "free")],
+    [("- Mnl Mdl - Cdf",          "- Mpw:3 Mdw",        "free")],
+    [("Mv1 Mv2 Mbt1 Mbt2 Cdv",    "- Mpt Mpu:2 -",      "free")],
+    [("Mda Mg1 Mg2 Mdb",          "- Mpu:4 - Mbl1 Mbl2 Mbf Mbp", "free")],
+    [("Mbw1 Mbw2",                None)],
 ]
 
 
 def layout():
-    from inilay.blocks.rows import Bands
+    from inilay.blocks.dense import Block
 
-    return Bands(NAME, PORTS, DEVICES, ROWS, fingers=FINGERS).draw()
+    return Block(NAME, PORTS, DEVICES, ROWS, fingers=FINGERS).draw()

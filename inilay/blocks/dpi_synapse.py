@@ -20,8 +20,8 @@ DEVICES = [
     ("Mdp",  "pfet_01v8",    ("sw",   "son",   "vdd",   "vdd"), 1.5,  0.15),
     ("Msyn", "nfet_01v8",    ("post", "sw",    "x",     "vss"), 2.0,  0.15),
     ("Mw",   "nfet_01v8",    ("x",    "vw",    "vss",   "vss"), 3.0,  3.0),
-    ("Cdt",  "nfet_01v8",    ("vss",  "vtau",  "vss",   "vss"), 3.0,  3.0),
-    ("Cdw",  "nfet_01v8",    ("vss",  "vw",    "vss",   "vss"), 3.0,  3.0),
+    ("Cdt",  "cap_mim_m3_1", ("vtau", "vss"),                   3.0,  3.0),
+    ("Cdw",  "cap_mim_m3_1", ("vw",   "vss"),                   3.0,  3.0),
 ]
 
 
@@ -35,12 +35,16 @@ def schematic():
 
 
 # ------------------------------------------------------------------ layout
-ORDER   = ["Cdt", "Cdw", "Mw", "Msyn", "Mtau", "Mdn", "Mcn",
-           "Mcp", "Mdp", "Mhys", "Mpre", "Csyn"]
-ROWS    = ["son", "sw", "syn"]
+# bands from the bottom; each a list of (nfet run, pfet run) columns, "nn"
+# first for two nfet rows, "free" after runs that need not line up
+ROWS = [
+    ["nn", ("Cdt Mtau:2",      "Mtau:2"),                      ("Cdw", None)],
+    ["nn", ("Mw:3",            "Mw:3 Msyn",          "free")],
+    [("Mdn Mcn",               "Mdp Mcp Mhys"),    (None, "Mpre"),   ("Csyn", None)],
+]
 
 
 def layout():
-    from inilay.blocks.layout import Block
+    from inilay.blocks.dense import Block
 
-    return Block(NAME, PORTS, DEVICES, fingers=FINGERS, order=ORDER, rows=ROWS).draw()
+    return Block(NAME, PORTS, DEVICES, ROWS, fingers=FINGERS).draw()

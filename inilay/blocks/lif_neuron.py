@@ -33,13 +33,13 @@ DEVICES = [
     ("Mrfs",  "pfet_01v8",    ("rf",  "rst",   "rfd", "vdd"),  0.42, 0.15),
     ("Mrr",   "nfet_01v8",    ("rf",  "rst",   "vss", "vss"),  0.42, 0.15),
     ("Mrst",  "pfet_01v8",    ("mem", "rf",    "vdd", "vdd"),  2.0,  0.15),
-    ("Cdl",   "pfet_01v8",    ("vdd", "vleak", "vdd", "vdd"),  3.0,  3.0),
+    ("Cdl",   "cap_mim_m3_1", ("vleak", "vss"),                3.0,  3.0),
 ]
 
 
 # ------------------------------------------------------------------ fingers
 # drawn and simulated one instance a finger
-FINGERS = {"Mleak": 6, "Mrfp": 4}
+FINGERS = {"Mleak": 6, "Mrfp": 4, "Mi1n": 2, "Mi1p": 2, "Mi3n": 2, "Mi3p": 2}
 
 
 def schematic():
@@ -47,12 +47,16 @@ def schematic():
 
 
 # ------------------------------------------------------------------ layout
-ORDER = ["Mi3n", "Mrr", "Mrfn", "Mi2n", "Mfe", "Mfb", "Mi1n",
-         "Mi1p", "Mi2p", "Mrst", "Mleak", "Mi3p", "Mrfp", "Mrfs", "Cdl", "Cmem"]
-ROWS  = ["n1", "n2", "mem", "rf"]
+# bands from the bottom; each a list of (nfet run, pfet run) columns, "nn"
+# first for two nfet rows, "free" after runs that need not line up
+ROWS = [
+    [("Mi1n Mfe Mfb Cmem",   "Mi1p Mrst"), ("Mi2n", "Mi2p"), ("Mi3n", "Mi3p"),
+     ("Mrr Mrfn",            "Mrfs Mrfp",   "free")],
+    [("Cdl",                 "Mleak",       "free")],
+]
 
 
 def layout():
-    from inilay.blocks.layout import Block
+    from inilay.blocks.dense import Block
 
-    return Block(NAME, PORTS, DEVICES, fingers=FINGERS, order=ORDER, rows=ROWS).draw()
+    return Block(NAME, PORTS, DEVICES, ROWS, fingers=FINGERS).draw()

@@ -70,7 +70,8 @@ def schematic():
 
 
 # ------------------------------------------------------------------ layout
-#         nfets, facing up    pfets, facing down
+# bands from the bottom; each a list of (nfet run, pfet run) columns, "nn"
+# first for two nfet rows, "free" after runs that need not line up
 ROWS = [
     [
         ("Mrn",              "Mrp"),
@@ -79,16 +80,17 @@ ROWS = [
         ("Ms3 Ms2 Ms1",      "Ms6 Ms5 Ms4"),
         ("Mq2 Mq1",          "Mq4 Mq3"),
         ("Mb3 Mb2 Mb1",      "Mb6 Mb5 Mb4"),
+        (None,               "Mps:10"),
     ],
     [
         ("Mo2 Mo1",          "Mo4 Mo3"),
         ("Mtn",              "Mtp"),
-        ("Mc2 Mc1 Cp",       "Mpv Mpw Mps"),
+        ("Mc2 Mc1 Cp",       "Mpv Mpw Mps:10"),
     ],
 ]
 
 
 def layout():
-    from inilay.blocks.rows import Bands
+    from inilay.blocks.dense import Block
 
-    return Bands(NAME, PORTS, DEVICES, ROWS, fingers=FINGERS).draw()
+    return Block(NAME, PORTS, DEVICES, ROWS, fingers=FINGERS).draw()
