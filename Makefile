@@ -181,5 +181,25 @@ shares: build
 	PYTHONPATH=$(INILAY_ROOT) $(PYTHON) -m inilay.shares --corner tt --jobs $(SHARES_JOBS) --out $(BUILD)/shares \
 	    --csv doc/shares.csv --table doc/shares.rst --command "make shares"
 
+# ==============================================================================
+# Wiring of the extracted blocks
+# ==============================================================================
+
+WIRING_CELLS    = pulse_gen dpi_synapse lif_neuron bias_slice
+WIRING_NETLISTS = $(addprefix build/extracted/,$(addsuffix .spice,$(WIRING_CELLS)))
+
+.PHONY: wiring wiring-probe
+
+# The extraction logs go to their own folder, because signoff extract empties
+# its --out folder first and its default is that of signoff run.
+wiring: build
+	signoff extract signoff/coincidence.toml $(WIRING_CELLS) --out $(BUILD)/wiring
+	PYTHONPATH=$(INILAY_ROOT) $(PYTHON) -m inilay.wiring --pending signoff/pending $(WIRING_NETLISTS)
+
+# syn of the extracted synapse, probed whole beside the sum of its parts
+wiring-probe: build
+	signoff extract signoff/coincidence.toml dpi_synapse --out $(BUILD)/wiring
+	PYTHONPATH=$(INILAY_ROOT) $(PYTHON) -m inilay.wiring --probe build/extracted/dpi_synapse.spice
+
 clean:
 	rm -rf $(BUILD)

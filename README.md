@@ -37,6 +37,8 @@ command `signoff`.
 | `make corners`   | runs the corner study of the detector's schematic (every bench at the three corners, and the kernel, single, far, ratio and static benches at the crossings), outside CI |
 | `make mc N=200`  | runs the mc bench over N mismatch samples at tt in seed ranges of 25, as independent jobs, and sums them in `build/mc/summary.txt`, outside CI |
 | `make shares`    | shifts each device of each block instance by its one-sigma threshold offset and writes its share of the kernel width and centre to `doc/shares.rst` and `doc/shares.csv`, outside CI |
+| `make wiring`    | extracts the four blocks and checks the wiring of their timing nodes and charge-path nets (`inilay/wiring.py`), with the misses listed in `signoff/pending` and their figures |
+| `make wiring-probe` | probes syn of the extracted synapse whole in ngspice, beside the sum of its wiring, MiM and devices |
 
 ## 2 Sign-off
 
