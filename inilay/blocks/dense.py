@@ -860,9 +860,13 @@ class Band:
             self._rect("poly", g0, min(far, y), g1, max(far, y))
             self._poly_contact(centre, y, via=False)
             return
+        # a long gate narrows past its endcap, so that its poly does not load the channel
         y = self.track_of[net]
         far = self._into(side, width + endcap)
-        self._rect("poly", g0, min(far, y), g1, max(far, y))
+        near = self._into(side, -endcap)
+        self._rect("poly", g0, min(far, near), g1, max(far, near))
+        neck = min(g1 - g0, 270) // 2
+        self._rect("poly", centre - neck, min(near, y), centre + neck, max(near, y))
         self._poly_contact(centre, y, via=True, net=net)
 
     def _poly_contact(self, x, y, via, net=None):

@@ -38,10 +38,9 @@ def schematic():
 # bands from the bottom; each a list of (nfet run, pfet run) columns, "nn"
 # first for two nfet rows, "free" after runs that need not line up
 ROWS = [
-    ["nn", ("Cdt Mtau:2",      "Mtau:2"),                      ("Cdw", None)],
-    ["nn", ("Mw:3",            "Mw:3 Msyn",          "free")],
-    [("Mdn Mcn",               "Mdp Mcp Mhys"),    (None, "Mpre"),   ("Csyn", None)],
-]
+    ["nn", ("Mw:3",            "Mw:3"),             ("Cdw", None)],
+    ["nn", ("Mtau:2",          "Mtau:2")],
+    [("Msyn", None), ("Mdn Mcn", "Mdp Mcp Mhys"), (None, "Mpre"), ("Csyn", None), ("Cdt", None)]]
 
 
 def layout():
