@@ -24,7 +24,7 @@ cells:
 # Tests and sign-off
 # ==============================================================================
 
-check: test signoff
+check: test wiring signoff
 
 test:
 	$(PYTHON) -m pytest -q -p no:cacheprovider

@@ -80,14 +80,10 @@ ROWS = [
         ("Ms3 Ms2 Ms1",      "Ms6 Ms5 Ms4"),
         ("Mq2 Mq1",          "Mq4 Mq3"),
         ("Mb3 Mb2 Mb1",      "Mb6 Mb5 Mb4"),
-        (None,               "Mps:10"),
-    ],
-    [
         ("Mo2 Mo1",          "Mo4 Mo3"),
         ("Mtn",              "Mtp"),
-        ("Mc2 Mc1 Cp",       "Mpv Mpw Mps:10"),
-    ],
-]
+        ("Mc2 Mc1 Cp",       "Mpv Mpw Mps"),
+    ]]
 
 
 def layout():
