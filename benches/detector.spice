@@ -19,8 +19,11 @@ vrst  rst   0     pwl(0 {vdd*rst_held} {t_rst} {vdd*rst_held} {t_rst+t_s} 0)
 * With rst low the operating point may put a pulse generator's latch at its
 * metastable balance (q and qb near 0.85 V, seen in one mismatch sample at
 * tt), where a transient leaves it, so the latches are guided to their state
-* after rst. Every probe checks that pa and pb start high and out low.
-.nodeset v(xdut.xpa.q)=0 v(xdut.xpb.q)=0 v(xdut.xpa.qb)={vdd} v(xdut.xpb.qb)={vdd}
+* after rst. The neuron has a second operating point too, with mem held near
+* its inverter's threshold by Mfb (0.885 V in one sample at tt, which then
+* fired at every separation), so mem is guided to its rest at vdd. Every
+* probe checks that pa, pb and mem start high and out low.
+.nodeset v(xdut.xpa.q)=0 v(xdut.xpb.q)=0 v(xdut.xpa.qb)={vdd} v(xdut.xpb.qb)={vdd} v(xdut.mem)={vdd}
 
 * ------------------------------------------------------------------ detector
 va    ina   0     pwl(0 0 {t_a} 0 {t_a+t_s} {vdd} {t_a+t_wa} {vdd} {t_a+t_wa+t_s} 0)

@@ -222,8 +222,9 @@ EDGE_MAX      = 4.0
 BOUND         = 16.0
 VTAU_TOL      = 1e-6
 PAIR_COLUMNS  = ["v(out)", "v(ina)", "v(inb)", "v(xdut.mem)", "v(vtau)", "v(xdut.pa)", "v(xdut.pb)"]
-# out rests low and the active-low pulses pa and pb rest high
-REST_LEVELS   = {"v(out)": (None, 0.1), "v(xdut.pa)": (0.9, None), "v(xdut.pb)": (0.9, None)}
+# out rests low, and the active-low pulses pa and pb and the membrane rest high
+REST_LEVELS   = {"v(out)": (None, 0.1), "v(xdut.pa)": (0.9, None), "v(xdut.pb)": (0.9, None),
+                 "v(xdut.mem)": (0.9, None)}
 SIDES         = {"pos": 1, "neg": -1}
 
 Probe = namedtuple("Probe", "index role separation width_a width_b dvtau count")

@@ -709,6 +709,8 @@ def test_probe_cut_at_the_membrane_peak_fails(tmp_path):
     ("v(xdut.pa)", 1.621, True,  None),
     ("v(xdut.pa)", 1.619, False, r"v\(xdut.pa\) starts at 1.6190 V, not at rest above 1.6200 V"),
     ("v(xdut.pb)", 1.245, False, r"v\(xdut.pb\) starts at 1.2450 V, not at rest above 1.6200 V"),
+    ("v(xdut.mem)", 1.621, True, None),
+    ("v(xdut.mem)", 0.885, False, r"v\(xdut.mem\) starts at 0.8850 V, not at rest above 1.6200 V"),
 ])
 def test_probe_must_start_at_rest(tmp_path, column, start, passes, message):
     """A latch left at its balance by the operating point drives pa or pb from the start."""

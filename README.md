@@ -9,15 +9,14 @@ The parts that exist now are listed below.
 | Part                          | Views                                          |
 |-------------------------------|------------------------------------------------|
 | primitives `mos`, `ring` (with tap strips), `capmim` | GDS, SPICE subcircuit, pins |
-| blocks `dpi_synapse`, `lif_neuron`, `pulse_gen`, `bias_slice` | GDS and pins in `build/gds/`, SPICE subcircuit in `cells/` (the one netlist, which LVS reads); clean in DRC, LVS and extraction |
-| block `delay_tap`             | SPICE subcircuit in `cells/`; its layout waits for the dense block builder |
+| blocks `dpi_synapse`, `lif_neuron`, `pulse_gen`, `bias_slice`, `delay_tap` | GDS and pins in `build/gds/`, SPICE subcircuit in `cells/` (the one netlist, which LVS reads); drawn by one builder (`inilay/blocks/dense.py`) as bands of shared-diffusion rows over met2 channels; clean in DRC, LVS and extraction |
 | detector `coincidence`        | SPICE subcircuit in `cells/` from the four blocks; no layout yet |
 | hand sizing (`inilay/sizing.py`)   | working point, window of r, edge sensitivities, matching budget, the synapse alone at three corners (`--corners`) |
 | cell bench (`benches/cellbench.sp`, `benches/celledge.sp`) | pair probes and bisected kernel edges of both blocks with ideal bias, and a 30-sample mismatch run |
 | detector benches (`benches/kernel.sp` and the rest) | one bench for each row of the specification but the Monte Carlo rows and area, run by `signoff run` on the schematic until the detector is laid out |
 | delay tap bench (`benches/delaytap.sp`) | delay of both edges, output width and edges of one tap inside a line, run by `signoff sim` only, as no row reads it |
 
-The delay tap's layout, the detector's layout and its Monte Carlo bench, the
+The detector's layout, the
 primitives `mirror`, `pair`, `rpoly` and `pnp`, LEF abstracts and the command
 line are not written yet. `signoff/pending` lists every open item. The
 pulse generator and bias slice are described in `doc/detector.rst`, and
@@ -32,7 +31,7 @@ command `signoff`.
 | Command          | Does                                                                  |
 |------------------|-----------------------------------------------------------------------|
 | `make`           | installs the package and builds every layout and netlist into `build/` |
-| `make check`     | runs the tests and `signoff run signoff/coincidence.toml`             |
+| `make check`     | runs the tests, `make wiring` and `signoff run signoff/coincidence.toml` |
 | `make cells`     | rebuilds and refreshes the committed subcircuits in `cells/`          |
 | `make cellbench` | runs the cell bench at the three corners, at two vtau settings, with M_tau doubled and over 30 mismatch samples, outside CI |
 | `make cellbench-first` | runs the same bench on the first cells (7a6128f) in a worktree under `build/first`, outside CI |
