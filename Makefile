@@ -201,5 +201,18 @@ wiring-probe: build
 	signoff extract signoff/coincidence.toml dpi_synapse --out $(BUILD)/wiring
 	PYTHONPATH=$(INILAY_ROOT) $(PYTHON) -m inilay.wiring --probe build/extracted/dpi_synapse.spice
 
+# ==============================================================================
+# MiM of the timing nodes
+# ==============================================================================
+
+MIM_CELLS = pulse_gen dpi_synapse lif_neuron
+
+.PHONY: mim
+
+# the MiM side that brings each extracted timing node to the working point
+mim: build
+	signoff extract signoff/coincidence.toml $(MIM_CELLS) --out $(BUILD)/wiring
+	PYTHONPATH=$(INILAY_ROOT) $(PYTHON) -m inilay.sizing --extracted build/extracted
+
 clean:
 	rm -rf $(BUILD)

@@ -10,13 +10,14 @@ import sys
 import tempfile
 from collections import namedtuple
 from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
 
 import numpy as np
 from scipy.integrate import solve_ivp
 from scipy.optimize import brentq, least_squares
 
 from inilay.blocks import bias_slice, dpi_synapse, lif_neuron, pulse_gen
-from inilay import waves
+from inilay import rules, waves
 from inilay.rules import is_number
 
 # ------------------------------------------------------------------------------
@@ -85,6 +86,7 @@ NODE_CAPS = {
     "sw": {"Mhys": 4.336e-16, "Mdn": 3.860e-16, "Mdp": 2.816e-16, "Msyn": 1.541e-15},
     "x": {"Msyn": 7.757e-16, "Mw": 1.205e-15},
     "mem": {"Mleak": 1.447e-15, "Mi1n": 2.990e-15, "Mi1p": 3.545e-15, "Mfb": 3.661e-16, "Mrst": 5.013e-16, "2xMsyn": 1.465e-15},
+    "ramp": {"Mpw": 1.723e-16, "Mpv": 1.723e-16, "Mc1": 1.712e-16, "Mtn": 1.023e-15, "Mtp": 2.643e-15},
 }
 
 # Two nodes swing through a region where a large device changes its
@@ -131,6 +133,14 @@ SYNAPSE_DEVICES = ["Mpre", "Mtau", "Mcn", "Mcp", "Mhys", "Mdn", "Mdp", "Msyn", "
 NEURON_DEVICES  = ["Mleak", "Mi1n", "Mi1p"]
 TRIP_DEVICES    = ["Mtn", "Mtp"]
 NODES           = ["syn", "son", "sw", "x", "mem"]
+CAP_NODES       = [*NODES, "ramp"]
+
+# the MiM on each timing node
+TIMING_MIM = {
+    "syn":  ("dpi_synapse", "Csyn"),
+    "ramp": ("pulse_gen",   "Cp"),
+    "mem":  ("lif_neuron",  "Cmem"),
+}
 
 
 class SizingError(ValueError):
@@ -187,10 +197,8 @@ def node_cap(node, caps=None):
     caps = NODE_CAPS if caps is None else caps
     if node not in caps or not caps[node]:
         raise SizingError(f"no fitted capacitances for node {node}; run --fit")
-    if node == "syn":
-        total = mim_cap(*device("dpi_synapse", "Csyn")[3:])
-    elif node == "mem":
-        total = mim_cap(*device("lif_neuron", "Cmem")[3:])
+    if node in TIMING_MIM:
+        total = mim_cap(*device(*TIMING_MIM[node])[3:])
     else:
         total = 0.0
     for label, value in caps[node].items():
@@ -312,9 +320,12 @@ class Detector:
     shifts maps (site, device) to a threshold shift in V, where site is
     "a", "b", "neuron" or "bias"; widths maps a synapse device to a width
     factor in both synapses, and pulses a synapse to a pulse width factor.
+    extra maps a node to a capacitance in F added to it, such as the
+    excess of an extracted node over the model's.
     """
 
-    def __init__(self, point=None, params=None, caps=None, shifts=None, widths=None, pulses=None):
+    def __init__(self, point=None, params=None, caps=None, shifts=None, widths=None, pulses=None,
+                 extra=None):
         point = dict(WORKING if point is None else point)
         for key in REQUIRED:
             if key not in point:
@@ -328,6 +339,15 @@ class Detector:
         self.widths = dict(widths or {})
         self.pulses = dict(pulses or {})
         self.caps   = {node: node_cap(node, caps) for node in NODES}
+        self.extra  = dict(extra or {})
+        for node, value in self.extra.items():
+            if node not in NODES:
+                raise SizingError(f"capacitance added to {node!r}, which is no modelled node")
+            if not is_number(value):
+                raise SizingError(f"capacitance added to {node} = {value!r} is not a number")
+            self.caps[node] += value
+            if self.caps[node] <= 0:
+                raise SizingError(f"node {node} holds {self.caps[node]:g} F with {value:g} F added")
         for node, levels in LEVELS.items():
             table = TABLES.get(node, [])
             if len(table) != len(levels) or not all(is_number(c) and c > 0 for c in table):
@@ -370,7 +390,7 @@ class Detector:
 
     def cap_at(self, node, v):
         table = float(np.interp(v, LEVELS[node], TABLES[node]))
-        return table + (self.c_mim_mem if node == "mem" else 0.0)
+        return table + (self.c_mim_mem if node == "mem" else 0.0) + self.extra.get(node, 0.0)
 
     def charge(self, low, high):
         """Charge that moves mem from low to high."""
@@ -1344,6 +1364,214 @@ def ramp_time(detector):
 
 
 # ------------------------------------------------------------------------------
+# MiM of the timing nodes after extraction
+# ------------------------------------------------------------------------------
+
+MIM_KIT  = rules.DEVICES["cap_mim_m3_1"]
+MIM_GRID = rules.rule("x.1b")
+
+MimSize = namedtuple("MimSize", "net cell old side wiring devices mim need target total share reached")
+
+
+def mim_square(farads):
+    """Side in um of the square MiM nearest to farads, on the grid and inside the kit's sizes."""
+    if not is_number(farads):
+        raise SizingError(f"MiM of {farads!r} F is not a number")
+    low, high = (round(side / MIM_GRID) for side in (MIM_KIT.w_min, MIM_KIT.w_max))
+    exact = (math.sqrt(farads / MIM_CA) - MIM_DW) / MIM_GRID if farads > 0 else 0.0
+    steps = {min(high, max(low, step)) for step in (math.floor(exact), math.ceil(exact))}
+    best = min(steps, key=lambda k: (abs(mim_cap(k * MIM_GRID, k * MIM_GRID) - farads), k))
+    return round(best * MIM_GRID, 3)
+
+
+def attofarads(value):
+    return round(value * 1e18)
+
+
+def size_mim(net, wiring, devices, target=None):
+    """Square MiM that brings an extracted timing node to the total of the working point.
+
+    The target is the schematic's MiM with the model's devices. It counts as
+    reached when the MiM it leaves lies between the kit's smallest and
+    largest plate, to the aF; otherwise the side is the nearer of the two.
+    """
+    if net not in TIMING_MIM:
+        raise SizingError(f"{net!r} is no timing node, which is one of {', '.join(TIMING_MIM)}")
+    cell, name = TIMING_MIM[net]
+    old = tuple(device(cell, name)[3:])
+    target = node_cap(net) if target is None else target
+    for label, value in (("wiring", wiring), ("device", devices), ("target", target)):
+        if not (is_number(value) and value >= 0):
+            raise SizingError(f"{net}: {label} capacitance {value!r} is not a figure")
+    if target <= 0:
+        raise SizingError(f"{net}: no working point capacitance")
+
+    need = target - wiring - devices
+    side = mim_square(need)
+    mim = mim_cap(side, side)
+    total = wiring + devices + mim
+    smallest, largest = (mim_cap(edge, edge) for edge in (MIM_KIT.w_min, MIM_KIT.w_max))
+    reached = attofarads(smallest) <= attofarads(need) <= attofarads(largest)
+    return MimSize(net, cell, old, side, wiring, devices, mim, need, target, total, wiring / total, reached)
+
+
+def pulse_factor(ratio):
+    """Pulse width over the working point's, for a ramp node of ratio times its target.
+
+    The ramp's share of the width follows the node and the gate delays stay.
+    """
+    if not (is_number(ratio) and ratio > 0):
+        raise SizingError(f"ramp node ratio {ratio!r} is not a positive number")
+    share = ramp_share()
+    return 1 - share + share * ratio
+
+
+def mim_loads(sizes):
+    """Capacitance added to syn and mem, and the pulse width factor, of nodes at their new totals."""
+    extra, factor = {}, 1.0
+    for size in sizes:
+        if size.net == "ramp":
+            factor = pulse_factor(size.total / size.target)
+        else:
+            extra[size.net] = size.total - size.target
+    return extra, factor
+
+
+def extracted_sizes(folder, terminals=None):
+    """Each timing node of an extraction folder, sized; terminals as the wiring check takes them."""
+    from inilay import wiring
+
+    folder = Path(folder)
+    if not folder.is_dir():
+        raise SizingError(f"{folder}: no extraction folder")
+    blocks = {}
+    for cell, _ in TIMING_MIM.values():
+        path = folder / f"{cell}.spice"
+        if not path.is_file():
+            raise SizingError(f"{folder}: no {path.name}")
+        block = wiring.read_netlist(path)
+        if block.cell != cell:
+            raise SizingError(f"{path}: holds {block.cell}, not {cell}")
+        blocks[cell] = block
+
+    # the extraction must hold the MiM that the block table draws
+    for net, (cell, name) in TIMING_MIM.items():
+        block = blocks[cell]
+        plates = [item for item in block.devices if item.model == wiring.MIM and net in item.nets]
+        if len(plates) != 1:
+            raise SizingError(f"{block.path}: {len(plates)} MiM plates on {net}, one expected")
+        drawn = [float(plates[0].params[key]) for key in ("w", "l")]
+        w, l = device(cell, name)[3:]
+        if not (math.isclose(drawn[0], w, abs_tol=1e-6) and math.isclose(drawn[1], l, abs_tol=1e-6)):
+            raise SizingError(f"{block.path}: the MiM on {net} is {drawn[0]:g} x {drawn[1]:g} um, "
+                              f"but {cell} draws {name} at {w:g} x {l:g} um; extract the present layout")
+
+    figures = wiring.probe_terminals if terminals is None else terminals
+    figures = figures(blocks) if callable(figures) else figures
+    sizes = []
+    for net, (cell, _) in TIMING_MIM.items():
+        node = wiring.timing_node(blocks[cell], wiring.wiring(blocks[cell]), figures)
+        sizes.append(size_mim(net, node.wiring, node.devices))
+    return sizes
+
+
+def edge_text(edge):
+    if edge == 0.0:
+        return "no firing at zero separation"
+    if edge == math.inf:
+        return "a single spike fires"
+    return f"{edge * 1e9:.3f}"
+
+
+def mim_edges(sizes, point=None):
+    """Model edges at tt: the working point, each node out of reach at its best, and every node at its new side."""
+    cases = [("working point", [])]
+    cases += [(f"{size.net} at {size.total * 1e15:.2f} fF", [size]) for size in sizes if not size.reached]
+    if len(cases) > 1:
+        cases.append(("every node at its new side", sizes))
+    found = []
+    for label, changed in cases:
+        extra, factor = mim_loads(changed)
+        detector = Detector(point, extra=extra, pulses={"a": factor, "b": factor})
+        found.append((label, detector.edge()))
+    return found
+
+
+def mim_lines(sizes, point=None, edges=None):
+    """Report lines and misses of the sized nodes, with the edges of mim_edges if given."""
+    from inilay.wiring import SHARE_LIMIT, printed
+
+    point = dict(WORKING if point is None else point)
+    lines = [f"  {'node':<6}{'cell':<13}{'old um':>8}{'new um':>8}{'wiring fF':>11}{'devices fF':>12}"
+             f"{'MiM fF':>8}{'total fF':>10}{'target fF':>11}{'share':>8}"]
+    notes, misses = [], []
+    for size in sizes:
+        w, l = size.old
+        old = f"{w:.3f}" if w == l else f"{w:g}x{l:g}"
+        over = printed(size.share, 4) > SHARE_LIMIT
+        if not size.reached:
+            verdict = "out of reach"
+        elif over:
+            verdict = f"share over {SHARE_LIMIT:.4f}"
+        else:
+            verdict = ""
+        if verdict:
+            misses.append(size.net)
+        figures = (size.wiring, size.devices, size.mim, size.total, size.target)
+        lines.append(f"  {size.net:<6}{size.cell:<13}{old:>8}{size.side:>8.3f}"
+                     + "".join(f"{value * 1e15:>{width}.2f}" for value, width in zip(figures, (11, 12, 8, 10, 11)))
+                     + f"{size.share:>8.4f}" + (f"   {verdict}" if verdict else ""))
+
+        # why a node misses
+        held = size.wiring + size.devices
+        target = f"{size.target * 1e15:.2f} fF"
+        if size.reached and over:
+            notes.append(f"{size.net}: the MiM reaches the working point, but the wiring is {size.share:.4f} "
+                         f"of the node, over {SHARE_LIMIT:.4f}. The quarter holds with at most "
+                         f"{SHARE_LIMIT * size.target * 1e15:.2f} fF of wiring.")
+        elif not size.reached:
+            if size.wiring > size.target:
+                why = f"its wiring alone, {size.wiring * 1e15:.2f} fF, is above the {target} of the working point"
+            elif held >= size.target:
+                why = f"wiring and devices, {held * 1e15:.2f} fF, are above the {target} of the working point"
+            elif size.need > size.mim:
+                why = (f"the working point leaves {size.need * 1e15:.3f} fF for the MiM, more than the "
+                       f"largest plate's {size.mim * 1e15:.3f} fF ({size.side:g} um)")
+            else:
+                why = (f"wiring and devices hold {held * 1e15:.2f} fF, which leaves {size.need * 1e15:.3f} fF "
+                       f"of the {target} working point for the MiM, less than the smallest plate's "
+                       f"{size.mim * 1e15:.3f} fF ({size.side:g} um)")
+            notes.append(f"{size.net}: no MiM reaches the working point, because {why}. The best is a "
+                         f"{size.side:g} um side, which gives {size.total * 1e15:.2f} fF "
+                         f"({(size.total - size.target) * 1e15:+.2f} fF) at a wiring share of {size.share:.4f}.")
+            room = size.target - size.devices - mim_cap(MIM_KIT.w_min, MIM_KIT.w_min)
+            if size.need < size.mim and room > 0:
+                notes.append(f"{size.net}: the smallest plate reaches the working point with at most "
+                             f"{room * 1e15:.2f} fF of wiring.")
+            elif size.need < size.mim:
+                notes.append(f"{size.net}: the devices and the smallest plate alone are above the working point.")
+        if size.net == "ramp":
+            width = point["t_p"] * pulse_factor(size.total / size.target)
+            notes.append(f"ramp: the model's pulse width is {width * 1e9:.4f} ns at {size.total * 1e15:.2f} fF, "
+                         f"against {point['t_p'] * 1e9:.4f} ns at the working point.")
+    lines += [""] + notes
+    if edges:
+        lines += ["", "model edge at tt", f"  {'case':<32}{'edge ns':>10}"]
+        lines += [f"  {label:<32}{edge_text(edge):>10}" for label, edge in edges]
+    return lines, misses
+
+
+def mim_report(folder, point=None, terminals=None, edges=True):
+    """Report text and exit status of the MiM sizing of an extraction folder."""
+    sizes = extracted_sizes(folder, terminals)
+    found = mim_edges(sizes, point) if edges else None
+    lines, misses = mim_lines(sizes, point, found)
+    head = f"MiM of the timing nodes in {folder}, against the working point at tt"
+    verdict = "MIM MISS " + " ".join(misses) if misses else "MIM PASS"
+    return "\n".join([head, *lines, "", verdict]) + "\n", 1 if misses else 0
+
+
+# ------------------------------------------------------------------------------
 # ngspice
 # ------------------------------------------------------------------------------
 
@@ -1434,11 +1662,13 @@ FIT_CASES = {
                (1.8, 0.4), (1.8, 0.0)],                                   (1e-9, 300e-6)),
 }
 
-# representative node voltages for the capacitance fit
+# representative node voltages for the capacitance fit; the pulse
+# generator's are those halfway through its ramp, as the wiring probe holds them
 CAP_BIAS = {
     "vdd": 1.8, "vss": 0.0, "syn": 0.9, "son": 0.9, "sw": 0.9, "x": 0.9, "mem": 1.3,
     "post": 1.3, "pre_n": 1.8, "vw": 0.86, "vtau": 1.01, "n1": 0.0, "n2": 1.8, "fb": 0.0,
     "out": 0.0, "rf": 1.8, "rst": 0.0, "vleak": 0.43, "vrfr": 0.6,
+    "ramp": 0.6, "xs": 1.45, "qb": 0.0, "set_n": 0.0, "a": 0.0, "c1": 0.0, "t_n": 1.8,
 }
 
 
@@ -1631,7 +1861,8 @@ def cap_deck(bias=None, nodes=None):
             lines.append(f"vb_{net} b_{net} 0 {value}")
     probes = []
     sites = [(node, "dpi_synapse", node, 1) for node in NODES[:4]]
-    sites += [("mem", "lif_neuron", "mem", 1), ("mem", "dpi_synapse", "post", 2)]
+    sites += [("mem", "lif_neuron", "mem", 1), ("mem", "dpi_synapse", "post", 2),
+              ("ramp", "pulse_gen", "ramp", 1)]
     if nodes is not None:
         sites = [site for site in sites if site[0] in nodes]
     for node, cell, alias, count in sites:
@@ -1667,7 +1898,7 @@ def fit_caps(bias=None, nodes=None):
     deck, probes = cap_deck(bias, nodes)
     stdout, _ = ngspice(deck)
     values = measures(stdout, [f"c_{p[0]}" for p in probes])
-    caps = {node: {} for node in (NODES if nodes is None else nodes)}
+    caps = {node: {} for node in (CAP_NODES if nodes is None else nodes)}
     for label, node, name, count in probes:
         caps[node][name if count == 1 else f"{count}x{name}"] = count * values[f"c_{label}".lower()]
     return caps
@@ -1738,7 +1969,22 @@ def working_point(text):
     return point
 
 
+USAGE = """\
+usage: python3 -m inilay.sizing [--point NAME=VALUE,...] [--bias BLOCK] [--corners | --fit | --extracted FOLDER]
+
+  without an option    working point, window of r, edge sensitivities and matching budget at tt
+  --point NAME=VALUE   working point entries changed (i_w, i_tau, i_leak, t_p), in SI units
+  --bias BLOCK         bias slice read from another block file, such as an earlier commit's
+  --corners            the synapse alone at the three CI corners
+  --fit                refit the EKV constants, node capacitances and bias figures in ngspice
+  --extracted FOLDER   MiM sides that bring syn, ramp and mem of FOLDER/CELL.spice to the working point
+"""
+
+
 def main(argv):
+    if "--help" in argv or "-h" in argv:
+        sys.stdout.write(USAGE)
+        return
     block = None
     if "--bias" in argv:
         index = argv.index("--bias")
@@ -1754,6 +2000,18 @@ def main(argv):
         if index + 1 >= len(argv):
             raise SizingError("--point needs NAME=VALUE,...")
         point = working_point(argv[index + 1])
+    if "--extracted" in argv:
+        index = argv.index("--extracted")
+        if index + 1 >= len(argv):
+            raise SizingError("--extracted needs the folder of the extracted netlists")
+        # SizingError and WiringError are both ValueErrors, also when this
+        # module runs as __main__ beside the copy that inilay.wiring imports
+        try:
+            text, status = mim_report(argv[index + 1], point)
+        except ValueError as error:
+            sys.exit(f"sizing: {error}")
+        sys.stdout.write(text)
+        sys.exit(status)
     lines = corner_report(point) if "--corners" in argv else report(point, block)
     for name, value in lines.items():
         if isinstance(value, str):

@@ -4,6 +4,7 @@
 
 import math
 import os
+import shutil
 import string
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -12,7 +13,7 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
-from inilay import sizing, waves
+from inilay import sizing, waves, wiring
 from inilay.blocks import bias_slice, dpi_synapse, lif_neuron
 
 BENCH       = Path(__file__).parent / "cases" / "sizing_pair.sp"
@@ -646,3 +647,262 @@ def test_kit_mim_matching():
         sizing.kit_mim_matching(CASES / "matching_cmim_garbled.spice")
     with pytest.raises(sizing.SizingError, match="sw_mm_cmim"):
         sizing.kit_mim_matching(CASES / "matching_no_pfet.spice")
+
+
+# ------------------------------------------------------------------------------
+# MiM of the timing nodes after extraction
+# ------------------------------------------------------------------------------
+
+MIM_CASES = CASES / "mim"
+FEMTO     = 1e-15
+TIMING    = ("dpi_synapse", "pulse_gen", "lif_neuron")
+
+# device figures of the hand-written extractions
+MIM_TERMINALS = {
+    ("dpi_synapse", "syn"):  5.5e-15,
+    ("pulse_gen",   "ramp"): 4.2e-15,
+    ("lif_neuron",  "mem"):  10.3e-15,
+}
+
+
+def extraction(folder, **cases):
+    """The three hand-written extractions in folder, a cell's file swapped for a case (None leaves it out)."""
+    for cell in TIMING:
+        case = cases.get(cell, cell)
+        if case is not None:
+            shutil.copy(MIM_CASES / f"{case}.spice", folder / f"{cell}.spice")
+    return folder
+
+
+def sized(net, wires, devices, target=12.0):
+    return sizing.size_mim(net, wires * FEMTO, devices * FEMTO, target * FEMTO)
+
+
+def plate(side):
+    return sizing.mim_cap(side, side)
+
+
+def farads(value, rel=1e-9):
+    """approx without its absolute floor of 1e-12, which would pass any figure in fF."""
+    return pytest.approx(value, rel=rel, abs=0)
+
+
+@pytest.mark.parametrize("farads, side", [
+    (plate(1.5),                             1.5),
+    (0.5 * (plate(1.5) + plate(1.505)) * (1 - 1e-6), 1.5),
+    (0.5 * (plate(1.5) + plate(1.505)) * (1 + 1e-6), 1.505),
+    (0.5 * FEMTO,                            1.0),
+    (-3 * FEMTO,                             1.0),
+    (1e-10,                                  100.0),
+])
+def test_mim_side_is_the_nearest_on_the_grid_inside_the_kit(farads, side):
+    assert sizing.mim_square(farads) == side
+
+
+@pytest.mark.parametrize("farads", [float("nan"), float("inf"), True, None, "2f"])
+def test_mim_side_of_no_number_raises(farads):
+    with pytest.raises(sizing.SizingError, match="is not a number"):
+        sizing.mim_square(farads)
+
+
+@pytest.mark.parametrize("net", ["syn", "ramp", "mem"])
+@pytest.mark.parametrize("wires, verdict", [(3.0, None), (3.0015, "share over 0.2500")])
+def test_share_just_inside_and_past_the_quarter(net, wires, verdict):
+    # 3.555 fF of devices leave 5.445 fF, a 1.5 um plate, at 3 fF of wiring
+    size = sized(net, wires, 3.555)
+    assert size.reached and size.side == 1.5
+    lines, misses = sizing.mim_lines([size])
+    assert misses == ([] if verdict is None else [net])
+    assert lines[1].endswith(f"{size.share:8.4f}" + (f"   {verdict}" if verdict else ""))
+    assert f"{size.share:.4f}" == ("0.2500" if verdict is None else "0.2501")
+
+
+@pytest.mark.parametrize("devices, reached", [(7.355, True), (7.356, False)])
+def test_reach_just_inside_and_past_the_smallest_plate(devices, reached):
+    size = sized("syn", 2.0, devices)
+    assert size.reached == reached and size.side == 1.0
+    lines, misses = sizing.mim_lines([size])
+    if reached:
+        assert misses == [] and size.total == farads(12 * FEMTO)
+        return
+    assert misses == ["syn"] and lines[1].endswith("out of reach")
+    text = "\n".join(lines)
+    assert "leaves 2.644 fF of the 12.00 fF working point for the MiM, less than the smallest plate's 2.645 fF" in text
+    assert "gives 12.00 fF (+0.00 fF)" in text
+
+
+def test_wiring_alone_above_the_working_point_is_out_of_reach():
+    size = sized("syn", 12.5, 3.002)
+    assert not size.reached and size.side == 1.0
+    assert size.total == farads((12.5 + 3.002 + 2.645) * FEMTO)
+    lines, misses = sizing.mim_lines([size])
+    text = "\n".join(lines)
+    assert misses == ["syn"]
+    assert "because its wiring alone, 12.50 fF, is above the 12.00 fF of the working point" in text
+    assert "The best is a 1 um side, which gives 18.15 fF (+6.15 fF) at a wiring share of 0.6888." in text
+    assert "the smallest plate reaches the working point with at most 6.35 fF of wiring" in text
+
+
+def test_wiring_and_devices_above_the_working_point_are_out_of_reach():
+    text = "\n".join(sizing.mim_lines([sized("mem", 5.0, 8.0)])[0])
+    assert "because wiring and devices, 13.00 fF, are above the 12.00 fF of the working point" in text
+    assert "the devices and the smallest plate alone are above the working point" not in text
+    text = "\n".join(sizing.mim_lines([sized("mem", 1.0, 10.0)])[0])
+    assert "the devices and the smallest plate alone are above the working point" in text
+
+
+def test_working_point_past_the_largest_plate_is_out_of_reach():
+    size = sized("mem", 5.0, 10.0, target=1e5)
+    assert not size.reached and size.side == 100.0
+    assert "more than the largest plate's" in "\n".join(sizing.mim_lines([size])[0])
+
+
+@pytest.mark.parametrize("net, wires, devices, target, message", [
+    ("syn",  float("nan"), 3.0, 12.0, "wiring capacitance nan"),
+    ("syn",  2.0, -1.0, 12.0,         "device capacitance"),
+    ("mem",  True, 3.0, 12.0,         "wiring capacitance"),
+    ("ramp", 2.0, 3.0, 0.0,           "no working point"),
+    ("son",  2.0, 3.0, 12.0,          "'son' is no timing node"),
+])
+def test_bad_node_figures_raise(net, wires, devices, target, message):
+    with pytest.raises(sizing.SizingError, match=message):
+        sizing.size_mim(net, wires if isinstance(wires, bool) else wires * FEMTO, devices * FEMTO, target * FEMTO)
+
+
+def test_working_point_is_the_schematic_mim_with_the_model_devices():
+    assert set(sizing.TIMING_MIM) == set(wiring.TIMING.values())
+    assert {cell for cell, _ in sizing.TIMING_MIM.values()} == set(wiring.TIMING)
+    for net, (cell, name) in sizing.TIMING_MIM.items():
+        w, l = sizing.device(cell, name)[3:]
+        size = sizing.size_mim(net, 0.0, 0.0)
+        assert size.target == farads(sizing.mim_cap(w, l) + sum(sizing.NODE_CAPS[net].values()))
+        assert size.old == (w, l)
+
+
+def test_ramp_fit_holds_the_levels_of_the_wiring_probe():
+    for net in ("ramp", "xs", "qb", "set_n", "a", "c1", "t_n"):
+        assert sizing.CAP_BIAS[net] == wiring.LEVELS[net]
+    probes = sizing.cap_deck(nodes=["ramp"])[1]
+    assert sorted(name for _, _, name, _ in probes) == sorted(sizing.NODE_CAPS["ramp"])
+
+
+def test_pulse_width_follows_the_ramp_share():
+    assert sizing.pulse_factor(1.0) == pytest.approx(1.0)
+    assert sizing.pulse_factor(1.1) == pytest.approx(1 + 0.1 * sizing.RAMP_SHARE)
+    for ratio in (0.0, -1.0, float("nan"), True):
+        with pytest.raises(sizing.SizingError, match="ramp node ratio"):
+            sizing.pulse_factor(ratio)
+
+
+def test_loads_of_nodes_past_their_working_point():
+    syn, ramp = sized("syn", 12.5, 3.0), sized("ramp", 4.0, 6.0, target=10.0)
+    extra, factor = sizing.mim_loads([syn, ramp])
+    assert extra == {"syn": farads(6.145 * FEMTO)}
+    assert factor == pytest.approx(1 + sizing.RAMP_SHARE * (12.645 / 10 - 1))
+
+
+def test_added_capacitance_reaches_the_model():
+    base = sizing.Detector()
+    added = sizing.Detector(extra={"syn": 2 * FEMTO, "mem": 3 * FEMTO})
+    assert added.c_syn == farads(base.c_syn + 2 * FEMTO)
+    assert added.cap_at("mem", 1.3) == farads(base.cap_at("mem", 1.3) + 3 * FEMTO)
+    for extra, message in (({"ramp": FEMTO}, "no modelled node"), ({"syn": float("nan")}, "not a number"),
+                           ({"syn": -20 * FEMTO}, "node syn holds")):
+        with pytest.raises(sizing.SizingError, match=message):
+            sizing.Detector(extra=extra)
+
+
+def test_added_syn_capacitance_and_wider_pulses_lengthen_the_edge():
+    base = sizing.Detector().edge()
+    assert 0 < base < math.inf
+    assert sizing.Detector(extra={"syn": 2 * FEMTO}).edge() > base
+    assert sizing.Detector(pulses={"a": 1.1, "b": 1.1}).edge() > base
+
+
+def test_hand_written_extraction_reaches_every_working_point(tmp_path):
+    folder = extraction(tmp_path)
+    sizes = sizing.extracted_sizes(folder, MIM_TERMINALS)
+    assert [size.net for size in sizes] == ["syn", "ramp", "mem"]
+    assert [size.wiring for size in sizes] == farads([2e-15, 2e-15, 5e-15])
+    assert [size.old for size in sizes] == [(1.6, 1.6), (1.5, 1.5), (2.5, 2.5)]
+    for size in sizes:
+        assert size.reached
+        step = plate(size.side + sizing.MIM_GRID) - plate(size.side)
+        assert abs(size.total - size.target) <= step / 2
+    text, status = sizing.mim_report(folder, terminals=MIM_TERMINALS, edges=False)
+    assert status == 0 and text.endswith("\nMIM PASS\n")
+
+
+def test_extraction_with_syn_wired_past_its_working_point_misses(tmp_path):
+    folder = extraction(tmp_path, dpi_synapse="dpi_synapse_wired")
+    text, status = sizing.mim_report(folder, terminals=MIM_TERMINALS, edges=False)
+    assert status == 1 and text.endswith("\nMIM MISS syn\n")
+    assert "because its wiring alone, 12.50 fF, is above" in text
+
+
+@pytest.mark.parametrize("cases, message", [
+    ({"lif_neuron": None},                        "no lif_neuron.spice"),
+    ({"lif_neuron": "lif_neuron_garbled"},        "'1.5e-15ff' is not a capacitance"),
+    ({"dpi_synapse": "dpi_synapse_stale"},        "is 2.35 x 2.35 um, but dpi_synapse draws Csyn at 1.6 x 1.6 um"),
+    ({"dpi_synapse": "dpi_synapse_two_plates"},   "2 MiM plates on syn, one expected"),
+    ({"pulse_gen": "pulse_gen_no_mim"},           "0 MiM plates on ramp, one expected"),
+    ({"pulse_gen": "pulse_gen_renamed"},          "holds pulse_gen_old, not pulse_gen"),
+])
+def test_missing_or_garbled_extraction_fails(tmp_path, cases, message):
+    with pytest.raises(ValueError, match=message):
+        sizing.mim_report(extraction(tmp_path, **cases), terminals=MIM_TERMINALS, edges=False)
+
+
+def test_extraction_without_its_folder_or_a_device_figure_fails(tmp_path):
+    with pytest.raises(sizing.SizingError, match="no extraction folder"):
+        sizing.extracted_sizes(tmp_path / "none", MIM_TERMINALS)
+    terminals = {key: value for key, value in MIM_TERMINALS.items() if key[1] != "mem"}
+    with pytest.raises(wiring.WiringError, match="no device capacitance for lif_neuron mem"):
+        sizing.extracted_sizes(extraction(tmp_path), terminals)
+
+
+def test_command_line_fails_on_a_missing_or_garbled_extraction(tmp_path):
+    with pytest.raises(SystemExit) as done:
+        sizing.main(["--extracted", str(tmp_path / "none")])
+    assert "no extraction folder" in str(done.value.code)
+    with pytest.raises(SystemExit) as done:
+        sizing.main(["--extracted", str(extraction(tmp_path, lif_neuron="lif_neuron_garbled"))])
+    assert "is not a capacitance" in str(done.value.code)
+    with pytest.raises(sizing.SizingError, match="needs the folder"):
+        sizing.main(["--extracted"])
+
+
+def test_command_line_passes_a_reached_extraction(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(wiring, "probe_terminals", lambda blocks: MIM_TERMINALS)
+    with pytest.raises(SystemExit) as done:
+        sizing.main(["--extracted", str(extraction(tmp_path))])
+    out = capsys.readouterr().out
+    assert done.value.code == 0 and out.endswith("MIM PASS\n")
+    assert "  working point" in out
+
+
+def test_help_names_the_extracted_option(capsys):
+    sizing.main(["--help"])
+    assert "--extracted FOLDER" in capsys.readouterr().out
+
+
+# The targets take the model's devices, so each must match the schematic cell's
+MODEL_DEVICE_MISSES = {
+    "mem": "NODE_CAPS holds Mi1p at 3.545 fF, and the block's two fingers of 2 / 0.15 um give 3.680 fF "
+           "(--fit at 8f34f9a), so the mem target is 0.13 fF low",
+}
+
+
+@pytest.mark.ngspice
+@pytest.mark.parametrize("net", [
+    pytest.param(net, marks=pytest.mark.xfail(reason=MODEL_DEVICE_MISSES[net], strict=True))
+    if net in MODEL_DEVICE_MISSES else net
+    for net in ("syn", "ramp", "mem")
+])
+def test_device_probe_gives_the_model_on_the_schematic_cells(net):
+    cell = sizing.TIMING_MIM[net][0]
+    blocks = wiring.read_blocks([Path(__file__).parent.parent / "cells" / f"{cell}.spice"])
+    found = wiring.probe_terminals(blocks)[(cell, net)]
+    # the synapses' Msyn on mem sit in their own cells
+    model = sum(value for label, value in sizing.NODE_CAPS[net].items() if label != "2xMsyn")
+    assert found == farads(model, rel=2e-3)
