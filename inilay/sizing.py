@@ -737,6 +737,8 @@ def bias_devices(block=None):
         if name in names:
             raise SizingError(f"bias slice {name} is listed twice")
         names.add(name)
+        if kind == "cap_mim_m3_1":
+            continue
         if kind not in ("nfet_01v8", "pfet_01v8"):
             raise SizingError(f"bias slice {name}: unknown kind {kind!r}")
         if not (isinstance(nets, (list, tuple)) and len(nets) == 4 and all(isinstance(n, str) for n in nets)):
@@ -746,7 +748,8 @@ def bias_devices(block=None):
         count = counts.get(name, 1)
         if not (isinstance(count, int) and not isinstance(count, bool) and count >= 1):
             raise SizingError(f"bias slice {name}: finger count {count!r} is not a whole number")
-        if nets[0] != nets[2]:
+        # end dummies have gate, source and bulk on the rail and carry no current
+        if nets[0] != nets[2] and not nets[1] == nets[2] == nets[3]:
             found[name] = BiasDevice(name, kind, tuple(nets), round(w / count, 3), l, count)
     stray = sorted(set(counts) - names)
     if stray:
