@@ -879,9 +879,9 @@ class Band:
                 gap = abs(x - other)
                 if gap < PAD_POLY:
                     self._rect("poly", min(x, other) - 135, y - 165, max(x, other) + 135, y + 165)
+                    cuts = False
                 if gap < 2 * GATE_TERM:
                     self._rect("li1", min(x, other) - half, y - 165, max(x, other) + half, y + 165)
-                    cuts = False
             self.gate_landings[(y, net)].append(x)
         self._rect("poly", x - 135, y - 165, x + 135, y + 165)
         self._rect("li1", x - half, y - 165, x + half, y + 165)
