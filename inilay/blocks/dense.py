@@ -242,10 +242,11 @@ class Block:
             edge = self.edge(net)
             rail = net in SIDE_RAIL.values()
             vertical = edge in ("top", "bottom")
+            held = set(tracks) | {index for index, _ in capacitors.get(net, [])}
             if rail:
-                needed = bool(tracks) or rails[net] > 1
+                needed = bool(held) or rails[net] > 1
             else:
-                needed = len(tracks) > 1 or vertical
+                needed = len(held) > 1 or vertical
             if not needed:
                 continue
             places = [(index, xs) for index, xs in tracks.items()]
