@@ -743,7 +743,7 @@ class Band:
                     end = stop
                     waiting.remove(net)
             row_ += 1
-            if row_ > 4 * len(spans) + 20:
+            if row_ > 4 * len(spans) + 20 + max(least.values(), default=0):
                 pairs = [f"{a[5]} ({a[1]} at {um(a[2]):g} um) under {b[5]} ({b[1]} at {um(b[2]):g} um)"
                          for (upper_net, lower_net), (a, b) in sorted(reasons.items())
                          if upper_net in waiting and lower_net in waiting]
