@@ -174,10 +174,10 @@ class Block:
 
     def token(self, token):
         """A run's entry: NAME, or NAME:COUNT for some of the device's fingers."""
-        name, _, count = token.partition(":")
+        name, colon, count = token.partition(":")
         if name not in self.table:
             raise ValueError(f"{self.name}: the bands name {name}, which the device table lacks")
-        if not count:
+        if not colon:
             return name, None
         if not count.isdigit() or int(count) < 1:
             raise ValueError(f"{self.name}: {token} does not give a whole finger count")
