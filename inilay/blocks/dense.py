@@ -174,10 +174,10 @@ class Block:
 
     def token(self, token):
         """A run's entry: NAME, or NAME:COUNT for some of the device's fingers."""
-        name, _, count = token.partition(":")
+        name, colon, count = token.partition(":")
         if name not in self.table:
             raise ValueError(f"{self.name}: the bands name {name}, which the device table lacks")
-        if not count:
+        if not colon:
             return name, None
         if not count.isdigit() or int(count) < 1:
             raise ValueError(f"{self.name}: {token} does not give a whole finger count")
@@ -242,10 +242,11 @@ class Block:
             edge = self.edge(net)
             rail = net in SIDE_RAIL.values()
             vertical = edge in ("top", "bottom")
+            held = set(tracks) | {index for index, _ in capacitors.get(net, [])}
             if rail:
-                needed = bool(tracks) or rails[net] > 1
+                needed = bool(held) or rails[net] > 1
             else:
-                needed = len(tracks) > 1 or vertical
+                needed = len(held) > 1 or vertical
             if not needed:
                 continue
             places = [(index, xs) for index, xs in tracks.items()]
@@ -742,7 +743,7 @@ class Band:
                     end = stop
                     waiting.remove(net)
             row_ += 1
-            if row_ > 4 * len(spans) + 20:
+            if row_ > 4 * len(spans) + 20 + max(least.values(), default=0):
                 pairs = [f"{a[5]} ({a[1]} at {um(a[2]):g} um) under {b[5]} ({b[1]} at {um(b[2]):g} um)"
                          for (upper_net, lower_net), (a, b) in sorted(reasons.items())
                          if upper_net in waiting and lower_net in waiting]
@@ -879,9 +880,9 @@ class Band:
                 gap = abs(x - other)
                 if gap < PAD_POLY:
                     self._rect("poly", min(x, other) - 135, y - 165, max(x, other) + 135, y + 165)
+                    cuts = False
                 if gap < 2 * GATE_TERM:
                     self._rect("li1", min(x, other) - half, y - 165, max(x, other) + half, y + 165)
-                    cuts = False
             self.gate_landings[(y, net)].append(x)
         self._rect("poly", x - 135, y - 165, x + 135, y + 165)
         self._rect("li1", x - half, y - 165, x + half, y + 165)
