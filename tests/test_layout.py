@@ -320,29 +320,20 @@ def test_tall_mim_needs_no_loop(length):
 
 
 # ------------------------------------------------------------------ misses
-# Input the builder should refuse by name. It now draws the block regardless,
-# or stops on a Python error from inside the drawing.
+# Input the builder must refuse by name, rather than draw or stop on a Python error.
 MISSES = [
     pytest.param(PAIR + [SECOND], [[("Mn", "Mp")], [(None, None)], [("Mn4", None)]], {},
-                 "band 1", id="band-without-transistor",
-                 marks=pytest.mark.xfail(strict=True, reason="Band.place takes min() of no strips")),
+                 "band 1", id="band-without-transistor"),
     pytest.param(PAIR + [mim("Cx", "out")], [[("Mn", "Mp")], [("Cx", None)]], {},
-                 "band 1", id="band-of-one-mim",
-                 marks=pytest.mark.xfail(strict=True, reason="Band.place takes min() of no strips")),
+                 "band 1", id="band-of-one-mim"),
     pytest.param(PAIR, [[("Mn", "Mp")]], {"ports": PORTS + ["spare"]},
-                 "spare", id="port-without-terminal",
-                 marks=pytest.mark.xfail(strict=True, reason="Block._pins looks up a strap that was never planned "
-                                                             "(KeyError)")),
+                 "spare", id="port-without-terminal"),
     pytest.param(STACK, [["nn", ("Mn3", "Mn2")]], {},
-                 "vdd", id="rail-port-without-rail",
-                 marks=pytest.mark.xfail(strict=True, reason="Block._pins indexes an empty list of vdd rails "
-                                                             "(IndexError)")),
+                 "vdd", id="rail-port-without-rail"),
     pytest.param(PAIR, [[("Mn", "Mp")]], {"fingers": {"Mq": 2}},
-                 "Mq", id="fingers-of-unknown-device",
-                 marks=pytest.mark.xfail(strict=True, reason="Block ignores finger counts of devices it lacks")),
+                 "Mq", id="fingers-of-unknown-device"),
     pytest.param(PAIR, [[("Mn", "Mp")]], {"fingers": {"Mn": 0}},
-                 "Mn", id="zero-fingers",
-                 marks=pytest.mark.xfail(strict=True, reason="finger_width divides by the count (ZeroDivisionError)")),
+                 "Mn", id="zero-fingers"),
 ]
 
 

@@ -103,6 +103,11 @@ class Block:
         self.spec = bands
         names = [entry[0] for entry in devices]
         check_devices(name, names, self.table)
+        for device, count in self.fingers.items():
+            if device not in self.table:
+                raise ValueError(f"{name}: fingers name {device}, which the device table lacks")
+            if isinstance(count, bool) or not isinstance(count, int) or count < 1:
+                raise ValueError(f"{name}: {device} has {count!r} fingers; a whole number of at least 1 is needed")
         self._check_bands(names)
         for port, edge in self.edges.items():
             if port not in self.ports:
@@ -360,13 +365,18 @@ class Block:
     def _pins(self, bands):
         for port in self.ports:
             if port in SIDE_RAIL.values():
-                band, side = [(b, side) for b in bands for side in "np" if b.rail(side) == port][0]
+                found = [(b, side) for b in bands for side in "np" if b.rail(side) == port]
+                if not found:
+                    raise ValueError(f"{self.name}: port {port} has no {port} rail; add a band with such a row")
+                band, side = found[0]
                 y = band.to_global(band.rail_y(side))
                 box = (self.left, y - RAIL_H // 2, self.left + PIN_LEN, y + RAIL_H // 2)
                 self.cell.pin(port, "met1", tuple(um(v) for v in box))
                 continue
             edge = self.edge(port)
             if edge in ("top", "bottom"):
+                if port not in self.straps:
+                    raise ValueError(f"{self.name}: port {port} has no terminal")
                 x = self.straps[port]["x"]
                 half = STRAP // 2
                 if edge == "top":
@@ -525,6 +535,9 @@ class Band:
             cursor += BREAK
         xs = [s["x0"] for side in "np" for s in self.strips[side]]
         xs += [s["x1"] for side in "np" for s in self.strips[side]]
+        if not xs:
+            raise ValueError(f"{self.block.name}: band {self.index} has no transistor; "
+                             "a MiM hangs over a band of devices")
         self.x_low, self.x_high = min(xs) - 400, max(xs) + 400
         self._place_mims(centres)
 
