@@ -149,9 +149,13 @@ degenerate it. Mda's gate is ``vtau`` and Mdb's is the replica level
 Mv2 1.36 / 8 above, wider to make up for its body effect). Mda's share of
 the tails, k * iref, goes through a 4 : 6 pfet mirror into the ``gtau``
 diode. At vtau = vref the pair splits its tails equally whatever its V_GS,
-so k is 1 at the default vtau at every corner. MOS capacitors decouple
-``iref``, ``vref``, ``vrfr`` and ``vp``, and the synapses and neuron decouple
-``vw``, ``gtau`` and ``vleak`` in their own cells.
+so k is 1 at the default vtau at every corner. MiM capacitors of 3 x 3 um
+(about 19 fF) over the devices decouple ``iref``, ``vref``, ``vrfr`` and
+``vp`` to vss, and the synapses and neuron decouple ``vw``, ``gtau`` and
+``vleak`` the same way in their own cells. They replaced MOS capacitors of
+3 x 3 um gate with the dense drawing. The pfet lines (``vrfr``, ``vp`` and
+``vleak``) were decoupled to vdd before and are decoupled to vss now, which
+no bench tells apart, as the supply is ideal in every bench.
 
 4 Operating conditions
 ======================
