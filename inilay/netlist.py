@@ -34,3 +34,19 @@ def subckt(cell, ports, devices, fingers=None):
             lines.append(device_line(f"{name}_{index + 1}", device, nets, round(w / count, 3), l))
     lines.append(f".ends {cell}")
     return "\n".join(lines) + "\n"
+
+
+def logical_lines(text, error=ValueError, where="line "):
+    """Lines of a netlist with continuations joined and comments dropped, each with its line number."""
+    found = []
+    for number, raw in enumerate(text.splitlines(), start=1):
+        line = raw.strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not found:
+                raise error(f"{where}{number}: continuation with nothing to continue")
+            found[-1] = (found[-1][0], f"{found[-1][1]} {line[1:].strip()}")
+            continue
+        found.append((number, line))
+    return found

@@ -16,7 +16,7 @@ from collections import namedtuple
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from inilay import sizing, waves
+from inilay import netlist, sizing, waves
 from inilay.rules import is_number
 
 ROOT    = Path(__file__).resolve().parent.parent
@@ -117,19 +117,7 @@ Device = namedtuple("Device", "name kind nets w l fingers decoupling")
 
 
 def logical_lines(text):
-    """Lines with continuations joined and comments dropped, each with its line number."""
-    found = []
-    for number, raw in enumerate(text.splitlines(), start=1):
-        line = raw.strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+"):
-            if not found:
-                raise ShareError(f"line {number}: continuation with nothing to continue")
-            found[-1] = (found[-1][0], found[-1][1] + " " + line[1:].strip())
-            continue
-        found.append((number, line))
-    return found
+    return netlist.logical_lines(text, ShareError)
 
 
 def parse_netlist(text):

@@ -10,7 +10,7 @@ import sys
 from collections import namedtuple
 from pathlib import Path
 
-from inilay import sizing
+from inilay import netlist, sizing
 
 ROOT  = Path(__file__).resolve().parent.parent
 PROBE = ROOT / "benches" / "node_probe.sp"
@@ -81,18 +81,7 @@ class WiringError(ValueError):
 
 
 def logical_lines(path, text):
-    found = []
-    for number, raw in enumerate(text.splitlines(), start=1):
-        line = raw.strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+"):
-            if not found:
-                raise WiringError(f"{path}:{number}: continuation with nothing to continue")
-            found[-1] = (found[-1][0], f"{found[-1][1]} {line[1:].strip()}")
-            continue
-        found.append((number, line))
-    return found
+    return netlist.logical_lines(text, WiringError, f"{path}:")
 
 
 def farads(text, where):
