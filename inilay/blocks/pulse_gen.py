@@ -82,8 +82,9 @@ ROWS = [
         ("Mb3 Mb2 Mb1",      "Mb6 Mb5 Mb4"),
         ("Mo2 Mo1",          "Mo4 Mo3"),
         ("Mtn",              "Mtp"),
-        ("Mc2 Mc1 Cp",       "Mpv Mpw Mps"),
-    ]]
+        ("Mc2 Mc1 Cp",       "Mpv Mpw"),
+    ],
+    ["pp", ("Mps:10",        "Mps:10")],]
 
 
 def layout():
