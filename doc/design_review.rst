@@ -1306,7 +1306,8 @@ bias lines are now decoupled by 3 x 3 um MiMs instead of MOS capacitors.
 The areas are given below. The first column is the issue's measurement at
 29de187, the second the last sparse drawing (``signoff run --only
 drc,lvs,pex`` at d4ad10f, after the bias slice was resized) and the third
-``signoff run`` at 938fbd4.
+``signoff run`` at 938fbd4, with the pulse generator's figure from
+``signoff run --only lvs,goals`` at 627a21e.
 
 .. list-table::
    :header-rows: 1
@@ -1315,13 +1316,13 @@ drc,lvs,pex`` at d4ad10f, after the bias slice was resized) and the third
    * - Cell
      - 29de187 (um2)
      - d4ad10f (um2)
-     - 938fbd4 (um2)
+     - Dense (um2)
      - Budget (um2)
      - Target (um2)
    * - pulse_gen
      - 932.8
      - 932.8
-     - 266.55
+     - 204.94
      - 200
      - 75
    * - dpi_synapse
@@ -1351,7 +1352,8 @@ drc,lvs,pex`` at d4ad10f, after the bias slice was resized) and the third
 
 The largest wired nets are given below, in fF. The first column is the
 issue's ``signoff extract`` at 29de187, the second ``make wiring`` at
-938fbd4.
+938fbd4 for the synapse, neuron and bias slice and at 627a21e for the pulse
+generator.
 
 .. list-table::
    :header-rows: 1
@@ -1359,10 +1361,10 @@ issue's ``signoff extract`` at 29de187, the second ``make wiring`` at
 
    * - Cell
      - 29de187
-     - 938fbd4
+     - Dense
    * - pulse_gen
      - t_n 14.2, q 12.0, qb 12.0, set_n 11.3, ramp 7.9
-     - t_n 5.63, xs 4.86, qb 4.38, ramp 4.10, rst_n 3.79, set_n 3.77, a 3.76, q 3.44
+     - t_n 5.90, xs 5.86, qb 4.66, set_n 4.13, rst_n 3.97, a 3.95, q 3.64, ramp 2.92
    * - dpi_synapse
      - syn 12.4, sw 9.2, son 7.1, x 6.1
      - syn 4.39, x 4.19, sw 2.38, son 1.51
@@ -1373,7 +1375,8 @@ issue's ``signoff extract`` at 29de187, the second ``make wiring`` at
      - iref 69.6, tp 21.2, pm 17.1
      - iref 68.04, pm 39.60, vp 21.76, tp 18.69
 
-The timing nodes are given below (``make wiring`` at 938fbd4). The device
+The timing nodes are given below (``make wiring`` at 938fbd4, ramp at
+627a21e). The device
 terms are ngspice probes of the extracted devices on each node, with the
 other terminals at the sizing model's levels. The probe of syn whole
 (``make wiring-probe``) gave 17.74 fF with the comparator's nets held at
@@ -1397,11 +1400,11 @@ the comparator's threshold, where its gain multiplies the coupling to son.
      - 17.74
      - 0.2476
    * - ramp
-     - 4.10
+     - 2.92
      - 5.45
      - 4.75
-     - 14.30
-     - 0.2866
+     - 13.11
+     - 0.2223
    * - mem
      - 8.42
      - 14.05
@@ -1410,10 +1413,10 @@ the comparator's threshold, where its gain multiplies the coupling to son.
      - 0.2552
 
 ``make mim`` (``python3 -m inilay.sizing --extracted build/extracted``)
-sets each MiM for the schematic's working point on these totals. For syn and
-ramp no plate can do it, because wiring and devices already hold 11.61 of
-syn's 11.70 fF and 8.85 of ramp's 9.63 fF, and the smallest plate (1 um)
-leaves syn at 14.26 fF and ramp at 11.50 fF. For mem it gives a 1.495 um
+sets each MiM for the schematic's working point on these totals (at
+627a21e). For syn and ramp no plate can do it, because wiring and devices
+already hold 11.61 of syn's 11.70 fF and 7.67 of ramp's 9.63 fF, and the
+smallest plate (1 um) leaves syn at 14.26 fF and ramp at 10.31 fF. For mem it gives a 1.495 um
 plate, at which the wiring would be 0.3456 of the node. The MiMs keep the
 schematic's sizes, because the rows still hold the schematic detector, and
 are set again once the rows hold the extracted detector.
@@ -1472,13 +1475,13 @@ and what it found.
        n2 and rf at their extracted values moved it by 4 %.
      - The dense drawing keeps each timing node's cluster in one band or
        two neighbouring ones. syn carries 4.39 fF (share 0.2476), ramp
-       4.10 fF (0.2866) and mem 8.42 fF (0.2552). ``make wiring`` runs in
+       2.92 fF (0.2223) and mem 8.42 fF (0.2552). ``make wiring`` runs in
        ``make check`` and fails on any miss of a timing node's share or of
        3 fF on a net of the charge path that ``signoff/wiring.pending``
        does not list with its figure. The locked pending list admits no row
-       of an own check, so the wiring misses have a list of their own. ramp, mem and eight nets of the charge path
-       are listed, and ``make mim`` shows that no MiM restores the working
-       point of syn or ramp.
+       of an own check, so the wiring misses have a list of their own. mem
+       and nine nets of the charge path are listed, and ``make mim`` shows
+       that no MiM restores the working point of syn or ramp.
      - ``make wiring``, ``tests/test_wiring.py``, ``make cellbench`` (edge
        at tt 1.464 ns against 2.188 ns)
    * - D2
@@ -1489,7 +1492,8 @@ and what it found.
        um fingers of 4 and 6 um length need a channel of 2 to 3 um for
        every two rows and a dummy at each end of each array. Each block's
        budget is a ``[[goal]]`` of ``signoff/coincidence.toml``, and the
-       misses of the bias slice and the pulse generator are listed in
+       misses of the bias slice (1813.9 um2) and the pulse generator
+       (204.94 um2) are listed in
        ``signoff/pending``.
      - the goals of ``signoff run``
    * - D3
