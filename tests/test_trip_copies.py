@@ -3,11 +3,13 @@
 # ==============================================================================
 
 import re
+import subprocess
 from collections import namedtuple
 
 import pytest
 
 from inilay.blocks import dpi_synapse, lif_neuron, pulse_gen
+from inilay.sizing import kit_lib
 from support import ROOT
 
 BENCHES = ROOT / "benches"
@@ -161,6 +163,89 @@ def test_garbled_size_fails():
         kit_fets("XTn vo vi 0 0 sky130_fd_pr__nfet_01v8 w=2u l=0.15\n")
     with pytest.raises(ValueError, match="w and l expected, not w"):
         kit_fets("XTn vo vi 0 0 sky130_fd_pr__nfet_01v8 w=2\n")
+
+
+# ------------------------------------------------------------------------------
+# Switching level of each copy against the neuron's netlist
+# ------------------------------------------------------------------------------
+
+NETLIST  = ROOT / "cells" / "lif_neuron.spice"
+LEVEL_MV = 2.0
+
+
+def neuron_trip(netlist=NETLIST):
+    """Mi1n and Mi1p of the neuron's netlist, each as the list of its fingers."""
+    fets = kit_fets(netlist.read_text())
+    found = tuple([fet for fet in fets if re.fullmatch(rf"{name}(_\d+)?", fet.name)] for name in TRIP)
+    if not all(found):
+        raise ValueError(f"{netlist.name} holds no {' or '.join(TRIP)}")
+    return found
+
+
+def copy_fets(text):
+    """Every kit transistor of the deck on the drain and gate of its trip copy."""
+    n, p = trip_copy(text)
+    fets = [fet for fet in kit_fets(text) if fet.nets[:2] == n.nets[:2]]
+    return [fet for fet in fets if fet.device == "nfet_01v8"], [fet for fet in fets if fet.device == "pfet_01v8"]
+
+
+def switching_levels(folder, inverters, corner="tt", vdd=1.8, temp=27):
+    """Input level at which each inverter's output equals its input, in V.
+
+    inverters maps a tag to (nfets, pfets); every device is redrawn with its
+    source and bulk on the rail of its type.
+    """
+    lines = ["* switching level of trip inverters", f".lib {kit_lib()} {corner}", f".temp {temp:g}",
+             f"vdd vdd 0 {vdd:g}", f"vin in 0 {vdd / 2:g}"]
+    for tag, (nfets, pfets) in inverters.items():
+        for fet in nfets:
+            lines.append(f"X{tag}_{fet.name} o{tag} in 0 0 sky130_fd_pr__nfet_01v8 w={fet.w:g} l={fet.l:g}")
+        for fet in pfets:
+            lines.append(f"X{tag}_{fet.name} o{tag} in vdd vdd sky130_fd_pr__pfet_01v8 w={fet.w:g} l={fet.l:g}")
+    lines += [".control", "set num_threads=1", f"dc vin 0 {vdd:g} 1m"]
+    lines += [f"meas dc level_{tag} when v(o{tag})=v(in)" for tag in inverters]
+    lines += [".endc", ".end"]
+    deck = folder / "levels.sp"
+    deck.write_text("\n".join(lines) + "\n")
+    done = subprocess.run(["ngspice", "-b", deck.name], capture_output=True, text=True, cwd=folder, timeout=120)
+    found = dict(re.findall(r"(?m)^level_(\w+)\s*=\s*(\S+)", done.stdout))
+    if done.returncode != 0 or set(found) != set(inverters):
+        raise RuntimeError(f"ngspice gave {found} for {sorted(inverters)}\n{done.stdout[-2000:]}{done.stderr[-2000:]}")
+    return {tag: float(value) for tag, value in found.items()}
+
+
+# The ratio bench keeps one nfet of w=2 and one pfet of w=4, which switch
+# 19 mV below the neuron's two fingers at tt; only the latency copy was split.
+LEVEL_DECKS = ["latency.sp",
+               pytest.param("ratio.sp", marks=pytest.mark.xfail(
+                   strict=True, reason="listed miss: the ratio bench's copy has no finger split"))]
+
+
+@pytest.mark.parametrize("deck", LEVEL_DECKS)
+def test_copy_switches_at_the_neuron_level(tmp_path, deck):
+    copy = copy_fets((BENCHES / deck).read_text())
+    levels = switching_levels(tmp_path, {"copy": copy, "cell": neuron_trip()})
+    assert abs(levels["copy"] - levels["cell"]) * 1e3 < LEVEL_MV, levels
+
+
+def test_nfets_3_percent_wider_switch_past_the_tolerance(tmp_path):
+    n, p = neuron_trip()
+    wide = ([fet._replace(w=fet.w * 1.03) for fet in n], p)
+    levels = switching_levels(tmp_path, {"cell": (n, p), "wide": wide})
+    assert (levels["cell"] - levels["wide"]) * 1e3 > LEVEL_MV, levels
+
+
+def test_netlist_without_the_inverter_fails(tmp_path):
+    changed = tmp_path / "lif_neuron.spice"
+    changed.write_text("".join(line for line in NETLIST.read_text().splitlines(True) if "XMi1p" not in line))
+    with pytest.raises(ValueError, match="holds no Mi1n or Mi1p"):
+        neuron_trip(changed)
+
+
+def test_inverter_that_never_switches_fails(tmp_path):
+    n, _ = neuron_trip()
+    with pytest.raises(RuntimeError, match="ngspice gave"):
+        switching_levels(tmp_path, {"cell": neuron_trip(), "open": (n, [])})
 
 
 # ------------------------------------------------------------------------------
