@@ -40,7 +40,7 @@ def trip_point(sweep, vdd):
 
     The first is V_trip: it is the inverter's own switching point, where its
     gain peaks, and needs no reference to the supply. The second is printed
-    beside it as a check; at tt they are 4 mV apart.
+    beside it as a check; at tt they are 2.4 mV apart.
     """
     vin, vout = sweep["v(trip_in)"], sweep["v(xtrip.n1)"]
     if np.max(np.abs(vin - sweep["v-sweep"])) > 1e-9:

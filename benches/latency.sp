@@ -14,11 +14,14 @@
 * source gives the transfer curve. It is written out here rather than taken
 * as a second lif_neuron, because a deck's own instance of a drawn cell
 * would bring in that cell's extracted view, which then also replaces the
-* neuron inside the detector. Keep the sizes at those of
-* inilay/blocks/lif_neuron.py.
+* neuron inside the detector. Keep the fingers of cells/lif_neuron.spice,
+* because the kit's models are binned by width and one device of the total
+* width switches at another level.
 .subckt trip_copy in vdd vss
-XMi1n n1    in    vss   vss  sky130_fd_pr__nfet_01v8  w=2 l=0.15
-XMi1p n1    in    vdd   vdd  sky130_fd_pr__pfet_01v8  w=4 l=0.15
+XMi1n_1 n1  in    vss   vss  sky130_fd_pr__nfet_01v8  w=1 l=0.15
+XMi1n_2 n1  in    vss   vss  sky130_fd_pr__nfet_01v8  w=1 l=0.15
+XMi1p_1 n1  in    vdd   vdd  sky130_fd_pr__pfet_01v8  w=2 l=0.15
+XMi1p_2 n1  in    vdd   vdd  sky130_fd_pr__pfet_01v8  w=2 l=0.15
 .ends trip_copy
 vtrip trip_in 0        {vdd}
 Xtrip trip_in vdd   0     trip_copy

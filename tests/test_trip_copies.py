@@ -60,13 +60,22 @@ def kit_fets(text):
 
 
 def inverters(text):
-    """Pairs of an nfet and a pfet on the same drain and gate, each with its source on its bulk."""
-    fets = kit_fets(text)
-    return [(n, p) for n in fets if n.device == "nfet_01v8" for p in fets if p.device == "pfet_01v8"
-            and n.nets[:2] == p.nets[:2] and n.nets[2] == n.nets[3] and p.nets[2] == p.nets[3]]
+    """The nfets and pfets on each drain and gate that both kinds share, each with its source on its bulk."""
+    groups = {}
+    for fet in kit_fets(text):
+        if fet.nets[2] == fet.nets[3]:
+            groups.setdefault(fet.nets[:2], []).append(fet)
+    found = []
+    for fets in groups.values():
+        nfets = [fet for fet in fets if fet.device == "nfet_01v8"]
+        pfets = [fet for fet in fets if fet.device == "pfet_01v8"]
+        if nfets and pfets:
+            found.append((nfets, pfets))
+    return found
 
 
 def trip_copy(text):
+    """The deck's one inverter as its nfets and its pfets."""
     found = inverters(text)
     if len(found) != 1:
         raise ValueError(f"{len(found)} inverters in the deck, 1 expected")
@@ -85,13 +94,29 @@ def table(block, *names):
 def differences(copy, reference, scale=1.0):
     """How a pair of devices departs from the reference pair, with widths scaled by scale."""
     found = []
-    mapping = {}
     for mine, theirs in zip(copy, reference):
         if mine.device != theirs.device:
             found.append(f"{mine.name} is a {mine.device}, {theirs.name} a {theirs.device}")
         if abs(mine.w - theirs.w * scale) > 1e-9 or abs(mine.l - theirs.l) > 1e-9:
             found.append(f"{mine.name} is {mine.w:g} / {mine.l:g}, "
                          f"{theirs.name} at {scale:g} of its width {theirs.w * scale:g} / {theirs.l:g}")
+    return found + net_differences(zip(copy, reference))
+
+
+def finger_differences(copy, reference):
+    """How an inverter's fingers depart from those of the reference, role by role."""
+    found = []
+    for mine, theirs in zip(copy, reference):
+        if sorted((fet.w, fet.l) for fet in mine) != sorted((fet.w, fet.l) for fet in theirs):
+            found.append(f"{fingers(mine)}, the neuron's {fingers(theirs)}")
+    return found + net_differences((fet, theirs[0]) for mine, theirs in zip(copy, reference) for fet in mine)
+
+
+def net_differences(pairs):
+    """Terminals of each device against those of its reference device, and the rails they stand for."""
+    found = []
+    mapping = {}
+    for mine, theirs in pairs:
         for net, role in zip(mine.nets, theirs.nets):
             if mapping.setdefault(role, net) != net:
                 found.append(f"{mine.name} has {net} where {theirs.name} has {role}, which is {mapping[role]}")
@@ -103,9 +128,14 @@ def differences(copy, reference, scale=1.0):
     return found
 
 
+def fingers(fets):
+    sizes = " + ".join(f"{w:g} / {l:g}" for w, l in sorted((fet.w, fet.l) for fet in fets))
+    return f"{', '.join(fet.name for fet in fets)} {'is' if len(fets) == 1 else 'are'} {sizes}"
+
+
 def mi1n_at(text, width):
-    """The deck with its copy of Mi1n at another width."""
-    n, _ = trip_copy(text)
+    """The deck with the first nfet of its copy of Mi1n at another width."""
+    (n, *_), _ = trip_copy(text)
     line = next(line for line in text.splitlines() if line.startswith(f"X{n.name} "))
     return text.replace(line, re.sub(r"w=\S+", f"w={width:g}", line))
 
@@ -114,21 +144,46 @@ def mi1n_at(text, width):
 # Trip inverter in the latency and ratio benches
 # ------------------------------------------------------------------------------
 
+NETLIST  = ROOT / "cells" / "lif_neuron.spice"
+LEVEL_MV = 2.0
+
+
+def neuron_trip(netlist=NETLIST):
+    """Mi1n and Mi1p of the neuron's netlist, each as the list of its fingers."""
+    fets = kit_fets(netlist.read_text())
+    found = tuple([fet for fet in fets if re.fullmatch(rf"{name}(_\d+)?", fet.name)] for name in TRIP)
+    if not all(found):
+        raise ValueError(f"{netlist.name} holds no {' or '.join(TRIP)}")
+    return found
+
+
 DECKS = ["latency.sp", "ratio.sp"]
 
+# The ratio bench keeps one nfet of w=2 and one pfet of w=4, which switch
+# 19 mV below the neuron's two fingers at tt; only the latency copy was split.
+SPLIT_DECKS = ["latency.sp",
+               pytest.param("ratio.sp", marks=pytest.mark.xfail(
+                   strict=True, reason="listed miss: the ratio bench's copy has no finger split"))]
 
-@pytest.mark.parametrize("deck", DECKS)
+
+@pytest.mark.parametrize("deck", SPLIT_DECKS)
 def test_trip_copy_matches_the_neuron(deck):
     copy = trip_copy((BENCHES / deck).read_text())
-    assert differences(copy, table(lif_neuron, *TRIP)) == []
+    assert finger_differences(copy, neuron_trip()) == []
 
 
-@pytest.mark.parametrize("deck", DECKS)
-def test_wider_mi1n_in_a_copy_fails(tmp_path, deck):
-    changed = tmp_path / deck
-    changed.write_text(mi1n_at((BENCHES / deck).read_text(), 3.0))
-    found = differences(trip_copy(changed.read_text()), table(lif_neuron, *TRIP))
-    assert len(found) == 1 and re.fullmatch(r"\S+ is 3 / 0.15, Mi1n at 1 of its width 2 / 0.15", found[0])
+def test_wider_mi1n_in_a_copy_fails(tmp_path):
+    changed = tmp_path / "latency.sp"
+    changed.write_text(mi1n_at((BENCHES / "latency.sp").read_text(), 3.0))
+    found = finger_differences(trip_copy(changed.read_text()), neuron_trip())
+    assert found == ["Mi1n_1, Mi1n_2 are 1 / 0.15 + 3 / 0.15, the neuron's Mi1n_1, Mi1n_2 are 1 / 0.15 + 1 / 0.15"]
+
+
+def test_missing_finger_in_a_copy_fails():
+    text = (BENCHES / "latency.sp").read_text()
+    changed = "".join(line for line in text.splitlines(True) if not line.startswith("XMi1p_2 "))
+    found = finger_differences(trip_copy(changed), neuron_trip())
+    assert found == ["Mi1p_1 is 2 / 0.15, the neuron's Mi1p_1, Mi1p_2 are 2 / 0.15 + 2 / 0.15"]
 
 
 @pytest.mark.parametrize("deck", DECKS)
@@ -152,7 +207,7 @@ def test_other_changes_to_a_copy_fail(old, new, message):
     assert old in text
     changed = text.replace(old, new)
     try:
-        found = differences(trip_copy(changed), table(lif_neuron, *TRIP))
+        found = finger_differences(trip_copy(changed), neuron_trip())
     except ValueError as error:
         found = [str(error)]
     assert any(message in line for line in found), found
@@ -168,26 +223,6 @@ def test_garbled_size_fails():
 # ------------------------------------------------------------------------------
 # Switching level of each copy against the neuron's netlist
 # ------------------------------------------------------------------------------
-
-NETLIST  = ROOT / "cells" / "lif_neuron.spice"
-LEVEL_MV = 2.0
-
-
-def neuron_trip(netlist=NETLIST):
-    """Mi1n and Mi1p of the neuron's netlist, each as the list of its fingers."""
-    fets = kit_fets(netlist.read_text())
-    found = tuple([fet for fet in fets if re.fullmatch(rf"{name}(_\d+)?", fet.name)] for name in TRIP)
-    if not all(found):
-        raise ValueError(f"{netlist.name} holds no {' or '.join(TRIP)}")
-    return found
-
-
-def copy_fets(text):
-    """Every kit transistor of the deck on the drain and gate of its trip copy."""
-    n, p = trip_copy(text)
-    fets = [fet for fet in kit_fets(text) if fet.nets[:2] == n.nets[:2]]
-    return [fet for fet in fets if fet.device == "nfet_01v8"], [fet for fet in fets if fet.device == "pfet_01v8"]
-
 
 def switching_levels(folder, inverters, corner="tt", vdd=1.8, temp=27):
     """Input level at which each inverter's output equals its input, in V.
@@ -214,16 +249,9 @@ def switching_levels(folder, inverters, corner="tt", vdd=1.8, temp=27):
     return {tag: float(value) for tag, value in found.items()}
 
 
-# The ratio bench keeps one nfet of w=2 and one pfet of w=4, which switch
-# 19 mV below the neuron's two fingers at tt; only the latency copy was split.
-LEVEL_DECKS = ["latency.sp",
-               pytest.param("ratio.sp", marks=pytest.mark.xfail(
-                   strict=True, reason="listed miss: the ratio bench's copy has no finger split"))]
-
-
-@pytest.mark.parametrize("deck", LEVEL_DECKS)
+@pytest.mark.parametrize("deck", SPLIT_DECKS)
 def test_copy_switches_at_the_neuron_level(tmp_path, deck):
-    copy = copy_fets((BENCHES / deck).read_text())
+    copy = trip_copy((BENCHES / deck).read_text())
     levels = switching_levels(tmp_path, {"copy": copy, "cell": neuron_trip()})
     assert abs(levels["copy"] - levels["cell"]) * 1e3 < LEVEL_MV, levels
 
