@@ -145,11 +145,13 @@ The dense drawing (the issue "Dense drawing of the blocks, and the delay
 tap") changed the schematic too. The bias lines are decoupled by MiMs instead
 of MOS capacitors, the neuron's first and last inverters are in two fingers
 each, and the vtau pair's input devices in two. ``signoff run`` at 938fbd4
-gives kernel edges of 0.9854, 1.4092 and 0.7666 ns, latencies of 0.1706,
-0.2537 and 0.1088 ns, 500 MHz at each corner, 14.00, 13.66 and 14.63 uA,
-0.800, 0.663 and 0.951 pJ a spike and a tuning stretch of 1.95, 1.45 and
-3.45 at tt, ss_hot and ff_cold. The table above and the vtau ends below are
-those of d4ad10f and were not run again on this schematic.
+gives kernel edges of 0.9854, 1.4092 and 0.7666 ns, 500 MHz at each corner,
+14.00, 13.66 and 14.63 uA, 0.800, 0.663 and 0.951 pJ a spike and a tuning
+stretch of 1.95, 1.45 and 3.45 at tt, ss_hot and ff_cold. The latency bench
+measures from the switching level of a copy of the neuron's first inverter,
+split into the neuron's fingers, and ``signoff run`` at 43d0d99 gives
+latencies of 0.2096, 0.3590 and 0.1558 ns. The table above and the vtau ends
+below are those of d4ad10f and were not run again on this schematic.
 
 At ss_hot the startup bench records one excursion of ``out`` to 0.75 V in
 each of its four runs, during the supply ramp while rst is held and VDD is

@@ -1459,7 +1459,7 @@ and 77.0 ps for a rising input and output widths of 1.0066, 0.9951 and
 signoff/coincidence.toml delaytap`` on the extracted cells at 938fbd4).
 
 D1 to D4 record the findings of the plan's review that this work answers,
-and what it found.
+and what it found, and D5 what was found later.
 
 .. list-table::
    :header-rows: 1
@@ -1518,6 +1518,11 @@ and what it found.
        refused by name.
      - ``tests/test_layout.py``, which extracts 18 small built cases
        against their schematics
+   * - D5
+     - The latency bench's trip copy was one device each, not the neuron's
+       two fingers, and switched 19.6 mV low at tt, so latencies read short.
+     - The copy has the neuron's fingers.
+     - ``tests/test_trip_copies.py``
 
 10 Runs behind the figures
 ==========================
