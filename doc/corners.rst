@@ -358,7 +358,7 @@ shortest at ff_rc_high (0.828 ns) and ff_cold (0.835 ns).
 The pulse generator was run alone on its bias slice with a synapse as its
 load (the pulsegen bench, in ``make corners``).
 
-.. list-table:: Pulse generator at the CI corners (make corners, pulsegen bench)
+.. list-table:: Pulse generator's schematic at the CI corners (make corners, pulsegen bench)
    :header-rows: 1
    :widths: 46 18 18 18
 
@@ -417,9 +417,10 @@ charge left on the ramp node, which Mc1 and Mc2 clear only while the input
 is low, but the ramp node was not probed. A low glitch on a held input can
 therefore start a short second pulse.
 
-The datasheet's least low time of 0.5 ns gives a full second pulse at the
-three corners. The margin is least at ss_hot, where the least low time is
-0.453 ns and the pulse after 0.5 ns is 5.5 % shorter than T_p.
+On the schematic, the datasheet's least low time of 0.5 ns gives a full
+second pulse at the three corners. The margin is least at ss_hot, where the
+schematic's least low time is 0.453 ns and its pulse after 0.5 ns is 5.5 %
+shorter than T_p.
 
 6 Monte Carlo
 =============

@@ -1459,7 +1459,7 @@ and 77.0 ps for a rising input and output widths of 1.0066, 0.9951 and
 signoff/coincidence.toml delaytap`` on the extracted cells at 938fbd4).
 
 D1 to D4 record the findings of the plan's review that this work answers,
-and what it found, and D5 what was found later.
+and what it found, and D5 and D6 what was found later.
 
 .. list-table::
    :header-rows: 1
@@ -1523,6 +1523,12 @@ and what it found, and D5 what was found later.
        two fingers, and switched 19.6 mV low at tt, so latencies read short.
      - The copy has the neuron's fingers.
      - ``tests/test_trip_copies.py``
+   * - D6
+     - The input times were the schematic's, which the laid-out pulse
+       generator misses. An input high when rst falls counts as an edge.
+     - Least high time 1 ns, low time qualified, both inputs low when rst
+       falls.
+     - ``doc/detector.rst``, sections 1 and 4
 
 10 Runs behind the figures
 ==========================

@@ -49,7 +49,9 @@ The detector's ports are those of the plan.
    * - rst
      - input
      - holds the membrane high and clears both pulse generators while high,
-       with no more supply current than when released
+       with no more supply current than when released; both inputs must be
+       low when rst falls, as an input that is high at the fall counts as a
+       rising edge
    * - iref
      - input
      - 1 uA reference current, sunk by the block
@@ -171,17 +173,19 @@ the ones the datasheet will state.
      - Value
      - Basis
    * - input high time, least
-     - 0.3 ns
-     - the pulse generator ignores highs up to 0.214 ns at ss_hot
+     - 1 ns
+     - every detector bench; a 0.3 ns high gives no pulse on the laid-out
+       pulse generator at tt and ss_hot (failing)
    * - input high time ignored, at most
      - 50 ps
      - the single bench's runts; the filter passes nothing below 0.092 ns at
        ff_cold
    * - input low time, least
      - 0.5 ns
-     - the pulsegen bench gives a full second pulse after 0.5 ns at the
-       three CI corners and needs 0.453 ns at ss_hot (``doc/corners.rst``,
-       section 5)
+     - on the schematic, the pulsegen bench gives a full second pulse after
+       0.5 ns at the three CI corners and needs 0.453 ns at ss_hot
+       (``doc/corners.rst``, section 5); on the laid-out pulse generator a
+       0.5 ns low gives a shortened second pulse at ss_hot (failing)
    * - rst after the supply and iref have risen, least
      - 2 us
      - the startup bench, with a 100 ns ramp, at the three corners; the
