@@ -194,7 +194,7 @@ WIRING_NETLISTS = $(addprefix build/extracted/,$(addsuffix .spice,$(WIRING_CELLS
 # its --out folder first and its default is that of signoff run.
 wiring: build
 	signoff extract signoff/coincidence.toml $(WIRING_CELLS) --out $(BUILD)/wiring
-	PYTHONPATH=$(INILAY_ROOT) $(PYTHON) -m inilay.wiring --pending signoff/wiring.pending $(WIRING_NETLISTS)
+	PYTHONPATH=$(INILAY_ROOT) $(PYTHON) -m inilay.wiring --pending signoff/pending $(WIRING_NETLISTS)
 
 # syn of the extracted synapse, probed whole beside the sum of its parts
 wiring-probe: build

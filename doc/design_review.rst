@@ -1477,11 +1477,10 @@ and what it found, and D5 and D6 what was found later.
        two neighbouring ones. syn carries 4.39 fF (share 0.2476), ramp
        2.92 fF (0.2223) and mem 8.42 fF (0.2552). ``make wiring`` runs in
        ``make check`` and fails on any miss of a timing node's share or of
-       3 fF on a net of the charge path that ``signoff/wiring.pending``
-       does not list with its figure. The locked pending list admits no row
-       of an own check, so the wiring misses have a list of their own. mem
-       and nine nets of the charge path are listed, and ``make mim`` shows
-       that no MiM restores the working point of syn or ramp.
+       3 fF on a net of the charge path that ``signoff/pending`` does not
+       list with its figure. mem and nine nets of the charge path are
+       listed, and ``make mim`` shows that no MiM restores the working
+       point of syn or ramp.
      - ``make wiring``, ``tests/test_wiring.py``, ``make cellbench`` (edge
        at tt 1.464 ns against 2.188 ns)
    * - D2

@@ -19,7 +19,7 @@ The parts that exist now are listed below.
 The detector's layout, the
 primitives `mirror`, `pair`, `rpoly` and `pnp`, LEF abstracts and the command
 line are not written yet. `signoff/pending` lists every open item of the
-sign-off and `signoff/wiring.pending` each wiring miss of the blocks. The
+sign-off, each wiring miss of the blocks among them. The
 pulse generator and bias slice are described in `doc/detector.rst`, and
 the corner study of the detector's schematic in `doc/corners.rst`.
 
@@ -39,7 +39,7 @@ command `signoff`.
 | `make corners`   | runs the corner study of the detector's schematic (every bench at the three corners, and the kernel, single, far, ratio and static benches at the crossings), outside CI |
 | `make mc N=200`  | runs the mc bench over N mismatch samples at tt in seed ranges of 25, as independent jobs, and sums them in `build/mc/summary.txt`, outside CI |
 | `make shares`    | shifts each device of each block instance by its one-sigma threshold offset and writes its share of the kernel width and centre to `doc/shares.rst` and `doc/shares.csv`, outside CI |
-| `make wiring`    | extracts the four blocks and checks the wiring of their timing nodes and charge-path nets (`inilay/wiring.py`), with the misses listed in `signoff/wiring.pending` and their figures |
+| `make wiring`    | extracts the four blocks and checks the wiring of their timing nodes and charge-path nets (`inilay/wiring.py`), with the misses listed in `signoff/pending` and their figures |
 | `make wiring-probe` | probes syn of the extracted synapse whole in ngspice, beside the sum of its wiring, MiM and devices |
 
 ## 2 Sign-off
