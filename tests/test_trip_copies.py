@@ -3,13 +3,12 @@
 # ==============================================================================
 
 import re
-import subprocess
 from collections import namedtuple
 
 import pytest
 
 from inilay.blocks import dpi_synapse, lif_neuron, pulse_gen
-from inilay.sizing import kit_lib
+from inilay.sizing import SizingError, kit_lib, measures, ngspice
 from support import ROOT
 
 BENCHES = ROOT / "benches"
@@ -172,11 +171,14 @@ def test_trip_copy_matches_the_neuron(deck):
     assert finger_differences(copy, neuron_trip()) == []
 
 
-def test_wider_mi1n_in_a_copy_fails(tmp_path):
-    changed = tmp_path / "latency.sp"
-    changed.write_text(mi1n_at((BENCHES / "latency.sp").read_text(), 3.0))
-    found = finger_differences(trip_copy(changed.read_text()), neuron_trip())
-    assert found == ["Mi1n_1, Mi1n_2 are 1 / 0.15 + 3 / 0.15, the neuron's Mi1n_1, Mi1n_2 are 1 / 0.15 + 1 / 0.15"]
+@pytest.mark.parametrize("deck", SPLIT_DECKS)
+def test_wider_mi1n_in_a_copy_fails(tmp_path, deck):
+    changed = tmp_path / deck
+    changed.write_text(mi1n_at((BENCHES / deck).read_text(), 3.0))
+    copy = trip_copy(changed.read_text())
+    found = finger_differences(copy, neuron_trip())
+    names = ", ".join(fet.name for fet in copy[0])
+    assert found == [f"{names} are 1 / 0.15 + 3 / 0.15, the neuron's Mi1n_1, Mi1n_2 are 1 / 0.15 + 1 / 0.15"]
 
 
 def test_missing_finger_in_a_copy_fails():
@@ -224,7 +226,7 @@ def test_garbled_size_fails():
 # Switching level of each copy against the neuron's netlist
 # ------------------------------------------------------------------------------
 
-def switching_levels(folder, inverters, corner="tt", vdd=1.8, temp=27):
+def switching_levels(inverters, corner="tt", vdd=1.8, temp=27):
     """Input level at which each inverter's output equals its input, in V.
 
     inverters maps a tag to (nfets, pfets); every device is redrawn with its
@@ -240,26 +242,22 @@ def switching_levels(folder, inverters, corner="tt", vdd=1.8, temp=27):
     lines += [".control", "set num_threads=1", f"dc vin 0 {vdd:g} 1m"]
     lines += [f"meas dc level_{tag} when v(o{tag})=v(in)" for tag in inverters]
     lines += [".endc", ".end"]
-    deck = folder / "levels.sp"
-    deck.write_text("\n".join(lines) + "\n")
-    done = subprocess.run(["ngspice", "-b", deck.name], capture_output=True, text=True, cwd=folder, timeout=120)
-    found = dict(re.findall(r"(?m)^level_(\w+)\s*=\s*(\S+)", done.stdout))
-    if done.returncode != 0 or set(found) != set(inverters):
-        raise RuntimeError(f"ngspice gave {found} for {sorted(inverters)}\n{done.stdout[-2000:]}{done.stderr[-2000:]}")
-    return {tag: float(value) for tag, value in found.items()}
+    stdout, _ = ngspice("\n".join(lines) + "\n")
+    found = measures(stdout, [f"level_{tag}" for tag in inverters])
+    return {tag: found[f"level_{tag}"] for tag in inverters}
 
 
 @pytest.mark.parametrize("deck", SPLIT_DECKS)
-def test_copy_switches_at_the_neuron_level(tmp_path, deck):
+def test_copy_switches_at_the_neuron_level(deck):
     copy = trip_copy((BENCHES / deck).read_text())
-    levels = switching_levels(tmp_path, {"copy": copy, "cell": neuron_trip()})
+    levels = switching_levels({"copy": copy, "cell": neuron_trip()})
     assert abs(levels["copy"] - levels["cell"]) * 1e3 < LEVEL_MV, levels
 
 
-def test_nfets_3_percent_wider_switch_past_the_tolerance(tmp_path):
+def test_nfets_3_percent_wider_switch_past_the_tolerance():
     n, p = neuron_trip()
     wide = ([fet._replace(w=fet.w * 1.03) for fet in n], p)
-    levels = switching_levels(tmp_path, {"cell": (n, p), "wide": wide})
+    levels = switching_levels({"cell": (n, p), "wide": wide})
     assert (levels["cell"] - levels["wide"]) * 1e3 > LEVEL_MV, levels
 
 
@@ -270,10 +268,10 @@ def test_netlist_without_the_inverter_fails(tmp_path):
         neuron_trip(changed)
 
 
-def test_inverter_that_never_switches_fails(tmp_path):
+def test_inverter_that_never_switches_fails():
     n, _ = neuron_trip()
-    with pytest.raises(RuntimeError, match="ngspice gave"):
-        switching_levels(tmp_path, {"cell": neuron_trip(), "open": (n, [])})
+    with pytest.raises(SizingError, match="measures missing from ngspice output: level_open"):
+        switching_levels({"cell": neuron_trip(), "open": (n, [])})
 
 
 # ------------------------------------------------------------------------------
